@@ -1,0 +1,136 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -420 -300 0 0 {name=p1 lab=sum_p}
+C {devices/ipin.sym} -420 -270 0 0 {name=p2 lab=sum_n}
+C {devices/ipin.sym} -420 -240 0 0 {name=p3 lab=dif_p}
+C {devices/ipin.sym} -420 -210 0 0 {name=p4 lab=dif_n}
+C {devices/opin.sym} -300 -180 0 0 {name=p5 lab=out_p}
+C {devices/opin.sym} -300 -150 0 0 {name=p6 lab=out_n}
+C {devices/ipin.sym} -420 -120 0 0 {name=p7 lab=nbias}
+C {devices/iopin.sym} -300 -90 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 -60 0 0 {name=p9 lab=vss}
+T {PORTS} -560 -360 0 0 0.4 0.4 {}
+T {LOADS} -60 -160 0 0 0.4 0.4 {}
+N 130 -30 130 -50 {lab=vdd}
+C {devices/lab_pin.sym} 130 -50 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 130 30 130 50 {lab=out_p}
+C {devices/lab_pin.sym} 130 50 0 0 {name=l11 sig_type=std_logic lab=out_p}
+C {sg13g2_pr/rppd.sym} 130 0 0 0 {name=R2P
+w=1u
+l=5.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {1.5 kohm load} 70 80 0 0 0.25 0.25 {}
+N 650 -30 650 -50 {lab=vdd}
+C {devices/lab_pin.sym} 650 -50 0 0 {name=l12 sig_type=std_logic lab=vdd}
+N 650 30 650 50 {lab=out_n}
+C {devices/lab_pin.sym} 650 50 0 0 {name=l13 sig_type=std_logic lab=out_n}
+C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=R2N
+w=1u
+l=5.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {matched to R2P} 590 80 0 0 0.25 0.25 {}
+T {QUAD} -60 190 0 0 0.4 0.4 {}
+N 20 270 20 250 {lab=out_n}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l14 sig_type=std_logic lab=out_n}
+N -20 300 -40 300 {lab=sum_p}
+C {devices/lab_pin.sym} -40 300 0 0 {name=l15 sig_type=std_logic lab=sum_p}
+N 20 330 20 350 {lab=tq}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l16 sig_type=std_logic lab=tq}
+N 20 300 40 300 {lab=vss}
+C {devices/lab_pin.sym} 40 300 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M21
+w=6u
+l=0.13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {92 uA, overdrive near 0.12 V} -60 380 0 0 0.25 0.25 {}
+N 280 270 280 250 {lab=out_n}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=out_n}
+N 240 300 220 300 {lab=sum_n}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l19 sig_type=std_logic lab=sum_n}
+N 280 330 280 350 {lab=tq}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l20 sig_type=std_logic lab=tq}
+N 280 300 300 300 {lab=vss}
+C {devices/lab_pin.sym} 300 300 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=M22
+w=6u
+l=0.13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to M21} 200 380 0 0 0.25 0.25 {}
+N 540 270 540 250 {lab=out_p}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l22 sig_type=std_logic lab=out_p}
+N 500 300 480 300 {lab=dif_p}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l23 sig_type=std_logic lab=dif_p}
+N 540 330 540 350 {lab=tq}
+C {devices/lab_pin.sym} 540 350 0 0 {name=l24 sig_type=std_logic lab=tq}
+N 540 300 560 300 {lab=vss}
+C {devices/lab_pin.sym} 560 300 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=M23
+w=6u
+l=0.13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to M21} 460 380 0 0 0.25 0.25 {}
+N 800 270 800 250 {lab=out_p}
+C {devices/lab_pin.sym} 800 250 0 0 {name=l26 sig_type=std_logic lab=out_p}
+N 760 300 740 300 {lab=dif_n}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l27 sig_type=std_logic lab=dif_n}
+N 800 330 800 350 {lab=tq}
+C {devices/lab_pin.sym} 800 350 0 0 {name=l28 sig_type=std_logic lab=tq}
+N 800 300 820 300 {lab=vss}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=M24
+w=6u
+l=0.13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to M21} 720 380 0 0 0.25 0.25 {}
+T {TAIL} -60 490 0 0 0.4 0.4 {}
+N 410 570 410 550 {lab=tq}
+C {devices/lab_pin.sym} 410 550 0 0 {name=l30 sig_type=std_logic lab=tq}
+N 370 600 350 600 {lab=nbias}
+C {devices/lab_pin.sym} 350 600 0 0 {name=l31 sig_type=std_logic lab=nbias}
+N 410 630 410 650 {lab=vss}
+C {devices/lab_pin.sym} 410 650 0 0 {name=l32 sig_type=std_logic lab=vss}
+N 410 600 430 600 {lab=vss}
+C {devices/lab_pin.sym} 430 600 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 390 600 0 0 {name=MT2
+w=48u
+l=0.5u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=10.02p ad=9.12p ps=60.68u pd=54.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {about 370 uA, 8:1 off nbias
+l=0.5u for rout, low vdsat} 330 680 0 0 0.25 0.25 {}

@@ -1,0 +1,5 @@
+# The kit rc takes the process from PDK, which may name another kit in this shell.
+set ::env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
