@@ -31,8 +31,9 @@ Cload if_p if_n 2p
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd) @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 tran 5p 0.7u 0 5p
+let ibias = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd) @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
+wrdata conversion.txt v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd) ibias
 .endc
 .end

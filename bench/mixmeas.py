@@ -251,8 +251,10 @@ def settle_time(time, current, tail=1e-6, t0=0.0, fraction=0.9):
     tail_start = end - tail
     if tail_start < time[0]:
         raise MeasurementError(f"record of {end - time[0]:.6g} s is shorter than the tail of {tail:.6g} s")
-    if not (math.isfinite(t0) and time[0] <= t0 <= end):
-        raise MeasurementError(f"t0 = {t0} s lies outside the record")
+    # ngspice with uic stores its first point one step after t = 0, so t0 may
+    # precede the record
+    if not (math.isfinite(t0) and 0.0 <= t0 <= end):
+        raise MeasurementError(f"t0 = {t0} s lies outside 0 to the end of the record")
 
     final = window_mean(time, current, tail_start, tail)
     if not final > 0:

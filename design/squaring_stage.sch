@@ -21,20 +21,20 @@ N 130 30 130 50 {lab=out_p}
 C {devices/lab_pin.sym} 130 50 0 0 {name=l11 sig_type=std_logic lab=out_p}
 C {sg13g2_pr/rppd.sym} 130 0 0 0 {name=R2P
 w=1u
-l=5.8u
+l=7u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {1.5 kohm load} 70 80 0 0 0.25 0.25 {}
+T {1.8 kohm, sink margin at ss_hot} 70 80 0 0 0.25 0.25 {}
 N 650 -30 650 -50 {lab=vdd}
 C {devices/lab_pin.sym} 650 -50 0 0 {name=l12 sig_type=std_logic lab=vdd}
 N 650 30 650 50 {lab=out_n}
 C {devices/lab_pin.sym} 650 50 0 0 {name=l13 sig_type=std_logic lab=out_n}
 C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=R2N
 w=1u
-l=5.8u
+l=7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -59,7 +59,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {92 uA, overdrive near 0.12 V} -60 380 0 0 0.25 0.25 {}
+T {100 uA, overdrive near 0.13 V} -60 380 0 0 0.25 0.25 {}
 N 280 270 280 250 {lab=out_n}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=out_n}
 N 240 300 220 300 {lab=sum_n}

@@ -24,20 +24,20 @@ N 0 30 0 50 {lab=s1p}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l14 sig_type=std_logic lab=s1p}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1A
 w=2u
-l=4.6u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {630 ohm, carries 450 uA} -60 80 0 0 0.25 0.25 {}
+T {900 ohm, sets A1 with ro1} -60 80 0 0 0.25 0.25 {}
 N 520 -30 520 -50 {lab=vdd}
 C {devices/lab_pin.sym} 520 -50 0 0 {name=l15 sig_type=std_logic lab=vdd}
 N 520 30 520 50 {lab=s1n}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l16 sig_type=std_logic lab=s1n}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1B
 w=2u
-l=4.6u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -50,7 +50,7 @@ N 1040 30 1040 50 {lab=d1p}
 C {devices/lab_pin.sym} 1040 50 0 0 {name=l18 sig_type=std_logic lab=d1p}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R1C
 w=2u
-l=4.6u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -63,7 +63,7 @@ N 1560 30 1560 50 {lab=d1n}
 C {devices/lab_pin.sym} 1560 50 0 0 {name=l20 sig_type=std_logic lab=d1n}
 C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=R1D
 w=2u
-l=4.6u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X

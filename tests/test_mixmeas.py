@@ -321,6 +321,18 @@ def test_settle_time_takes_the_last_crossing():
     assert mixmeas.settle_time(time, current, t0=1e-6)[0] == pytest.approx(10.8e-6, abs=1e-12)
 
 
+def test_settle_time_from_an_origin_before_the_first_sample():
+    time, current = exponential_start(2e-6, 3e-6)
+    keep = time >= 1e-10
+    settle, _ = mixmeas.settle_time(time[keep], current[keep], t0=0.0)
+    assert settle == pytest.approx(2e-6 + 3e-6 * math.log(10), abs=5e-9)
+
+
+def test_settle_time_refuses_an_origin_after_the_record():
+    with pytest.raises(mixmeas.MeasurementError):
+        mixmeas.settle_time(*exponential_start(2e-6, 3e-6), t0=31e-6)
+
+
 @pytest.mark.parametrize("ramp, zero, later", [
     ((2e-6, 3e-6), (0.5e-6, 1e-6), "ramp"),
     ((0.5e-6, 1e-6), (2e-6, 3e-6), "zero"),

@@ -1,0 +1,314 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/opin.sym} -300 -300 0 0 {name=p1 lab=nbias}
+C {devices/opin.sym} -300 -270 0 0 {name=p2 lab=vb1}
+C {devices/opin.sym} -300 -240 0 0 {name=p3 lab=vb2}
+C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=vss}
+T {PORTS} -560 -360 0 0 0.4 0.4 {}
+T {BETA MULTIPLIER} -60 -160 0 0 0.4 0.4 {}
+N 20 -30 20 -50 {lab=vdd}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N -20 0 -40 0 {lab=pg}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l11 sig_type=std_logic lab=pg}
+N 20 30 20 50 {lab=n1}
+C {devices/lab_pin.sym} 20 50 0 0 {name=l12 sig_type=std_logic lab=n1}
+N 20 0 40 0 {lab=vdd}
+C {devices/lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
+w=4u
+l=0.5u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {mirror, l=0.5u for rout} -60 80 0 0 0.25 0.25 {}
+N 280 -30 280 -50 {lab=vdd}
+C {devices/lab_pin.sym} 280 -50 0 0 {name=l14 sig_type=std_logic lab=vdd}
+N 240 0 220 0 {lab=pg}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l15 sig_type=std_logic lab=pg}
+N 280 30 280 50 {lab=pg}
+C {devices/lab_pin.sym} 280 50 0 0 {name=l16 sig_type=std_logic lab=pg}
+N 280 0 300 0 {lab=vdd}
+C {devices/lab_pin.sym} 300 0 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2
+w=4u
+l=0.5u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to MP1} 200 80 0 0 0.25 0.25 {}
+N 20 270 20 250 {lab=n1}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l18 sig_type=std_logic lab=n1}
+N -20 300 -40 300 {lab=n1}
+C {devices/lab_pin.sym} -40 300 0 0 {name=l19 sig_type=std_logic lab=n1}
+N 20 330 20 350 {lab=vss}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l20 sig_type=std_logic lab=vss}
+N 20 300 40 300 {lab=vss}
+C {devices/lab_pin.sym} 40 300 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF
+w=6u
+l=0.13u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {reference, 50 uA,
+same density and length as M11} -60 380 0 0 0.25 0.25 {}
+N 280 270 280 250 {lab=pg}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l22 sig_type=std_logic lab=pg}
+N 240 300 220 300 {lab=n1}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l23 sig_type=std_logic lab=n1}
+N 280 330 280 350 {lab=nrb}
+C {devices/lab_pin.sym} 280 350 0 0 {name=l24 sig_type=std_logic lab=nrb}
+N 280 300 300 300 {lab=vss}
+C {devices/lab_pin.sym} 300 300 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MK
+w=24u
+l=0.13u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=5.46p ad=4.56p ps=33.64u pd=27.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {K = 4} 200 380 0 0 0.25 0.25 {}
+N 520 270 520 250 {lab=nrb}
+C {devices/lab_pin.sym} 520 250 0 0 {name=l26 sig_type=std_logic lab=nrb}
+N 520 330 520 350 {lab=vss}
+C {devices/lab_pin.sym} 520 350 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=RB
+w=2u
+l=10u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {Rb, 1.4 kohm, gm of MREF near 1 / Rb} 460 380 0 0 0.25 0.25 {}
+T {START-UP} 780 -160 0 0 0.4 0.4 {}
+N 820 -30 820 -50 {lab=vdd}
+C {devices/lab_pin.sym} 820 -50 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 780 0 760 0 {lab=vss}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l29 sig_type=std_logic lab=vss}
+N 820 30 820 50 {lab=su}
+C {devices/lab_pin.sym} 820 50 0 0 {name=l30 sig_type=std_logic lab=su}
+N 820 0 840 0 {lab=vdd}
+C {devices/lab_pin.sym} 840 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MS2
+w=0.5u
+l=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak pull-up, under 1 uA} 740 80 0 0 0.25 0.25 {}
+N 820 270 820 250 {lab=su}
+C {devices/lab_pin.sym} 820 250 0 0 {name=l32 sig_type=std_logic lab=su}
+N 780 300 760 300 {lab=n1}
+C {devices/lab_pin.sym} 760 300 0 0 {name=l33 sig_type=std_logic lab=n1}
+N 820 330 820 350 {lab=vss}
+C {devices/lab_pin.sym} 820 350 0 0 {name=l34 sig_type=std_logic lab=vss}
+N 820 300 840 300 {lab=vss}
+C {devices/lab_pin.sym} 840 300 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MS3
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {pulls su low once MREF conducts} 740 380 0 0 0.25 0.25 {}
+N 1080 270 1080 250 {lab=pg}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l36 sig_type=std_logic lab=pg}
+N 1040 300 1020 300 {lab=su}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l37 sig_type=std_logic lab=su}
+N 1080 330 1080 350 {lab=n1}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l38 sig_type=std_logic lab=n1}
+N 1080 300 1100 300 {lab=vss}
+C {devices/lab_pin.sym} 1100 300 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 300 0 0 {name=MS1
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {draws current from pg into n1
+while the loop is dead} 1000 380 0 0 0.25 0.25 {}
+T {TAIL BIAS} 1300 -160 0 0 0.4 0.4 {}
+N 1340 -30 1340 -50 {lab=vdd}
+C {devices/lab_pin.sym} 1340 -50 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 1300 0 1280 0 {lab=pg}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l41 sig_type=std_logic lab=pg}
+N 1340 30 1340 50 {lab=nbias}
+C {devices/lab_pin.sym} 1340 50 0 0 {name=l42 sig_type=std_logic lab=nbias}
+N 1340 0 1360 0 {lab=vdd}
+C {devices/lab_pin.sym} 1360 0 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MP3
+w=4u
+l=0.5u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=1.36p ad=0.76p ps=9.36u pd=4.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {matched to MP1} 1260 80 0 0 0.25 0.25 {}
+N 1340 270 1340 250 {lab=nbias}
+C {devices/lab_pin.sym} 1340 250 0 0 {name=l44 sig_type=std_logic lab=nbias}
+N 1300 300 1280 300 {lab=nbias}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l45 sig_type=std_logic lab=nbias}
+N 1340 330 1340 350 {lab=vss}
+C {devices/lab_pin.sym} 1340 350 0 0 {name=l46 sig_type=std_logic lab=vss}
+N 1340 300 1360 300 {lab=vss}
+C {devices/lab_pin.sym} 1360 300 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 300 0 0 {name=MN
+w=6u
+l=0.5u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=2.04p ad=1.14p ps=13.36u pd=6.76u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {unit of every tail and sink} 1260 380 0 0 0.25 0.25 {}
+T {VB1 REPLICA} -60 490 0 0 0.4 0.4 {}
+N 20 570 20 550 {lab=vdd}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l48 sig_type=std_logic lab=vdd}
+N -20 600 -40 600 {lab=pg}
+C {devices/lab_pin.sym} -40 600 0 0 {name=l49 sig_type=std_logic lab=pg}
+N 20 630 20 650 {lab=vb1}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l50 sig_type=std_logic lab=vb1}
+N 20 600 40 600 {lab=vdd}
+C {devices/lab_pin.sym} 40 600 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP4
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {25 uA} -60 680 0 0 0.25 0.25 {}
+N 20 870 20 850 {lab=vb1}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l52 sig_type=std_logic lab=vb1}
+N -20 900 -40 900 {lab=vb1}
+C {devices/lab_pin.sym} -40 900 0 0 {name=l53 sig_type=std_logic lab=vb1}
+N 20 930 20 950 {lab=s1r}
+C {devices/lab_pin.sym} 20 950 0 0 {name=l54 sig_type=std_logic lab=s1r}
+N 20 900 40 900 {lab=vss}
+C {devices/lab_pin.sym} 40 900 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1R
+w=3u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=1.02p ad=1.02p ps=6.68u pd=6.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {M11 at one tenth} -60 980 0 0 0.25 0.25 {}
+N 260 870 260 850 {lab=s1r}
+C {devices/lab_pin.sym} 260 850 0 0 {name=l56 sig_type=std_logic lab=s1r}
+N 260 930 260 950 {lab=vss}
+C {devices/lab_pin.sym} 260 950 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=R1R
+w=1u
+l=38u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {copies the stage-1 tail voltage, 0.24 V} 200 980 0 0 0.25 0.25 {}
+N 520 870 520 850 {lab=vb1}
+C {devices/lab_pin.sym} 520 850 0 0 {name=l58 sig_type=std_logic lab=vb1}
+N 520 930 520 950 {lab=vss}
+C {devices/lab_pin.sym} 520 950 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 900 0 0 {name=C1
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+T {0.6 pF, return for the gate resistors} 460 980 0 0 0.25 0.25 {}
+T {VB2 REPLICA} 780 490 0 0 0.4 0.4 {}
+N 820 570 820 550 {lab=vdd}
+C {devices/lab_pin.sym} 820 550 0 0 {name=l60 sig_type=std_logic lab=vdd}
+N 780 600 760 600 {lab=pg}
+C {devices/lab_pin.sym} 760 600 0 0 {name=l61 sig_type=std_logic lab=pg}
+N 820 630 820 650 {lab=vb2}
+C {devices/lab_pin.sym} 820 650 0 0 {name=l62 sig_type=std_logic lab=vb2}
+N 820 600 840 600 {lab=vdd}
+C {devices/lab_pin.sym} 840 600 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP5
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {25 uA} 740 680 0 0 0.25 0.25 {}
+N 820 870 820 850 {lab=vb2}
+C {devices/lab_pin.sym} 820 850 0 0 {name=l64 sig_type=std_logic lab=vb2}
+N 780 900 760 900 {lab=vb2}
+C {devices/lab_pin.sym} 760 900 0 0 {name=l65 sig_type=std_logic lab=vb2}
+N 820 930 820 950 {lab=s2r}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l66 sig_type=std_logic lab=s2r}
+N 820 900 840 900 {lab=vss}
+C {devices/lab_pin.sym} 840 900 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M2R
+w=1.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {M21 at one quarter} 740 980 0 0 0.25 0.25 {}
+N 1060 870 1060 850 {lab=s2r}
+C {devices/lab_pin.sym} 1060 850 0 0 {name=l68 sig_type=std_logic lab=s2r}
+N 1060 930 1060 950 {lab=vss}
+C {devices/lab_pin.sym} 1060 950 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1060 900 0 0 {name=R2R
+w=1u
+l=45u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {copies the quad tail voltage, 0.28 V} 1000 980 0 0 0.25 0.25 {}
+N 1320 870 1320 850 {lab=vb2}
+C {devices/lab_pin.sym} 1320 850 0 0 {name=l70 sig_type=std_logic lab=vb2}
+N 1320 930 1320 950 {lab=vss}
+C {devices/lab_pin.sym} 1320 950 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1320 900 0 0 {name=C2
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X}
+T {0.6 pF, return for the quad gate resistors} 1260 980 0 0 0.25 0.25 {}
