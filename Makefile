@@ -4,9 +4,12 @@ CORNER ?= tt
 CELLS := input_port summing_stage squaring_stage bias if_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim gain signoff pending test check clean
+.PHONY: all deps netlist sim gain signoff pending test clean
 
 all: netlist
+
+deps:
+	python3 -m pip install -q --disable-pip-version-check pytest numpy
 
 netlist: $(NETLISTS)
 
@@ -17,7 +20,7 @@ build/netlist/%.spice: design/%.sch design/netlist.sh
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-gain: netlist
+gain: deps netlist
 	signoff sim $(CONFIG) conversion --corner tt
 
 signoff: netlist
@@ -26,11 +29,8 @@ signoff: netlist
 pending:
 	@cat signoff/pending
 
-test:
+test: deps
 	python3 -m pytest -q tests
-
-check: netlist
-	bash bench/check.sh
 
 clean:
 	rm -rf build

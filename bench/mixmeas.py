@@ -11,7 +11,8 @@ import numpy as np
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_A_NUMBER = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
 
-SOURCE_OHMS = 100.0     # differential two-tone source
+SOURCE_OHMS = 100.0     # differential RF source
+BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 10  # coarsest time step accepted for a tone
 PERIOD_TOLERANCE = 1e-6
 BIAS_LOW = 0.5
@@ -291,6 +292,53 @@ def nf_dsb(nf_db_values):
     return float(10.0 * math.log10(np.mean(10.0 ** (values / 10.0))))
 
 
+def measure_noise(conversion, points, start, length=500e-9, if_freq=2e6, rf_freq=2.45e9, *,
+                  temp_c, bias_column, bias_design, bias_sign=1, time_column="time",
+                  rf_column="rf_emf", if_p="if_p", if_n="if_n", source="data"):
+    """DSB noise figure from frozen-LO .noise records and a conversion record.
+
+    conversion holds the RF source EMF and the IF output of a transient run,
+    which give the conversion gain from the EMF. points maps an LO operating
+    point to (front, baseband): the input-referred noise density of the RF
+    band at the EMF in V/rtHz, and the IF output noise density in V/rtHz.
+    The RF-band noise converts like the signal, so it enters as a noise
+    factor of its own. The baseband noise is referred to the EMF through the
+    conversion gain against the source noise of both sidebands.
+    """
+    time = column(conversion, time_column, source)
+    rf = column(conversion, rf_column, source)
+    intermediate = column(conversion, if_p, source) - column(conversion, if_n, source)
+    check_bias(window_mean(time, bias_sign * column(conversion, bias_column, source), start, length),
+               bias_design)
+    gain = tone_amplitude(time, intermediate, if_freq, start, length) / tone_amplitude(time, rf, rf_freq, start, length)
+    if not gain > 0:
+        raise MeasurementError(f"{source}: conversion gain from the EMF is zero")
+
+    if not (math.isfinite(temp_c) and temp_c > -273.15):
+        raise MeasurementError(f"temperature {temp_c} C is not physical")
+    source_density = 4.0 * BOLTZMANN * (temp_c + 273.15) * SOURCE_OHMS
+    if len(points) < 2:
+        raise MeasurementError("at least two LO operating points are needed")
+
+    figures = {"gain_emf_db": 20.0 * math.log10(gain)}
+    values = []
+    for label, (front, baseband) in points.items():
+        front = np.asarray(front, dtype=float)
+        baseband = np.asarray(baseband, dtype=float)
+        for name, density in (("front", front), ("baseband", baseband)):
+            if density.size == 0 or not np.all(np.isfinite(density)) or np.any(density <= 0):
+                raise MeasurementError(f"{label}: {name} noise density is empty, not finite or not positive")
+        front_factor = float(np.mean(front**2)) / source_density
+        baseband_factor = float(np.mean(baseband**2)) / (2.0 * gain**2 * source_density)
+        if front_factor < 1:
+            raise MeasurementError(f"{label}: RF-band noise factor {front_factor:.4g} is below 1")
+        figures[f"nf_front_{label}_db"] = 10.0 * math.log10(front_factor)
+        figures[f"nf_{label}_db"] = 10.0 * math.log10(front_factor + baseband_factor)
+        values.append(figures[f"nf_{label}_db"])
+    figures["nf_dsb_db"] = nf_dsb(values)
+    return figures
+
+
 # SUB-COMMANDS
 
 def measure_conversion(columns, start, length=500e-9, if_freq=2e6, rf_freq=2.45e9, *,
@@ -509,10 +557,24 @@ def build_parser():
                           help="figure name of the smallest margin, printed as NAME_mv (default: worst)")
 
     noise = commands.add_parser(
-        "noise", help="DSB noise figure averaged over LO operating points",
-        description="Average two or more DSB noise figures as linear noise factors.")
-    noise.add_argument("--nf-db", type=finite_float, nargs="+", required=True,
-                       help="DSB noise figures in dB, two or more")
+        "noise", parents=[files, bias, window_start, differential],
+        help="DSB noise figure averaged over LO operating points",
+        description="DSB noise figure at each frozen LO operating point, from the files "
+                    "noise_front_LABEL.txt (column inoise_spectrum) and noise_if_LABEL.txt "
+                    "(column onoise_spectrum), averaged as linear noise factors.")
+    noise.add_argument("--file", default="noise_conversion.txt",
+                       help="conversion record with the RF EMF (default: noise_conversion.txt)")
+    noise.add_argument("--points", nargs="+", default=["zero", "peak"],
+                       help="LO operating point labels (default: zero peak)")
+    noise.add_argument("--length", type=finite_float, default=500e-9,
+                       help="window length in s, whole periods of both tones (default: 500e-9)")
+    noise.add_argument("--if-freq", type=finite_float, default=2e6, help="IF tone in Hz (default: 2e6)")
+    noise.add_argument("--rf-freq", type=finite_float, default=2.45e9, help="RF tone in Hz (default: 2.45e9)")
+    noise.add_argument("--rf-column", default="rf_emf", help="RF source EMF (default: rf_emf)")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    noise.add_argument("--temp", type=finite_float, default=None if temp is None else finite_float(temp),
+                       required=temp is None,
+                       help="source temperature in C (default: $SIGNOFF_TEMP)")
     return parser
 
 
@@ -564,7 +626,17 @@ def run(arguments):
         return measure_headroom(columns, arguments.start, arguments.length, time_column=arguments.time_column,
                                 worst_name=arguments.worst_name, source=path, **bias)
 
-    return {"nf_dsb_db": nf_dsb(arguments.nf_db)}
+    conversion, path = _load(arguments, arguments.file)
+    points = {}
+    for label in arguments.points:
+        front, front_path = _load(arguments, f"noise_front_{label}.txt")
+        baseband, baseband_path = _load(arguments, f"noise_if_{label}.txt")
+        points[label] = (column(front, "inoise_spectrum", front_path),
+                         column(baseband, "onoise_spectrum", baseband_path))
+    return measure_noise(conversion, points, arguments.start, arguments.length, arguments.if_freq,
+                         arguments.rf_freq, temp_c=arguments.temp, time_column=arguments.time_column,
+                         rf_column=arguments.rf_column, if_p=arguments.if_p_column,
+                         if_n=arguments.if_n_column, source=path, **bias)
 
 
 def main(argv=None):

@@ -438,11 +438,65 @@ def test_cli_headroom_from_signoff_dir(tmp_path):
                                                         abs=0.3)
 
 
-def test_cli_noise(tmp_path):
-    result = run_cli("noise", "--nf-db", "10", "13", cwd=tmp_path)
+def noise_files(folder, gain=0.5, front=(10.0, 20.0), baseband=(5.0, 5.0), temp_c=27.0, bias=50e-6):
+    """Records whose noise factors are known: front and baseband terms for the zero and peak points."""
+    time = np.arange(0.0, 701e-9, 20e-12)
+    write_wrdata(folder / "noise_conversion.txt", {
+        "time": time,
+        "v(rf_emf)": 20e-3 * np.sin(2 * np.pi * 2.45e9 * time),
+        "v(if_p)": 0.6 + 0.5 * gain * 20e-3 * np.sin(2 * np.pi * 2e6 * time + 0.3),
+        "v(if_n)": 0.6 - 0.5 * gain * 20e-3 * np.sin(2 * np.pi * 2e6 * time + 0.3),
+        "ibias": np.full(time.size, bias),
+    })
+    source = 4 * 1.380649e-23 * (temp_c + 273.15) * 100.0
+    for label, front_factor, baseband_factor in zip(("zero", "peak"), front, baseband):
+        frequency = np.array([2.446e9, 2.450e9])
+        write_wrdata(folder / f"noise_front_{label}.txt", {
+            "frequency": frequency, "inoise_spectrum": np.full(2, math.sqrt(front_factor * source))})
+        write_wrdata(folder / f"noise_if_{label}.txt", {
+            "frequency": np.array([1.9e6, 2.1e6]),
+            "onoise_spectrum": np.full(2, math.sqrt(baseband_factor * 2 * gain**2 * source))})
+
+
+NOISE_ARGUMENTS = ["noise", "--start", "200e-9", "--bias-column", "ibias", "--bias-design", "50e-6"]
+
+
+def test_cli_noise_known_factors(tmp_path):
+    noise_files(tmp_path)
+    result = run_cli(*NOISE_ARGUMENTS, "--temp", "27", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures_from(result.stdout)["nf_dsb_db"] == pytest.approx(10 * math.log10((10 + 10**1.3) / 2),
-                                                                     abs=1e-4)
+    figures = figures_from(result.stdout)
+    assert figures["gain_emf_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["nf_front_zero_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["nf_zero_db"] == pytest.approx(10 * math.log10(15), abs=0.01)
+    assert figures["nf_peak_db"] == pytest.approx(10 * math.log10(25), abs=0.01)
+    assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(20), abs=0.01)
+
+
+def test_cli_noise_takes_the_temperature_from_signoff(tmp_path):
+    noise_files(tmp_path, temp_c=-40.0)
+    result = run_cli(*NOISE_ARGUMENTS, cwd=tmp_path, env={"SIGNOFF_TEMP": "-40"})
+    assert result.returncode == 0, result.stderr
+    assert figures_from(result.stdout)["nf_dsb_db"] == pytest.approx(10 * math.log10(20), abs=0.01)
+
+
+def test_noise_baseband_term_follows_the_gain(tmp_path):
+    # The same IF noise with twice the gain must give a quarter of the baseband term
+    noise_files(tmp_path, gain=1.0, baseband=(20.0, 20.0))
+    figures = figures_from(run_cli(*NOISE_ARGUMENTS, "--temp", "27", cwd=tmp_path).stdout)
+    assert figures["nf_zero_db"] == pytest.approx(10 * math.log10(30), abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "front_below_source", "dead_bias", "no_temp"])
+def test_cli_noise_failures(tmp_path, damage):
+    noise_files(tmp_path, front=(0.5, 20.0) if damage == "front_below_source" else (10.0, 20.0),
+                bias=1e-9 if damage == "dead_bias" else 50e-6)
+    if damage == "missing":
+        (tmp_path / "noise_if_peak.txt").unlink()
+    if damage == "garbled":
+        (tmp_path / "noise_front_peak.txt").write_text(" frequency inoise_spectrum\n 2.446e9 x\n 2.45e9 1e-9\n")
+    arguments = NOISE_ARGUMENTS if damage == "no_temp" else [*NOISE_ARGUMENTS, "--temp", "27"]
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
 
 
 @pytest.mark.parametrize("arguments", [
@@ -451,8 +505,6 @@ def test_cli_noise(tmp_path):
     ["headroom", "--start", "1e-6", "--bias-column", "i(vref)", "--bias-design", "20e-6"],
     ["headroom", "--start", "1e-6", "--length", "5e-6", "--bias-column", "i(vbias)", "--bias-design", "20e-6"],
     ["startup", "--bias-column", "i(vbias)", "--bias-design", "20e-6"],
-    ["noise", "--nf-db", "10"],
-    ["noise", "--nf-db", "10", "nan"],
 ])
 def test_cli_failures_print_no_figure(tmp_path, arguments):
     headroom_file(tmp_path)
