@@ -24,6 +24,14 @@ class MeasurementError(Exception):
     pass
 
 
+class BiasOutOfRange(MeasurementError):
+    pass
+
+
+class NotSettled(MeasurementError):
+    """The bias current has not settled, or not inside its window, by the end of the record."""
+
+
 # WRDATA READER
 
 def read_wrdata(path):
@@ -192,7 +200,7 @@ def check_bias(current, design):
     if not math.isfinite(current):
         raise MeasurementError("bias current is not a number")
     if not BIAS_LOW * design <= current <= BIAS_HIGH * design:
-        raise MeasurementError(
+        raise BiasOutOfRange(
             f"bias current {current * 1e6:.4g} uA is outside {BIAS_LOW} to {BIAS_HIGH} "
             f"times the design value {design * 1e6:.4g} uA")
 
@@ -259,7 +267,7 @@ def settle_time(time, current, tail=1e-6, t0=0.0, fraction=0.9):
 
     final = window_mean(time, current, tail_start, tail)
     if not final > 0:
-        raise MeasurementError(f"final bias current {final * 1e6:.4g} uA is not positive")
+        raise NotSettled(f"final bias current {final * 1e6:.4g} uA is not positive")
     threshold = fraction * final
 
     below = np.flatnonzero(current <= threshold)
@@ -268,13 +276,13 @@ def settle_time(time, current, tail=1e-6, t0=0.0, fraction=0.9):
     else:
         last = int(below[-1])
         if last == time.size - 1:
-            raise MeasurementError("bias current is below its threshold at the end of the record")
+            raise NotSettled("bias current is below its threshold at the end of the record")
         before, after = current[last], current[last + 1]
         crossing = float(time[last] + (threshold - before) / (after - before) * (time[last + 1] - time[last]))
 
     # A crossing inside the tail means the final value was still moving
     if crossing > tail_start:
-        raise MeasurementError(
+        raise NotSettled(
             f"bias current settles at {crossing:.6g} s, inside the final-value window "
             f"from {tail_start:.6g} s")
     return max(crossing, t0) - t0, final
@@ -418,16 +426,29 @@ def measure_offset(columns, start, length, lo_freq=2.448e9, *, bias_column, bias
     return {"offset_mv": window_mean(time, output, start, length) * 1e3}
 
 
-def measure_startup(ramp, zero, bias_design, tail=1e-6, t0=0.0):
-    """Settle times of the ramp and zero-current starts; each is (time, current)."""
+def measure_startup(ramp, zero, bias_design, tail=1e-6, t0=0.0, notes=None):
+    """Settle times of the ramp and zero-current starts; each is (time, current).
+
+    A start that has not settled inside the bias window by the end of its
+    record gets the record length as its settle time, which is a lower
+    bound, and started_<label> = 0. The record must therefore be longer
+    than the settle limit that the figure is held to.
+    """
     figures = {}
     for label, (time, current) in (("ramp", ramp), ("zero", zero)):
         try:
             settle, final = settle_time(time, current, tail=tail, t0=t0)
             check_bias(final, bias_design)
+            started = 1
+        except (NotSettled, BiasOutOfRange) as error:
+            settle = float(np.asarray(time, dtype=float)[-1]) - t0
+            started = 0
+            if notes is not None:
+                notes.append(f"{label} start: {error}; settle time set to the record length, a lower bound")
         except MeasurementError as error:
             raise MeasurementError(f"{label} start: {error}") from None
         figures[f"settle_{label}_us"] = settle * 1e6
+        figures[f"started_{label}"] = started
     figures["settle_us"] = max(figures["settle_ramp_us"], figures["settle_zero_us"])
     return figures
 
@@ -613,7 +634,12 @@ def run(arguments):
             columns, path = _load(arguments, name)
             current = arguments.bias_sign * column(columns, arguments.bias_column, path)
             records.append((column(columns, arguments.time_column, path), current))
-        return measure_startup(records[0], records[1], arguments.bias_design, arguments.tail, arguments.t0)
+        notes = []
+        figures = measure_startup(records[0], records[1], arguments.bias_design, arguments.tail,
+                                  arguments.t0, notes)
+        for note in notes:
+            print(f"mixmeas startup: {note}", file=sys.stderr)
+        return figures
 
     if arguments.command == "offset":
         columns, path = _load(arguments, arguments.file)

@@ -33,6 +33,9 @@ Cloadz if_p_zero if_n_zero 2p
 + v(xzero.xsum.s1p)={vdd} v(xzero.xsum.s1n)={vdd} v(xzero.xsum.d1p)={vdd} v(xzero.xsum.d1n)={vdd}
 + v(xzero.out_p)={vdd} v(xzero.out_n)={vdd}
 
+* RECORD
+* A start that never settles is reported with the record length as its settle
+* time, so the record must stay longer than the 20 us settle limit.
 .options method=gear reltol=1e-4
 .control
 save @n.xramp.xbias.xmref.nsg13_lv_nmos[ids] @n.xzero.xbias.xmref.nsg13_lv_nmos[ids]

@@ -280,7 +280,7 @@ N 820 900 840 900 {lab=vss}
 C {devices/lab_pin.sym} 840 900 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M2R
 w=1.5u
-l=0.13u
+l=0.26u
 ng=1
 m=1
 model=sg13_lv_nmos

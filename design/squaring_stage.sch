@@ -52,14 +52,14 @@ N 20 300 40 300 {lab=vss}
 C {devices/lab_pin.sym} 40 300 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M21
 w=6u
-l=0.13u
+l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {100 uA, overdrive near 0.13 V} -60 380 0 0 0.25 0.25 {}
+T {94 uA, overdrive 0.16 V, l=0.26u for offset} -60 380 0 0 0.25 0.25 {}
 N 280 270 280 250 {lab=out_n}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=out_n}
 N 240 300 220 300 {lab=sum_n}
@@ -70,7 +70,7 @@ N 280 300 300 300 {lab=vss}
 C {devices/lab_pin.sym} 300 300 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=M22
 w=6u
-l=0.13u
+l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -88,7 +88,7 @@ N 540 300 560 300 {lab=vss}
 C {devices/lab_pin.sym} 560 300 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=M23
 w=6u
-l=0.13u
+l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -106,7 +106,7 @@ N 800 300 820 300 {lab=vss}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=M24
 w=6u
-l=0.13u
+l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -348,21 +348,43 @@ def test_startup_reports_the_later_start(ramp, zero, later):
 
 
 @pytest.mark.parametrize("final", [8e-6, 45e-6])
-def test_startup_final_value_out_of_range(final):
-    good = exponential_start(1e-6, 1e-6)
-    with pytest.raises(MeasurementError, match="zero start: bias current"):
-        mixmeas.measure_startup(good, exponential_start(1e-6, 1e-6, final=final), 20e-6)
+def test_startup_outside_the_window_counts_as_not_started(final):
+    time, current = exponential_start(1e-6, 1e-6, final=final)
+    notes = []
+    figures = mixmeas.measure_startup(exponential_start(1e-6, 1e-6), (time, current), 20e-6, notes=notes)
+    assert figures["started_ramp"] == 1 and figures["started_zero"] == 0
+    assert figures["settle_zero_us"] == pytest.approx(time[-1] * 1e6)
+    assert figures["settle_us"] == figures["settle_zero_us"]
+    assert len(notes) == 1 and notes[0].startswith("zero start: bias current")
 
 
-def test_startup_rejects_a_record_that_never_settles():
+def test_settle_time_of_a_record_that_never_settles():
     time, current = exponential_start(1e-6, 1e-6)
     dropping = np.where(time > 29.95e-6, 1e-6, current)
-    with pytest.raises(MeasurementError, match="end of the record"):
+    with pytest.raises(mixmeas.NotSettled, match="end of the record"):
         mixmeas.settle_time(time, dropping)
-    with pytest.raises(MeasurementError, match="final-value window"):
+    with pytest.raises(mixmeas.NotSettled, match="final-value window"):
         mixmeas.settle_time(time, 20e-6 * (time / time[-1])**20)
-    with pytest.raises(MeasurementError, match="ramp start: final bias current"):
-        mixmeas.measure_startup((time, np.zeros(time.size)), (time, current), 20e-6)
+    with pytest.raises(mixmeas.NotSettled, match="not positive"):
+        mixmeas.settle_time(time, np.zeros(time.size))
+
+
+def test_startup_dead_ramp_gets_the_record_length_from_t0():
+    time, current = exponential_start(1e-6, 1e-6)
+    figures = mixmeas.measure_startup((time, np.zeros(time.size)), (time, current), 20e-6, t0=2e-6)
+    assert figures["started_ramp"] == 0 and figures["started_zero"] == 1
+    assert figures["settle_ramp_us"] == pytest.approx((time[-1] - 2e-6) * 1e6)
+    assert figures["settle_zero_us"] == pytest.approx(1.0 + math.log(10) - 2.0, abs=0.005)
+
+
+def test_startup_garbled_record_still_fails():
+    time, current = exponential_start(1e-6, 1e-6)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError, match="zero start: samples hold NaN"):
+        mixmeas.measure_startup((time, current), (time, broken), 20e-6)
+    with pytest.raises(MeasurementError, match="not positive"):
+        mixmeas.measure_startup((time, current), (time, current), 0.0)
 
 
 # HEADROOM
@@ -516,8 +538,11 @@ def test_cli_startup_that_never_settles(tmp_path):
     write_wrdata(tmp_path / "startup_ramp.txt", {"time": time, "i(vbias)": current})
     write_wrdata(tmp_path / "startup_zero.txt", {"time": time, "i(vbias)": np.where(time > 29.95e-6, 0.0, current)})
     result = run_cli("startup", "--bias-column", "i(vbias)", "--bias-design", "20e-6", cwd=tmp_path)
-    assert_failed(result)
-    assert "zero start" in result.stderr
+    assert result.returncode == 0
+    figures = figures_from(result.stdout)
+    assert figures["started_zero"] == 0 and figures["started_ramp"] == 1
+    assert figures["settle_us"] == pytest.approx(time[-1] * 1e6, rel=1e-5)
+    assert "zero start" in result.stderr and "lower bound" in result.stderr
 
 
 # OFFSET
