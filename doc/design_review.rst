@@ -22,8 +22,9 @@ it in this project now, or why nothing does yet.
      - high
      - Losses charged on both paths, A1 = gm1 (R1 || ro1/2), C1 from the
        sizes. First-cut aim of 0 dB.
-     - ``conversion_gain_typical`` at tt on the schematic. The first-cut
-       sizes of the plan gave -3.5 dB and were changed (design notes).
+     - ``conversion_gain_typical`` at tt on the schematic, now -1.1 dB.
+       The first-cut sizes of the plan gave -3.5 dB and were changed,
+       and the longer quad for offset cost 2.3 dB (design notes).
        A1, the stage-1 pole and K2 R2 from the operating point are in the
        design notes.
    * - 2
@@ -43,8 +44,10 @@ it in this project now, or why nothing does yet.
      - high
      - Interstage coupling blocks the stage-1 imbalance. Quad budgeted as
        four devices.
-     - ``output_offset`` row, 30 fixed-seed samples at tt. The offset run
-       at ss_cold outside CI has not been run yet.
+     - ``output_offset`` row, 30 fixed-seed samples at tt. It failed at
+       -40.6 mV (3 sigma) with 0.78 um2 quad devices and passes at about
+       26 mV with 6 um / 0.26 um (design notes). The offset run at ss_cold
+       outside CI has not been run yet.
    * - 4
      - A dead bias. With no bias current the settle time, the sink margin
        and the offset all read as passing, and a ramp from all-zero nodes
@@ -52,7 +55,9 @@ it in this project now, or why nothing does yet.
      - high
      - Every bench checks the bias current against 0.5 to 2 times its
        design value (50 uA) and voids its run outside. The start-up
-       bench adds a start from the zero-current state.
+       bench adds a start from the zero-current state, and reports a
+       start that never reaches the window with the 30 us record length
+       as its settle time, so the row fails rather than goes void.
      - ``bias_startup`` at five corners, and the planted fault
        ``bias_startup_gate`` (start-up device gate on the wrong net),
        which the zero-current start catches at ss_cold. The 1 ms ramp

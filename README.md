@@ -25,10 +25,20 @@ not built, so none comes from the model.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-RESULTS
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -1.13 | -1.79 | -5.89 | 3.43 | -3.34 | met |
+| Gain spread, dB | at most 11 | 9.32 over the corners | | | | | met |
+| Supply current, mA | at most 4 at tt | 2.80 | 1.56 | 2.01 | 3.68 | 4.36 | met |
+| Sink margin, mV | at least 150 at ss_cold | 266 | 325 | 209 | 348 | 181 | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 25.9 | | | | | met |
+| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.44 | | | | | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 35.9 | | | | | not met |
+| Model IIP3 and model gain agreement | | | | | | | not built |
 
-The rows that are not met, and the parts that are not built yet, are listed
-in `signoff/pending` with their reasons.
+The noise figure is an estimate from ngspice `.noise` runs with the LO
+frozen at its peak and at its zero crossing, averaged, since ngspice has
+no periodic noise analysis. The rows that are not met, and the parts that
+are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Ports
 
