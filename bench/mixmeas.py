@@ -18,6 +18,8 @@ PERIOD_TOLERANCE = 1e-6
 BIAS_LOW = 0.5
 BIAS_HIGH = 2.0
 IM3_SLOPE_RANGE = (2.0, 4.0)
+LO_NETS = ("gates", "sum", "dif")
+FROZEN_TOLERANCE = 0.01  # of the LO peak at each net
 
 
 class MeasurementError(Exception):
@@ -298,6 +300,33 @@ def nf_dsb(nf_db_values):
     if np.any(values < 0):
         raise MeasurementError("a noise figure below 0 dB is not physical")
     return float(10.0 * math.log10(np.mean(10.0 ** (values / 10.0))))
+
+
+def frozen_lo(peak, frozen, tolerance=FROZEN_TOLERANCE, source="data"):
+    """Frozen LO levels of the peak run in mV, each checked against its LO peak.
+
+    peak and frozen hold one differential level for each of the stage-1 gates,
+    sum and dif, in that order: the LO peak from the .ac run, and the DC level
+    that the injected currents reached.
+    """
+    peak = np.asarray(peak, dtype=float)
+    frozen = np.asarray(frozen, dtype=float)
+    if peak.shape != (len(LO_NETS),) or frozen.shape != peak.shape:
+        raise MeasurementError(f"{source}: needs one row for each of {', '.join(LO_NETS)}")
+    if not (np.all(np.isfinite(peak)) and np.all(np.isfinite(frozen))):
+        raise MeasurementError(f"{source}: an LO level is not finite")
+    if not peak[0] > 0:
+        raise MeasurementError(f"{source}: LO peak at the gates is not positive")
+    if not peak[1] * peak[2] < 0:
+        raise MeasurementError(f"{source}: LO peaks at sum and dif do not have opposite signs")
+
+    figures = {}
+    for net, target, level in zip(LO_NETS, peak, frozen):
+        if abs(level - target) > tolerance * abs(target):
+            raise MeasurementError(
+                f"{source}: frozen LO at {net} is {1e3 * level:.4g} mV, not its peak of {1e3 * target:.4g} mV")
+        figures[f"lo_{net}_mv"] = 1e3 * level
+    return figures
 
 
 def measure_noise(conversion, points, start, length=500e-9, if_freq=2e6, rf_freq=2.45e9, *,
@@ -582,9 +611,13 @@ def build_parser():
         help="DSB noise figure averaged over LO operating points",
         description="DSB noise figure at each frozen LO operating point, from the files "
                     "noise_front_LABEL.txt (column inoise_spectrum) and noise_if_LABEL.txt "
-                    "(column onoise_spectrum), averaged as linear noise factors.")
+                    "(column onoise_spectrum), averaged as linear noise factors. The LO levels that "
+                    "the peak run froze at the stage-1 gates, sum and dif must match their LO peaks.")
     noise.add_argument("--file", default="noise_conversion.txt",
                        help="conversion record with the RF EMF (default: noise_conversion.txt)")
+    noise.add_argument("--lo-file", default="noise_lo.txt",
+                       help="LO peak and frozen level at the stage-1 gates, sum and dif, in columns "
+                            "peak and frozen (default: noise_lo.txt)")
     noise.add_argument("--points", nargs="+", default=["zero", "peak"],
                        help="LO operating point labels (default: zero peak)")
     noise.add_argument("--length", type=finite_float, default=500e-9,
@@ -652,6 +685,10 @@ def run(arguments):
         return measure_headroom(columns, arguments.start, arguments.length, time_column=arguments.time_column,
                                 worst_name=arguments.worst_name, source=path, **bias)
 
+    levels, levels_path = _load(arguments, arguments.lo_file)
+    lo = frozen_lo(column(levels, "peak", levels_path), column(levels, "frozen", levels_path),
+                   source=levels_path)
+
     conversion, path = _load(arguments, arguments.file)
     points = {}
     for label in arguments.points:
@@ -659,10 +696,11 @@ def run(arguments):
         baseband, baseband_path = _load(arguments, f"noise_if_{label}.txt")
         points[label] = (column(front, "inoise_spectrum", front_path),
                          column(baseband, "onoise_spectrum", baseband_path))
-    return measure_noise(conversion, points, arguments.start, arguments.length, arguments.if_freq,
-                         arguments.rf_freq, temp_c=arguments.temp, time_column=arguments.time_column,
-                         rf_column=arguments.rf_column, if_p=arguments.if_p_column,
-                         if_n=arguments.if_n_column, source=path, **bias)
+    figures = measure_noise(conversion, points, arguments.start, arguments.length, arguments.if_freq,
+                            arguments.rf_freq, temp_c=arguments.temp, time_column=arguments.time_column,
+                            rf_column=arguments.rf_column, if_p=arguments.if_p_column,
+                            if_n=arguments.if_n_column, source=path, **bias)
+    return {**figures, **lo}
 
 
 def main(argv=None):

@@ -30,7 +30,7 @@ Cloadz if_p_zero if_n_zero 2p
 + v(xzero.vb1)=0 v(xzero.xbias.s1r)=0 v(xzero.vb2)=0 v(xzero.xbias.s2r)=0
 + v(xzero.x_p)=0 v(xzero.x_n)=0 v(xzero.y_p)=0 v(xzero.y_n)=0
 + v(xzero.sum_p)=0 v(xzero.sum_n)=0 v(xzero.dif_p)=0 v(xzero.dif_n)=0
-+ v(xzero.xsum.s1p)={vdd} v(xzero.xsum.s1n)={vdd} v(xzero.xsum.d1p)={vdd} v(xzero.xsum.d1n)={vdd}
++ v(xzero.s1_p)={vdd} v(xzero.s1_n)={vdd} v(xzero.d1_p)={vdd} v(xzero.d1_n)={vdd}
 + v(xzero.out_p)={vdd} v(xzero.out_n)={vdd}
 
 * RECORD

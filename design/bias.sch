@@ -226,14 +226,14 @@ model=sg13_lv_nmos
 spiceprefix=X
 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {M11 at one tenth} -60 980 0 0 0.25 0.25 {}
+T {M11 at one fourteenth} -60 980 0 0 0.25 0.25 {}
 N 260 870 260 850 {lab=s1r}
 C {devices/lab_pin.sym} 260 850 0 0 {name=l56 sig_type=std_logic lab=s1r}
 N 260 930 260 950 {lab=vss}
 C {devices/lab_pin.sym} 260 950 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=R1R
 w=1u
-l=38u
+l=42u
 model=rppd
 body=vss
 spiceprefix=X

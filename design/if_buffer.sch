@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 20 50 0 0 {name=l10 sig_type=std_logic lab=if_p}
 N 20 0 40 0 {lab=if_p}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l11 sig_type=std_logic lab=if_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M31
-w=60u
+w=150u
 l=2u
-ng=12
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=12.9p ad=11.4p ps=75.16u pd=64.56u
+as=30p ad=28.5p ps=172u pd=161.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {l=2u for reverse short-channel
 effect (lower vth), bulk on
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 260 80 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 260 0 0 0 {name=D31
 model=isolbox
 l=12u
-w=36u
+w=90u
 spiceprefix=X}
 T {isolated p-well of M31
 NWell on vdd} 200 80 0 0 0.25 0.25 {}
@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 580 50 0 0 {name=l17 sig_type=std_logic lab=if_n}
 N 580 0 600 0 {lab=if_n}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l18 sig_type=std_logic lab=if_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 0 0 0 {name=M32
-w=60u
+w=150u
 l=2u
-ng=12
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=12.9p ad=11.4p ps=75.16u pd=64.56u
+as=30p ad=28.5p ps=172u pd=161.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to M31} 500 80 0 0 0.25 0.25 {}
 N 820 -60 820 -80 {lab=if_n}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 820 80 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 820 0 0 0 {name=D32
 model=isolbox
 l=12u
-w=36u
+w=90u
 spiceprefix=X}
 T {isolated p-well of M32
 NWell on vdd} 760 80 0 0 0.25 0.25 {}

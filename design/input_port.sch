@@ -26,25 +26,26 @@ b=0
 m=1}
 T {about 100 ohm across the pins} -60 80 0 0 0.25 0.25 {}
 T {COUPLING} 240 -160 0 0 0.4 0.4 {}
-N 300 -30 300 -50 {lab=in_p}
-C {devices/lab_pin.sym} 300 -50 0 0 {name=l9 sig_type=std_logic lab=in_p}
-N 300 30 300 50 {lab=out_p}
-C {devices/lab_pin.sym} 300 50 0 0 {name=l10 sig_type=std_logic lab=out_p}
+N 300 -30 300 -50 {lab=out_p}
+C {devices/lab_pin.sym} 300 -50 0 0 {name=l9 sig_type=std_logic lab=out_p}
+N 300 30 300 50 {lab=in_p}
+C {devices/lab_pin.sym} 300 50 0 0 {name=l10 sig_type=std_logic lab=in_p}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CP
 model=cap_cmim
-w=36u
-l=36u
+w=50u
+l=50u
 m=1
 spiceprefix=X}
-T {1.95 pF, 33 ohm at 2.45 GHz} 240 80 0 0 0.25 0.25 {}
-N 560 -30 560 -50 {lab=in_n}
-C {devices/lab_pin.sym} 560 -50 0 0 {name=l11 sig_type=std_logic lab=in_n}
-N 560 30 560 50 {lab=out_n}
-C {devices/lab_pin.sym} 560 50 0 0 {name=l12 sig_type=std_logic lab=out_n}
+T {3.75 pF, 17 ohm at 2.45 GHz
+Metal5 bottom plate on the pin} 240 80 0 0 0.25 0.25 {}
+N 560 -30 560 -50 {lab=out_n}
+C {devices/lab_pin.sym} 560 -50 0 0 {name=l11 sig_type=std_logic lab=out_n}
+N 560 30 560 50 {lab=in_n}
+C {devices/lab_pin.sym} 560 50 0 0 {name=l12 sig_type=std_logic lab=in_n}
 C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=CN
 model=cap_cmim
-w=36u
-l=36u
+w=50u
+l=50u
 m=1
 spiceprefix=X}
 T {matched to CP} 500 80 0 0 0.25 0.25 {}

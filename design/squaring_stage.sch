@@ -51,15 +51,15 @@ C {devices/lab_pin.sym} 20 350 0 0 {name=l16 sig_type=std_logic lab=tq}
 N 20 300 40 300 {lab=vss}
 C {devices/lab_pin.sym} 40 300 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M21
-w=6u
+w=7u
 l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {94 uA, overdrive 0.16 V, l=0.26u for offset} -60 380 0 0 0.25 0.25 {}
+T {94 uA, overdrive 0.15 V, l=0.26u for offset} -60 380 0 0 0.25 0.25 {}
 N 280 270 280 250 {lab=out_n}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l18 sig_type=std_logic lab=out_n}
 N 240 300 220 300 {lab=sum_n}
@@ -69,13 +69,13 @@ C {devices/lab_pin.sym} 280 350 0 0 {name=l20 sig_type=std_logic lab=tq}
 N 280 300 300 300 {lab=vss}
 C {devices/lab_pin.sym} 300 300 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=M22
-w=6u
+w=7u
 l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to M21} 200 380 0 0 0.25 0.25 {}
 N 540 270 540 250 {lab=out_p}
@@ -87,13 +87,13 @@ C {devices/lab_pin.sym} 540 350 0 0 {name=l24 sig_type=std_logic lab=tq}
 N 540 300 560 300 {lab=vss}
 C {devices/lab_pin.sym} 560 300 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 300 0 0 {name=M23
-w=6u
+w=7u
 l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to M21} 460 380 0 0 0.25 0.25 {}
 N 800 270 800 250 {lab=out_p}
@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 800 350 0 0 {name=l28 sig_type=std_logic lab=tq}
 N 800 300 820 300 {lab=vss}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=M24
-w=6u
+w=7u
 l=0.26u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+as=2.38p ad=1.33p ps=15.36u pd=7.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {matched to M21} 720 380 0 0 0.25 0.25 {}
 T {TAIL} -60 490 0 0 0.4 0.4 {}

@@ -439,6 +439,37 @@ def test_noise_rejects_bad_values(values):
         mixmeas.nf_dsb(values)
 
 
+LO_PEAK = (0.096, 0.156, -0.156)
+
+
+def test_frozen_lo_levels_in_millivolts():
+    figures = mixmeas.frozen_lo(LO_PEAK, (0.0962, 0.1555, -0.1565))
+    assert figures == pytest.approx({"lo_gates_mv": 96.2, "lo_sum_mv": 155.5, "lo_dif_mv": -156.5}, abs=1e-9)
+
+
+@pytest.mark.parametrize("frozen, message", [
+    ((0.096, 0.078, -0.156), "sum"),
+    ((0.096, 0.156, 0.156), "dif"),
+    ((0.192, 0.156, -0.156), "gates"),
+    ((0.096, 0.0, 0.0), "sum"),
+])
+def test_frozen_lo_rejects_a_level_off_its_peak(frozen, message):
+    with pytest.raises(MeasurementError, match=message):
+        mixmeas.frozen_lo(LO_PEAK, frozen)
+
+
+@pytest.mark.parametrize("peak, frozen", [
+    ((0.096, 0.156, 0.156), (0.096, 0.156, 0.156)),
+    ((-0.096, 0.156, -0.156), (-0.096, 0.156, -0.156)),
+    ((0.096, 0.156), (0.096, 0.156)),
+    (LO_PEAK, (0.096, 0.156)),
+    (LO_PEAK, (0.096, float("nan"), -0.156)),
+])
+def test_frozen_lo_rejects_bad_records(peak, frozen):
+    with pytest.raises(MeasurementError):
+        mixmeas.frozen_lo(peak, frozen)
+
+
 # COMMAND LINE
 
 def headroom_file(folder, bias=20e-6):
@@ -460,8 +491,10 @@ def test_cli_headroom_from_signoff_dir(tmp_path):
                                                         abs=0.3)
 
 
-def noise_files(folder, gain=0.5, front=(10.0, 20.0), baseband=(5.0, 5.0), temp_c=27.0, bias=50e-6):
+def noise_files(folder, gain=0.5, front=(10.0, 20.0), baseband=(5.0, 5.0), temp_c=27.0, bias=50e-6,
+                frozen=LO_PEAK):
     """Records whose noise factors are known: front and baseband terms for the zero and peak points."""
+    write_wrdata(folder / "noise_lo.txt", {"peak": np.array(LO_PEAK), "frozen": np.array(frozen)})
     time = np.arange(0.0, 701e-9, 20e-12)
     write_wrdata(folder / "noise_conversion.txt", {
         "time": time,
@@ -493,6 +526,9 @@ def test_cli_noise_known_factors(tmp_path):
     assert figures["nf_zero_db"] == pytest.approx(10 * math.log10(15), abs=0.01)
     assert figures["nf_peak_db"] == pytest.approx(10 * math.log10(25), abs=0.01)
     assert figures["nf_dsb_db"] == pytest.approx(10 * math.log10(20), abs=0.01)
+    assert figures["lo_gates_mv"] == pytest.approx(96.0, abs=0.01)
+    assert figures["lo_sum_mv"] == pytest.approx(156.0, abs=0.01)
+    assert figures["lo_dif_mv"] == pytest.approx(-156.0, abs=0.01)
 
 
 def test_cli_noise_takes_the_temperature_from_signoff(tmp_path):
@@ -509,14 +545,20 @@ def test_noise_baseband_term_follows_the_gain(tmp_path):
     assert figures["nf_zero_db"] == pytest.approx(10 * math.log10(30), abs=0.01)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "front_below_source", "dead_bias", "no_temp"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "front_below_source", "dead_bias", "no_temp",
+                                    "lo_missing", "lo_garbled", "quad_not_frozen"])
 def test_cli_noise_failures(tmp_path, damage):
     noise_files(tmp_path, front=(0.5, 20.0) if damage == "front_below_source" else (10.0, 20.0),
-                bias=1e-9 if damage == "dead_bias" else 50e-6)
+                bias=1e-9 if damage == "dead_bias" else 50e-6,
+                frozen=(0.096, 0.0, 0.0) if damage == "quad_not_frozen" else LO_PEAK)
     if damage == "missing":
         (tmp_path / "noise_if_peak.txt").unlink()
     if damage == "garbled":
         (tmp_path / "noise_front_peak.txt").write_text(" frequency inoise_spectrum\n 2.446e9 x\n 2.45e9 1e-9\n")
+    if damage == "lo_missing":
+        (tmp_path / "noise_lo.txt").unlink()
+    if damage == "lo_garbled":
+        (tmp_path / "noise_lo.txt").write_text(" peak frozen\n 0.096 0.096\n 0.156 --\n -0.156 -0.156\n")
     arguments = NOISE_ARGUMENTS if damage == "no_temp" else [*NOISE_ARGUMENTS, "--temp", "27"]
     assert_failed(run_cli(*arguments, cwd=tmp_path))
 
