@@ -22,10 +22,13 @@ let ibias = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 meas tran ibias_final avg ibias from=1.03m to=1.05m
 let threshold = 0.9 * ibias_final
 meas tran start_at when ibias=threshold cross=last
-let settle_after_ramp = (start_at - 1m) * 1e6
+* A bias that tracks the ramp settles before the supply does, which counts
+* as no delay after the ramp.
+let start_us = start_at * 1e6
+let lag = (start_at - 1m) * 1e6
+let settle_after_ramp = (lag + abs(lag)) / 2
 let final_ua = ibias_final * 1e6
-print final_ua
-print settle_after_ramp
+print final_ua start_us settle_after_ramp
 set wr_singlescale
 set wr_vecnames
 wrdata startup_slow.txt ibias

@@ -16,26 +16,76 @@ C {devices/iopin.sym} -300 -60 0 0 {name=p9 lab=vss}
 T {PORTS} -560 -360 0 0 0.4 0.4 {}
 T {LOADS} -60 -160 0 0 0.4 0.4 {}
 N 130 -30 130 -50 {lab=vdd}
-C {devices/lab_pin.sym} 130 -50 0 0 {name=l10 sig_type=std_logic lab=vdd}
-N 130 30 130 50 {lab=out_p}
-C {devices/lab_pin.sym} 130 50 0 0 {name=l11 sig_type=std_logic lab=out_p}
-C {sg13g2_pr/rppd.sym} 130 0 0 0 {name=R2P
-w=1u
-l=7u
-model=rppd
+C {devices/lab_pin.sym} 130 -50 0 0 {name=l100 sig_type=std_logic lab=vdd}
+N 130 30 130 50 {lab=out_p_1}
+C {devices/lab_pin.sym} 130 50 0 0 {name=l101 sig_type=std_logic lab=out_p_1}
+C {sg13g2_pr/rsil.sym} 130 0 0 0 {name=R2PA
+w=0.5u
+l=45.33u
+model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {1.8 kohm, sink margin at ss_hot} 70 80 0 0 0.25 0.25 {}
+N 230 -30 230 -50 {lab=out_p_1}
+C {devices/lab_pin.sym} 230 -50 0 0 {name=l102 sig_type=std_logic lab=out_p_1}
+N 230 30 230 50 {lab=out_p_2}
+C {devices/lab_pin.sym} 230 50 0 0 {name=l103 sig_type=std_logic lab=out_p_2}
+C {sg13g2_pr/rsil.sym} 230 0 0 0 {name=R2PB
+w=0.5u
+l=45.33u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 330 -30 330 -50 {lab=out_p_2}
+C {devices/lab_pin.sym} 330 -50 0 0 {name=l104 sig_type=std_logic lab=out_p_2}
+N 330 30 330 50 {lab=out_p}
+C {devices/lab_pin.sym} 330 50 0 0 {name=l105 sig_type=std_logic lab=out_p}
+C {sg13g2_pr/rsil.sym} 330 0 0 0 {name=R2PC
+w=0.5u
+l=45.33u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {1.8 kohm in three segments, sink margin
+at ss_hot; silicided poly, +3100 ppm/K,
+tracks the quad's mobility over temperature} 70 80 0 0 0.25 0.25 {}
 N 650 -30 650 -50 {lab=vdd}
-C {devices/lab_pin.sym} 650 -50 0 0 {name=l12 sig_type=std_logic lab=vdd}
-N 650 30 650 50 {lab=out_n}
-C {devices/lab_pin.sym} 650 50 0 0 {name=l13 sig_type=std_logic lab=out_n}
-C {sg13g2_pr/rppd.sym} 650 0 0 0 {name=R2N
-w=1u
-l=7u
-model=rppd
+C {devices/lab_pin.sym} 650 -50 0 0 {name=l106 sig_type=std_logic lab=vdd}
+N 650 30 650 50 {lab=out_n_1}
+C {devices/lab_pin.sym} 650 50 0 0 {name=l107 sig_type=std_logic lab=out_n_1}
+C {sg13g2_pr/rsil.sym} 650 0 0 0 {name=R2NA
+w=0.5u
+l=45.33u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 750 -30 750 -50 {lab=out_n_1}
+C {devices/lab_pin.sym} 750 -50 0 0 {name=l108 sig_type=std_logic lab=out_n_1}
+N 750 30 750 50 {lab=out_n_2}
+C {devices/lab_pin.sym} 750 50 0 0 {name=l109 sig_type=std_logic lab=out_n_2}
+C {sg13g2_pr/rsil.sym} 750 0 0 0 {name=R2NB
+w=0.5u
+l=45.33u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 850 -30 850 -50 {lab=out_n_2}
+C {devices/lab_pin.sym} 850 -50 0 0 {name=l110 sig_type=std_logic lab=out_n_2}
+N 850 30 850 50 {lab=out_n}
+C {devices/lab_pin.sym} 850 50 0 0 {name=l111 sig_type=std_logic lab=out_n}
+C {sg13g2_pr/rsil.sym} 850 0 0 0 {name=R2NC
+w=0.5u
+l=45.33u
+model=rsil
 body=vss
 spiceprefix=X
 b=0

@@ -1,16 +1,22 @@
 Design notes
 ============
 
-These notes keep the operating point of the first cut and every design
-failure met on the way, with its cause and fix. Figures come from the
-schematic (``build/netlist`` cells with the estimated wire loads of
-``netlist/quevix.spice``) unless a line says otherwise. Runs named
-``signoff sim`` are ``signoff sim signoff/quevix.toml BENCH --corner C``.
+These notes keep the operating point of the first cut, the changes made to
+draw and extract the multiplier stages, and every design failure met on the
+way, with its cause and fix. Each table says whether its figures come from
+the schematic (``build/netlist`` cells with the estimated wire loads of
+``netlist/quevix.spice``) or from the extracted core (the summing and
+squaring stages from their layouts, capacitance only, fingers joined by
+``layout/merge_fingers.py``). Runs named ``signoff sim`` are
+``signoff sim signoff/quevix.toml BENCH --corner C``. Trial runs were made
+in scratch copies of the project, with the sizes of the row edited in the
+netlisted cells.
 
-Operating point at tt
----------------------
+Operating point at tt (first cut)
+---------------------------------
 
-Taken from an ngspice ``.op`` and ``.ac`` of the whole top at tt (1.2 V,
+These rows belong to the first cut, before the changes described under
+"Drain loads and the gain at tt". Taken from an ngspice ``.op`` and ``.ac`` of the whole top at tt (1.2 V,
 27 C) with RF and LO sources at rest. The plan's estimates are beside them.
 The quad rows were taken again with the 0.26 um quad; the other rows come
 from the 0.13 um quad, which loads the stage-1 drains a little less.
@@ -208,6 +214,255 @@ Bias current over the corners
    The constant-gm bias gives 30 uA at ss_cold and 75 uA at ff_hot, from
    the 50 uA design value. Both lie inside the 0.5 to 2 window that every
    bench checks, but ss_cold is only 20 % above its lower edge.
+
+Partition of the multiplier
+---------------------------
+
+The coupling capacitors and the quad-gate resistors moved out of
+``summing_stage`` into a leaf cell of their own, ``interstage``, which stays
+a schematic. The summing stage now holds the eight pair devices, the four
+tails and the four R1, and the squaring stage the quad, its tail and the two
+R2. The wire loads of the top were regrouped at the same time, so that each
+group holds only wiring inside its own cell, or routes that stay when the
+cell beside it is drawn. The new nets s1_p, s1_n, d1_p and d1_n got 20 fF
+each (10 fF of drain wiring inside the array and 10 fF of route to the MIM
+top plates), and sum and dif got the Metal5 bottom plates of the coupling
+capacitors. The two drawn groups have since left the top, and their wiring
+comes from the extracted netlists.
+
+Drain loads and the gain at tt
+------------------------------
+
+Each fF on a stage-1 drain costs about 0.08 dB, because the drain pole near
+4 GHz sits on both the RF and the LO path. The table gives the conversion
+gain at tt, ``signoff sim`` conversion, in scratch copies with the sizes
+changed in the netlisted cells. Every row from the second on carries the
+20 fF estimates on the drains. IS1 is the current of each stage-1 tail
+(454 uA in the first cut), and R1 keeps its 0.42 V drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at tt (dB)
+     - Supply (mA)
+   * - landed first cut, no load on the drains
+     - -1.13
+     - 2.80
+   * - partition, 20 fF on each drain, gate routes
+     - -3.03
+     - 2.80
+   * - stage-1 devices as ng=12 (two slots of six fingers)
+     - -3.08
+     - 2.80
+   * - IS1 times 1.25, 36 um devices
+     - -2.32
+     - 3.25
+   * - IS1 times 1.4, 30 um devices
+     - -2.26
+     - 3.49
+   * - IS1 times 1.4, 36 um devices
+     - -2.07
+     - 3.51
+   * - IS1 times 1.4, 42 um devices
+     - -1.99
+     - 3.54
+   * - IS1 times 1.4, 54 um devices
+     - -2.04
+     - 3.57
+   * - IS1 times 1.6, 42 um devices
+     - -1.73
+     - 3.88
+   * - IS1 times 1.4 and 42 um, input capacitors 50 um (3.75 pF)
+     - -1.38
+     - 3.54
+   * - IS1 times 1.4 and 42 um, interstage capacitors 25 um (0.94 pF)
+     - -1.59
+     - 3.54
+   * - IS1 times 1.4 and 42 um, quad devices 7 um
+     - -1.15
+     - 3.54
+   * - all three of the above
+     - -0.13
+     - 3.54
+   * - and every nbias mirror at l=0.26 um, for the crossings
+     - -0.78
+     - 3.40
+   * - and, instead, followers 150 um and vb1 replica resistor 42 um
+     - +0.28
+     - 3.59
+   * - and every nbias mirror 1.5 times wider as well
+     - -0.50
+     - 3.35
+   * - kept, with the MIM bottom plates on the pins and the quad gates
+     - +0.11
+     - 3.59
+
+More current helps only while the devices grow with it, because the drain
+capacitance is mostly wiring and the quad's gate. Wider devices at the same
+current pay for their junctions. The input and interstage capacitors were
+the cheapest gain, since they lose less signal to the gate loads behind
+them. The input capacitors now put their Metal5 bottom plate on the pin,
+where about 20 fF to substrate is harmless, and not on the stage-1 gate.
+
+The kept sizes are: stage-1 devices 42 um / 0.13 um with ng=12, tails
+84 um / 0.5 um (14:1 off nbias, about 640 uA each), R1 2 um by 4.9 um, quad
+7 um / 0.26 um, followers 150 um / 2 um, and the vb1 replica resistor
+42 um long. The supply current at tt is 3.59 mA.
+
+The quad at 7 um was checked for offset (30 samples at tt, sigma 8.6 mV,
+``signoff sim`` offset in a scratch copy) and for its smallest overdrive at
+the LO peak (8.9 mV at ss_cold and 7.9 mV at ss, 1.32 V, -40 C with high-R
+passives, ``signoff/margins.toml``).
+
+Crossings of the ranges
+-----------------------
+
+The five locked corners pair slow devices with high-resistance passives and
+fast with low. The crossings below pair them the other way, or put fast or
+typical devices at 1.08 V and 85 C. The landed figures are schematic runs
+of the first cut. The new figures come from ``signoff/crossings.toml``
+(extracted core) and ``signoff/margins.toml`` (schematic margins), both run
+by CI, and are given in the results section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Landed gain (dB)
+     - Landed sink margin (mV)
+     - Landed tail margin (mV)
+   * - ss_hot_lowr: ss, 1.08 V, 85 C, low-R passives
+     - -7.79
+     - 187
+     - -3.4
+   * - ff_hot_low: ff, 1.08 V, 85 C, low-R passives
+     - -5.74
+     - 111
+     - 25
+   * - tt_hot_low: tt, 1.08 V, 85 C
+     - -5.61
+     - 158
+     - 19
+   * - ff_cold_highr: ff, 1.32 V, -40 C, high-R passives
+     - +5.09
+     - 378
+     - 126
+   * - ss_cold_high: ss, 1.32 V, -40 C, high-R passives
+     - +2.70
+     - 433
+     - 91
+
+Two rows failed there. The follower sinks lost their margin at ff_hot_low,
+and the stage-1 tails left saturation at ss_hot_lowr. Lower-vdsat mirrors
+were tried first, as every nbias mirror at l=0.26 um and as every mirror
+1.5 times wider, and both cost 0.6 to 1.2 dB of gain at tt (table above),
+because the shorter mirrors lose current to their lower output resistance
+and the wider tails load the pairs' sources. The fix kept was cheaper. The
+followers went from 60 um to 150 um, which cuts their overdrive and lifts
+each sink's drain by about 90 mV. The vb1 replica resistor went from 38 um
+to 42 um, which lifts the stage-1 tail voltage by about 25 mV and leaves vb1
+at least 317 mV below vdd.
+
+Gain spread at the crossings
+----------------------------
+
+K2 R2 goes with mobility times the sheet resistance of the load, because
+the bias holds gm1 R1 but not the quad. Mobility falls about 1.9 times from
+-40 C to 85 C, and rppd moves about 10 % each way with its own process
+corner. Fast devices with high-R passives at -40 C therefore meet slow
+devices with low-R passives at 85 C at a span of 12.3 dB (extracted core
+with rppd loads, ``signoff sim signoff/crossings.toml conversion``), against
+11 dB. A load whose resistance rises with temperature cancels the mobility
+term, and the kit's silicided poly (rsil) rises by 3100 ppm/K against
+170 ppm/K for rppd. The attempts below are ``signoff sim --schematic`` runs
+at the two extreme crossings and at tt, without the wiring of the drawn
+cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff_cold_highr (dB)
+     - ss_hot_lowr (dB)
+     - Span (dB)
+     - tt (dB)
+   * - rppd loads, as landed
+     - 6.68
+     - -5.66
+     - 12.34
+     - 0.72
+   * - 1: R2 with 30 % of its resistance in rsil
+     - 6.35
+     - -5.43
+     - 11.78
+     - 0.71
+   * - 2: R1 with 20 % of its resistance in rsil
+     - 6.09
+     - -5.80
+     - 11.89
+     - 0.37
+   * - 3: both, R2 with 60 % in rsil
+     - 5.37
+     - -5.40
+     - 10.76
+     - 0.33
+   * - 4: R2 with 90 % in rsil
+     - 5.16
+     - -5.37
+     - 10.53
+     - 0.32
+   * - kept: R2 wholly rsil, 0.5 um by 136 um
+     - 4.89
+     - -5.44
+     - 10.32
+     - 0.19
+
+Silicided poly in R1 costs gain at every corner, because its capacitance
+sits on the stage-1 drains. In R2 it sits on the IF outputs, where it does
+no harm. The kept R2 is drawn as three series segments of 45.3 um, which
+the schematic shows as three devices each. Its larger drop at 85 C still
+leaves each sink 188 mV or more at every corner and crossing.
+
+Extraction
+----------
+
+Magic extracts one transistor per finger. The kit's model divides the outer
+fringe capacitance by ng, so a finger simulated alone carries the fringe of
+a whole device, 0.64 fF more gate-drain overlap for each 3.5 um finger of a
+stage-1 device. A single-device ngspice check of one 42 um device against
+its twelve fingers gave the same drain current and gm, and a gate-drain
+overlap of 12.5 fF against 20.2 fF. With fingers as extracted, the stage-1
+gain at tt read 3.91 dB against 4.39 dB (``stage1`` bench), the conversion
+gain at tt read -0.65 dB against +0.52 dB (rppd loads), and one conversion
+run took 9.6 minutes against 1.8. ``layout/merge_fingers.py`` therefore
+joins the fingers of each device into one transistor with ng fingers, as
+the schematic and the kit's model have them, sums their junctions and keeps
+every extracted capacitor, and every configuration simulates that netlist.
+
+The extracted wiring on the stage-1 drains is 16.4 to 17.2 fF a net, against
+the 10 fF that the top had estimated inside the cell, and 12 to 16 fF on the
+gate nets against 15 fF. Half of each drain's wiring couples to the tail
+nets of the pairs, which sit near ground for the differential signal.
+
+Noise measurement
+-----------------
+
+The peak run of the noise bench now freezes the LO at the quad gates as well
+as at the stage-1 gates, by DC currents into the quad-gate bias resistors,
+each stage at its own LO peak. On the first cut this moved the DSB noise
+figure from 35.85 dB to 36.01 dB (``signoff sim`` noise at tt on the landed
+revision), and the IF noise at 1.9 MHz from 50.82 nV per root hertz at both
+points to 50.82 and 52.69 nV per root hertz.
+
+Slow supply ramp
+----------------
+
+``make ramp`` ramps the supply over 1 ms (``bench/startup_slow.sp``) at tt,
+ss_cold and ss_hot, on the extracted core. The bias current follows the
+supply and stays above 90 % of its final value from 930 us at tt, 947 us at
+ss_cold and 940 us at ss_hot, before the ramp ends, so the settle time after
+the ramp is zero at all three.
 
 Results over the corners
 ------------------------

@@ -99,3 +99,117 @@ it in this project now, or why nothing does yet.
        zero-current start stays dead at ss_cold (below 0.1 pA after 30 us), and
        the row fails there. At tt and ff_hot the loop still leaves the zero
        state through leakage, within about 1 us at tt.
+
+Drawn-core stage
+----------------
+
+The plan was reviewed again before the multiplier stages were drawn, with the
+first cut's netlists and runs at hand, by hand calculation and by runs of the
+landed revision at the crossings of the ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Crossings at low supply. Fast devices at 1.08 V and 85 C with
+       low-R passives left each follower sink 111 mV against 150 mV. Slow
+       devices there put the stage-1 tails 3.4 mV inside triode.
+     - high
+     - Followers widened to 150 um, which lowers their overdrive and lifts
+       the sinks' drain by about 90 mV. The vb1 replica resistor went from
+       38 um to 42 um, which lifts the stage-1 tail voltage. Lower-vdsat
+       nbias mirrors (l=0.26 um, or every mirror 1.5 times wider) were
+       tried and cost 0.6 to 1.2 dB of gain (design notes).
+     - ``signoff/crossings.toml`` (sink and vb1 rows at five crossings,
+       extracted core) and ``signoff/margins.toml`` (tail, pair and quad
+       margins at the locked corners and the crossings), both run by CI.
+   * - 10
+     - Gain spread at the crossings. Fast devices with high-R passives at
+       -40 C against slow devices with low-R passives at 85 C span 12.9 dB
+       against 11 dB, because K2 R2 goes with mobility times rppd sheet
+       resistance.
+     - medium
+     - Analysed, and three attempts made with silicided poly in the loads
+       to cancel the mobility drift. None kept every row (design notes).
+     - The goal ``crossing_gain_spread_db`` in ``signoff/crossings.toml``,
+       listed in ``signoff/pending`` while it misses.
+   * - 11
+     - Noise peak run. The frozen LO entered as DC at the stage-1 gates
+       and was blocked by the interstage capacitors, so both runs held the
+       quad at its zero crossing.
+     - medium
+     - The peak run injects DC at the quad gates as well, each stage at
+       its own LO peak, and the bench writes the frozen levels, which the
+       measurement checks against the peaks.
+     - ``noise`` bench and its measurement tests (a factor of 2, a swapped
+       sign and an unfrozen quad all fail).
+   * - 12
+     - Extracted gain at tt. The stage-1 drains carried no wire load, and
+       each fF there costs about 0.08 dB. With 20 fF on each drain the gain
+       at tt fell from -1.13 dB to -3.03 dB.
+     - high
+     - Estimated drain loads in the top, then stage-1 current up 1.4
+       times at the same current density, larger input and interstage
+       capacitors, a 7 um quad and wider followers. The drains leave the
+       array on minimum-width Metal2 through a channel between the rows.
+     - ``conversion_gain_typical`` on the extracted core, and the
+       block rows ``stage1_gain_typical`` and ``quad_slope_typical``.
+   * - 13
+     - Wire-load groups after the partition. The sum and dif loads sat in
+       the summing stage's group, so drawing that stage would have dropped
+       loads that lie outside it.
+     - high
+     - Each group of the top holds only wiring inside its own cell, or
+       routes that stay when the cell beside them is drawn. The two drawn
+       groups have left the top.
+     - ``netlist/quevix.spice``; conversion at tt before and after the
+       regrouping (design notes).
+   * - 14
+     - Dummies in LVS. A dummy gate against a drain strip is a real
+       device on a signal net.
+     - medium
+     - Every dummy sits on its own diffusion with all terminals on vss.
+     - ``lvs`` of both analog configurations.
+   * - 15
+     - A layout fault that nothing catches. A wrong but matching
+       centroid order moves no figure.
+     - medium
+     - The planted layout fault wires the lower pair row's drains as the
+       upper row's, which LVS catches.
+     - ``[[fault]]`` in ``signoff/summing_stage.toml``.
+   * - 16
+     - The layout script takes its connectivity from the netlisted
+       schematic, so LVS checks the script, never the schematic. A wiring
+       slip in the schematic reaches the layout unseen.
+     - medium
+     - The planted schematic fault rebuilds layout and extraction before
+       the conversion row is run.
+     - ``[[fault]]`` ``pair_d_uncrossed`` in ``signoff/quevix.toml``
+       (build ``make netlist layout extract``).
+   * - 17
+     - Device probes on extracted cells. Magic renumbers the devices, so a
+       bench that probes ``xsum.xmta`` fails on the extracted core.
+     - medium
+     - Device margins inside the drawn cells are judged on their
+       schematics, in a configuration of their own. DC margins do not
+       depend on wiring capacitance.
+     - ``signoff/margins.toml``.
+   * - 18
+     - Finger-by-finger simulation. Magic extracts one transistor per
+       finger, and the kit's model divides its outer fringe capacitance by
+       ng, so each finger carries a whole device's fringe. The extracted
+       stage-1 gain read 0.48 dB low against the same layout simulated as
+       multi-finger devices, and one conversion run took 9.6 minutes.
+     - medium
+     - ``layout/merge_fingers.py`` joins the fingers of each device into
+       one transistor with ng fingers, as the schematic has them, and
+       keeps every extracted capacitor. The finger-by-finger figure is
+       recorded beside it.
+     - The extracted rows of every configuration; the script's tests.
+

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import sys
@@ -29,7 +30,9 @@ GATE_TRACK = 0.30
 THIN_TRACK = 0.20
 VIA = 0.19
 STRAP = 0.21      # Metal1 under a Via1, or a line with vias, at its narrow side
-RES_GAP = 1.00    # rppd body to body, and rppd to tie
+RES_GAP = 1.00    # resistor body to body, and resistor to tie
+FOLD = 46.0       # longest straight resistor segment
+SEGMENT_GAP = 2.0
 
 
 def snap(value):
@@ -139,6 +142,51 @@ class Sheet:
         self.finish_ties()
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+
+# RESISTOR GEOMETRY
+
+def load_device(devices, name):
+    """A load by name, or the series chain NAMEA, NAMEB, ... that the schematic splits it into."""
+    if name in devices:
+        return devices[name]
+    chain = [devices[key] for key in sorted(devices) if re.fullmatch(re.escape(name) + r"[A-Z]", key)]
+    if not chain:
+        raise SystemExit(f"draw.py: no load {name}")
+    ends = [net for net in chain[0]["nets"][:2] + chain[-1]["nets"][:2]
+            if sum(net in device["nets"][:2] for device in chain) == 1]
+    return {**chain[0], "nets": ends + chain[0]["nets"][2:], "l": sum(device["l"] for device in chain),
+            "segments": len(chain)}
+
+
+def resistor_outline(device):
+    """PCell parameters, body box and the two end heads of a load, placed at the origin.
+
+    A load that the schematic splits into segments, or one longer than FOLD,
+    is drawn as an odd number of equal segments in series, so that its ends
+    stay at the bottom and the top.
+    """
+    segments = device.get("segments") or max(1, math.ceil(device["l"] / FOLD))
+    if segments % 2 == 0:
+        raise SystemExit("draw.py: a folded load needs an odd number of segments")
+    params = {"w": f"{device['w']:.4f}u", "l": f"{device['l'] / segments:.4f}u", "b": str(device.get("b", 0))}
+    if segments > 1:
+        params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing=f"{SEGMENT_GAP}u")
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    scratch.technology_name = "sg13g2"
+    cell = scratch.create_cell(device["model"], "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"draw.py: the kit has no PCell {device['model']}")
+    body = cell.dbbox_per_layer(scratch.layer(*LAYERS["GatPoly"]))
+
+    # the bridges between segments are wider than a single head
+    heads = [shape.dbbox() for shape in cell.shapes(scratch.layer(*LAYERS["Metal1"])).each()]
+    narrow = min(box.width() for box in heads)
+    heads = [box for box in heads if box.width() < narrow + 0.01]
+    low = min(heads, key=lambda box: (box.center().y, box.center().x))
+    high = max(heads, key=lambda box: (box.center().y, box.center().x))
+    return params, body, low, high
 
 
 # TRANSISTOR SLOT
@@ -280,7 +328,8 @@ def draw_stage(cell, rows, tails, loads, drain_order):
                   "so one outer strip of each slot is a drain", file=sys.stderr)
     array_w = row_width(devices, row_1, count)
     tail_w = row_width(devices, tails, count)
-    res_w = devices[loads[0]]["w"]
+    res_params, res_body, res_low, res_high = resistor_outline(load_device(devices, loads[0]))
+    res_w = res_body.width()
     res_pitch = res_w + RES_GAP
     load_w = 2 * RES_GAP + (len(loads) + 2) * res_pitch - RES_GAP
     gate_x = [-(0.6 + k * GATE_PITCH) for k in range(len(both))]
@@ -306,9 +355,8 @@ def draw_stage(cell, rows, tails, loads, drain_order):
     channel = [snap(row_2_y + wf + 0.91 + k * DRAIN_PITCH) for k in range(len(drain_order))]
     row_1_y = channel[-1] + 0.91
     gate_tracks_1 = [snap(row_1_y + wf + 0.89 + k * GATE_PITCH) for k in range(len(gates_1))]
-    res_y = channel[-1] + 0.5 + 0.43
-    res_l = devices[loads[0]]["l"]
-    top = max(gate_tracks_1[-1] + 0.45, res_y + res_l + 0.61 + RES_GAP)
+    res_y = channel[-1] + 0.5 - res_low.bottom
+    top = max(gate_tracks_1[-1] + 0.45, res_y + res_high.top + 0.60 + RES_GAP)
 
     # SUBSTRATE TIES
     # ring around the tails, ring around the pairs and loads, a strip between pairs and loads
@@ -379,23 +427,31 @@ def draw_stage(cell, rows, tails, loads, drain_order):
     # LOADS
     # matching: loads side by side in one row, a shorted dummy at each end
     spots = [res_x + k * res_pitch for k in range(len(loads) + 2)]
+    # a folded resistor keeps its ends at the bottom and the top, on different legs
+    low = (res_y + res_low.bottom, res_y + res_low.top)
+    high = (res_y + res_high.bottom, res_y + res_high.top)
+    shift = -res_body.left
     for k, x in enumerate(spots):
-        sheet.pcell("rppd", {"w": f"{res_w:.4f}u", "l": f"{res_l:.4f}u", "b": "0"}, x, res_y)
-        low = (res_y - 0.43, res_y - 0.13)
-        high = (res_y + res_l + 0.13, res_y + res_l + 0.43)
+        sheet.pcell(load_device(devices, loads[0])["model"], res_params, x + shift, res_y)
+        low_x = x + shift + res_low.center().x
+        high_x = x + shift + res_high.center().x
         if k in (0, len(spots) - 1):
             toward = strip_x + TIE / 2 if k == 0 else pair_right - TIE / 2
-            for y1, y2 in (low, high):
-                sheet.box("Metal1", toward, y1, x + res_w / 2, y2)
+            for (y1, y2), head_x in ((low, low_x), (high, high_x)):
+                sheet.box("Metal1", toward, y1, head_x, y2)
             continue
-        name = loads[k - 1]
-        terminals = devices[name]["nets"][:2]
+        terminals = load_device(devices, loads[k - 1])["nets"][:2]
         drain = next(net for net in terminals if net in drain_order)
         level = channel[drain_order.index(drain)]
-        stub(sheet, x + res_w / 2, low[0], level)
-        reach[drain].append(x + res_w / 2)
-    sheet.box("Metal1", spots[1] + 0.02, res_y + res_l + 0.13, spots[-2] + res_w - 0.02, res_y + res_l + 0.43)
-    sheet.label("Metal1", "vdd", spots[1] + res_w / 2, res_y + res_l + 0.28)
+        stub(sheet, low_x, low[0], level)
+        reach[drain].append(low_x)
+    # vdd bar above the heads, so that it never touches a bridge between segments
+    bar = (high[1] + 0.30, high[1] + 0.60)
+    highs = [x + shift + res_high.center().x for x in spots[1:-1]]
+    for head_x in highs:
+        sheet.box("Metal1", head_x - STRAP / 2, high[0], head_x + STRAP / 2, bar[1])
+    sheet.box("Metal1", highs[0] - STRAP / 2, bar[0], highs[-1] + STRAP / 2, bar[1])
+    sheet.label("Metal1", "vdd", highs[0], (bar[0] + bar[1]) / 2)
 
     # drain channel: minimum width, nothing wide beside it, ports at the load end
     for net in drain_order:
