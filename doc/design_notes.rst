@@ -198,9 +198,11 @@ A dead start voided the start-up run instead of failing it
    20 us row. Garbled or missing records still void the run.
 
 DSB noise figure far above the stretch row
-   The noise bench gives 35.9 dB at tt against the stretch row of 18 dB.
+   The noise bench of the first cut gave 35.9 dB at tt against the stretch
+   row of 18 dB. With the peak run corrected and the sizes of this revision it
+   gives 35.0 dB on the extracted core.
    The part of the noise that arrives in the RF band at sum and dif alone
-   gives about 14.5 dB. Cause: the four 20 kohm resistors that bias the
+   gave about 14.5 dB (12.9 dB now). Cause: the four 20 kohm resistors that bias the
    quad gates from vb2 add their thermal noise (about 18 nV per root hertz
    each) at the IF itself. The coupling capacitors do not filter it at
    2 MHz, and the quad passes it straight to its outputs with a gain near
@@ -308,11 +310,12 @@ where about 20 fF to substrate is harmless, and not on the stage-1 gate.
 The kept sizes are: stage-1 devices 42 um / 0.13 um with ng=12, tails
 84 um / 0.5 um (14:1 off nbias, about 640 uA each), R1 2 um by 4.9 um, quad
 7 um / 0.26 um, followers 150 um / 2 um, and the vb1 replica resistor
-42 um long. The supply current at tt is 3.59 mA.
+42 um long. R2 later moved to silicided poly (see "Gain spread at the
+crossings"). The supply current at tt is 3.59 mA.
 
 The quad at 7 um was checked for offset (30 samples at tt, sigma 8.6 mV,
 ``signoff sim`` offset in a scratch copy) and for its smallest overdrive at
-the LO peak (8.9 mV at ss_cold and 7.9 mV at ss, 1.32 V, -40 C with high-R
+the LO peak (7.6 mV at ss_cold and 6.0 mV at ss, 1.32 V, -40 C with high-R
 passives, ``signoff/margins.toml``).
 
 Crossings of the ranges
@@ -321,9 +324,9 @@ Crossings of the ranges
 The five locked corners pair slow devices with high-resistance passives and
 fast with low. The crossings below pair them the other way, or put fast or
 typical devices at 1.08 V and 85 C. The landed figures are schematic runs
-of the first cut. The new figures come from ``signoff/crossings.toml``
-(extracted core) and ``signoff/margins.toml`` (schematic margins), both run
-by CI, and are given in the results section.
+of the first cut. The figures of this revision come from
+``signoff/crossings.toml`` (extracted core) and ``signoff/margins.toml``
+(schematic margins), both run by CI, and are given in the results section.
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +424,12 @@ cells.
 Silicided poly in R1 costs gain at every corner, because its capacitance
 sits on the stage-1 drains. In R2 it sits on the IF outputs, where it does
 no harm. The kept R2 is drawn as three series segments of 45.3 um, which
-the schematic shows as three devices each. Its larger drop at 85 C still
-leaves each sink 188 mV or more at every corner and crossing.
+the schematic shows as three devices each. On the extracted core the span
+over the crossings is 10.4 dB (5.30 dB at ff_cold_highr, -5.05 dB at
+ss_hot_lowr, ``signoff run signoff/crossings.toml``), and over the locked
+corners 6.8 dB. The cost is a larger R2 drop at 85 C, which leaves the
+sinks 157 mV at ff_hot_low against the project's 150 mV, the smallest
+sink margin anywhere.
 
 Extraction
 ----------
@@ -464,11 +471,34 @@ supply and stays above 90 % of its final value from 930 us at tt, 947 us at
 ss_cold and 940 us at ss_hot, before the ramp ends, so the settle time after
 the ramp is zero at all three.
 
+Offset and bias at ss_cold
+--------------------------
+
+``make offset-ss-cold`` runs the 30 fixed-seed offset samples at ss_cold on
+the extracted core. One sample (18) was voided, because its bias reference
+current of 24.3 uA lies below the 25 uA edge of the window that every bench
+applies. The other 29 give a mean of 1.4 mV and a sigma of 4.7 mV, so
+about 15.4 mV at 3 sigma against 40 mV. The bias current over the 30
+samples has a mean of 31.0 uA and a sigma of 3.6 uA (11.7 %).
+
+Bias current below its window at ss_cold with mismatch
+   Cause: the beta multiplier sets its current through a 46 mV drop on Rb
+   at ss_cold, and the threshold mismatch of MREF (6 um / 0.13 um) and MK
+   (24 um / 0.13 um) is about 5 mV, which moves the current by twice its
+   share of that drop. Tried: MREF and MK at 12 um / 0.26 um and
+   48 um / 0.26 um, which halves their threshold mismatch. The nominal
+   current at ss_cold fell to 18 uA, below the window, so both the
+   conversion and the start-up runs there were refused (scratch-copy
+   ``signoff sim`` conversion and startup), and the change was not kept. The finding is listed in
+   ``signoff/pending``.
+
 Results over the corners
 ------------------------
 
-From the whole ``signoff run signoff/quevix.toml`` of this revision, on the
-schematic.
+From the whole ``signoff run signoff/quevix.toml`` of this revision (commit
+"R2 in silicided poly ..."), on the extracted core: the summing and
+squaring stages from their layouts, the input ports, interstage, bias and
+IF buffer as schematics with the estimated wire loads of the top.
 
 .. list-table::
    :header-rows: 1
@@ -480,17 +510,17 @@ schematic.
      - ff_cold
      - ff_hot
    * - Conversion gain (dB)
-     - -1.13
-     - -1.79
-     - -5.89
-     - 3.43
-     - -3.34
+     - 0.57
+     - -1.98
+     - -3.19
+     - 3.60
+     - -1.28
    * - Supply current (mA)
-     - 2.80
-     - 1.56
-     - 2.01
-     - 3.68
-     - 4.36
+     - 3.59
+     - 2.00
+     - 2.57
+     - 4.73
+     - 5.58
    * - Bias reference current (uA)
      - 50.3
      - 30.4
@@ -498,29 +528,17 @@ schematic.
      - 64.4
      - 74.8
    * - Sink margin (mV)
-     - 266
-     - 325
-     - 209
-     - 348
-     - 181
-   * - Smallest tail margin (mV)
-     - 64
-     - 41
-     - 11
-     - 117
-     - 83
+     - 339
+     - 410
+     - 232
+     - 506
+     - 223
    * - vdd less vb1 (mV)
-     - 423
-     - 334
-     - 350
-     - 503
-     - 507
-   * - Smallest quad overdrive (mV)
-     - 68
-     - 21
-     - 64
-     - 65
-     - 141
+     - 398
+     - 317
+     - 330
+     - 474
+     - 474
    * - Start-up settle time (us)
      - 9.30
      - 9.47
@@ -528,8 +546,93 @@ schematic.
      - 9.15
      - 9.12
 
-The gain spread is 9.3 dB, set by the ss_hot and ff_cold corners, as the
-untracked K2 R2 predicts. The supply current exceeds 4 mA at ff_hot. The
-specification sets that limit at typical only, where it is 2.80 mA. The
-stage-1 tail at ss_hot keeps only 11 mV of margin, which is the first
-place to look when the stage-1 load or current moves.
+The gain spread over the locked corners is 6.8 dB. The output offset is
+19.4 mV at 3 sigma of 30 samples at tt, the two-tone IIP3 at tt is
+-1.90 dBm, and the DSB noise figure estimate at tt is 35.0 dB against the
+18 dB stretch row. The supply current exceeds 4 mA at both fast corners.
+The specification sets that limit at typical only, where it is 3.59 mA.
+
+The crossings, from ``signoff run signoff/crossings.toml`` on the extracted
+core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot_lowr
+     - ff_hot_low
+     - tt_hot_low
+     - ff_cold_highr
+     - ss_cold_high
+   * - Conversion gain (dB)
+     - -5.05
+     - -3.30
+     - -2.96
+     - 5.30
+     - 2.61
+   * - Sink margin (mV)
+     - 241
+     - 157
+     - 189
+     - 505
+     - 540
+   * - vdd less vb1 (mV)
+     - 326
+     - 346
+     - 337
+     - 490
+     - 465
+
+The device margins inside the multiplier cells, from ``signoff run
+signoff/margins.toml`` on the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest tail margin (mV)
+     - Smallest pair margin (mV)
+     - Smallest quad overdrive (mV)
+   * - tt
+     - 86.5
+     - 255.0
+     - 50.6
+   * - ss_cold
+     - 57.2
+     - 440.5
+     - 7.6
+   * - ss_hot
+     - 28.8
+     - 283.8
+     - 52.3
+   * - ff_cold
+     - 143.1
+     - 247.5
+     - 40.6
+   * - ff_hot
+     - 111.1
+     - 67.9
+     - 124.3
+   * - ss_hot_lowr
+     - 13.6
+     - 297.0
+     - 71.9
+   * - ff_hot_low
+     - 45.3
+     - 77.5
+     - 103.4
+   * - tt_hot_low
+     - 38.2
+     - 174.5
+     - 77.3
+   * - ff_cold_highr
+     - 151.7
+     - 259.3
+     - 16.3
+   * - ss_cold_high
+     - 113.1
+     - 472.2
+     - 6.0
+
+The stage-1 tails keep 13.6 mV at ss_hot_lowr, the closest margin, and the
+quad stays out of weak inversion at the LO peak by 6.0 mV at ss_cold_high.

@@ -135,10 +135,11 @@ landed revision at the crossings of the ranges.
        against 11 dB, because K2 R2 goes with mobility times rppd sheet
        resistance.
      - medium
-     - Analysed, and three attempts made with silicided poly in the loads
-       to cancel the mobility drift. None kept every row (design notes).
-     - The goal ``crossing_gain_spread_db`` in ``signoff/crossings.toml``,
-       listed in ``signoff/pending`` while it misses.
+     - R2 moved to silicided poly, whose +3100 ppm/K cancels most of the
+       mobility drift of K2 R2. Four partial attempts are recorded in the
+       design notes. The span is now 10.4 dB on the extracted core, at a
+       cost of 0.4 dB at tt and a sink margin of 157 mV at ff_hot_low.
+     - The goal ``crossing_gain_spread_db`` in ``signoff/crossings.toml``.
    * - 11
      - Noise peak run. The frozen LO entered as DC at the stage-1 gates
        and was blocked by the interstage capacitors, so both runs held the
@@ -212,4 +213,14 @@ landed revision at the crossings of the ranges.
        keeps every extracted capacitor. The finger-by-finger figure is
        recorded beside it.
      - The extracted rows of every configuration; the script's tests.
+   * - 19
+     - Bias spread at ss_cold with mismatch. The beta multiplier's current
+       spreads by 11.7 % (one sigma) at ss_cold, so one of 30 fixed-seed
+       samples falls to 24.3 uA, below the 25 uA edge of the bench window,
+       and its run is voided.
+     - medium
+     - Not fixed. A longer MREF and MK at the same W/L halve their
+       threshold mismatch, but the current at ss_cold fell to 18 uA.
+     - ``make offset-ss-cold``, recorded in the design notes; listed in
+       ``signoff/pending``.
 

@@ -9,6 +9,7 @@ sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+from merge_fingers import number  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -40,16 +41,6 @@ def snap(value):
 
 
 # NETLIST
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
 
 def read_netlist(cell):
     path = os.path.join(ROOT, "build", "netlist", f"{cell}.spice")

@@ -9,36 +9,64 @@ quad of four nMOS squares both and takes the difference. Only two devices
 are stacked between vdd and vss in any branch.
 
 ```
- rf_p,rf_n --[input_port Xrf]-- x --+                     +- sum -+
-                                    +--[summing_stage]----+       +--[squaring_stage]-- out --[if_buffer]-- if_p,if_n
- lo_p,lo_n --[input_port Xlo]-- y --+                     +- dif -+
+ rf_p,rf_n --[input_port Xrf]-- x --+                     +- s1 -+                 +- sum -+
+                                    +--[summing_stage]----+      +--[interstage]---+       +--[squaring_stage]-- out --[if_buffer]-- if_p,if_n
+ lo_p,lo_n --[input_port Xlo]-- y --+                     +- d1 -+                 +- dif -+
             [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
 ```
 
+The summing stage and the squaring stage are drawn by script
+(`layout/draw.py`) in common-centroid form with dummies and signed off as
+extracted netlists (plots in `doc/summing_stage.png` and
+`doc/squaring_stage.png`). The input ports, the interstage coupling, the bias and
+the IF buffer are schematics, with the estimated wire loads of the top.
+
 ## Results
 
-All figures below are from the schematic (the five leaf cells as
-transistors, with junction areas and the estimated wire loads of the top),
-taken from one `signoff run signoff/quevix.toml` of this revision. No block
-is drawn yet, so no figure comes from an extracted layout, and the model is
-not built, so none comes from the model.
+The figures come from one `signoff run` of each configuration at this
+revision (commit "R2 in silicided poly ..."). "Extracted core" means the
+summing and squaring stages from their layouts (capacitance only, fingers
+joined into one transistor each by `layout/merge_fingers.py`) with the
+other cells as schematics. The model is not built, so no figure comes from
+the model.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -1.13 | -1.79 | -5.89 | 3.43 | -3.34 | met |
-| Gain spread, dB | at most 11 | 9.32 over the corners | | | | | met |
-| Supply current, mA | at most 4 at tt | 2.80 | 1.56 | 2.01 | 3.68 | 4.36 | met |
-| Sink margin, mV | at least 150 at ss_cold | 266 | 325 | 209 | 348 | 181 | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 25.9 | | | | | met |
-| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.44 | | | | | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 35.9 | | | | | not met |
-| Model IIP3 and model gain agreement | | | | | | | not built |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | 0.57 | -1.98 | -3.19 | 3.60 | -1.28 | extracted core, `quevix.toml` | met |
+| Gain spread, dB | at most 11 | 6.79 over the corners | | | | | extracted core, `quevix.toml` | met |
+| Supply current, mA | at most 4 at tt | 3.59 | 2.00 | 2.57 | 4.73 | 5.58 | extracted core, `quevix.toml` | met |
+| Sink margin, mV | at least 150 at ss_cold | 339 | 410 | 232 | 506 | 223 | extracted core, `quevix.toml` | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 19.4 | | | | | extracted core with mismatch, `quevix.toml` | met |
+| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | extracted core, `quevix.toml` | met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.90 | | | | | extracted core, `quevix.toml` | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 35.0 | | | | | extracted core, `quevix.toml` | not met |
+| Model IIP3 and model gain agreement | | | | | | | | not built |
+
+The drawn stages carry their own rows, in configurations of kind analog at
+tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
+block with its real load.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 4.36 | 2.64 | 6.09 | extracted summing stage, `summing_stage.toml` |
+| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.72 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
+
+Each block floor spends half of the conversion gain's margin on the
+extracted core, so a block that meets its own row cannot pull the gain at tt
+below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
+extracted core: gain -5.05 to 5.30 dB, a span of 10.4 dB against the
+project's 11 dB, and a smallest sink margin of 157 mV) and the device
+margins inside the multiplier cells (`margins.toml`, schematics), and the
+project's own check of the kit's LU.b and wide-metal spacing rules on both
+layouts (`make rules`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
-frozen at its peak and at its zero crossing, averaged, since ngspice has
-no periodic noise analysis. The rows that are not met, and the parts that
-are not built yet, are listed in `signoff/pending` with their reasons.
+frozen at its peak and at its zero crossing in both stages, averaged, since
+ngspice has no periodic noise analysis. The rows that are not met, the
+findings still open and the parts that are not built yet are listed in
+`signoff/pending` with their reasons. The design notes in
+`doc/design_notes.rst` keep every change and failure, and
+`doc/design_review.rst` the review findings with what covers each.
 
 ## Ports
 
@@ -53,17 +81,21 @@ are not built yet, are listed in `signoff/pending` with their reasons.
 
 Two commands do everything on a fresh machine with the tools below:
 
-    make gain     # netlists the cells and runs the conversion bench at tt
-    make test     # the tests of the project's own measurement code
+    make gain     # netlists the cells, draws and extracts the two stages, runs the conversion bench at tt
+    make test     # the tests of the project's own measurement and layout code
 
 `make sim BENCH=headroom CORNER=ss_cold` runs one bench at one corner,
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make signoff` runs every configuration, `make layout`, `make extract` and
+`make rules` draw, extract and check the two stages, and `.ci/run` is what
+CI runs. Two longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at
+tt, ss_cold and ss_hot) and `make offset-ss-cold` (30 mismatch samples at
+ss_cold). Their results are recorded in the design notes.
 
-Required tools: ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the sign-off command
-installed on the machine. The last line of `signoff run` is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+Required tools: ngspice, xschem, KLayout's Python module, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
+sign-off command installed on the machine. The last line of `signoff run`
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
 ## Changes from the published design
 
@@ -75,9 +107,12 @@ section 2.1. We changed it as follows.
   the sg13_lv devices, so every stack holds two devices and the first
   stage, the quad and the follower sinks were sized for their margins at
   1.08 V.
-- Resistors. All loads and bias resistors are the kit's rppd, whose sheet
-  resistance moves by about 10 % over process and 170 ppm/K with
-  temperature. Their sizes were set from the simulated operating point.
+- Resistors. The stage-1 loads and the bias resistors are the kit's rppd,
+  whose sheet resistance moves by about 10 % over process and 170 ppm/K
+  with temperature. The quad's loads R2 are silicided poly (rsil), whose
+  +3100 ppm/K cancels most of the quad's mobility drift over temperature,
+  which the bias does not track. Their sizes were set from the simulated
+  operating point.
 - Bias. A constant-gm beta multiplier with a start-up circuit was added.
   It holds gm1 R1 nearly constant over process and temperature, and its
   vb1 and vb2 replicas set the gate levels of both stages.
@@ -95,7 +130,8 @@ section 2.1. We changed it as follows.
 |---|---|
 | `design/` | xschem leaf schematics and symbols, and the netlister script |
 | `netlist/` | the hand-written top `quevix` with its wire loads |
+| `layout/` | the layout script of the two stages, the finger merge of their extracted netlists, the kit-rule script and the layout plot script |
 | `bench/` | ngspice decks and the measurement script `mixmeas.py` |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `tests/` | tests of the measurement code and the planted faults |
-| `doc/` | design review table and design notes |
+| `signoff/` | sign-off configurations, the locked limits, `pending`, and the longer runs in `sweeps/` |
+| `tests/` | tests of the measurement and layout code, and the planted faults |
+| `doc/` | design review table, design notes and the layout plots |
