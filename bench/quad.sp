@@ -32,6 +32,10 @@ Xpn vdd 0 out_pn_p out_pn_n quad_point vx={vrf} vy={-vlo}
 Xnp vdd 0 out_np_p out_np_n quad_point vx={-vrf} vy={vlo}
 Xnn vdd 0 out_nn_p out_nn_n quad_point vx={-vrf} vy={-vlo}
 
+* The control block cannot read .param values, so a source carries the
+* divisor of the cross difference below.
+Vspan span 0 {4 * vrf * vlo}
+
 .options method=gear reltol=1e-4
 .control
 op
@@ -43,9 +47,9 @@ let out_pn = v(out_pn_p) - v(out_pn_n)
 let out_np = v(out_np_p) - v(out_np_n)
 let out_nn = v(out_nn_p) - v(out_nn_n)
 
-* Four-point cross difference over vrf and vlo above. A swapped load or
-* gate turns the slope negative.
-let quad_slope = (out_pp - out_pn - out_np + out_nn) / (4 * 10m * 100m)
+* Four-point cross difference over vrf and vlo. A swapped load or gate
+* turns the slope negative.
+let quad_slope = (out_pp - out_pn - out_np + out_nn) / v(span)
 let quad_slope_db = db(quad_slope)
 
 * BIAS WINDOW

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import sys
@@ -32,7 +31,6 @@ THIN_TRACK = 0.20
 VIA = 0.19
 STRAP = 0.21      # Metal1 under a Via1, or a line with vias, at its narrow side
 RES_GAP = 1.00    # resistor body to body, and resistor to tie
-FOLD = 46.0       # longest straight resistor segment
 SEGMENT_GAP = 2.0
 
 
@@ -153,11 +151,11 @@ def load_device(devices, name):
 def resistor_outline(device):
     """PCell parameters, body box and the two end heads of a load, placed at the origin.
 
-    A load that the schematic splits into segments, or one longer than FOLD,
-    is drawn as an odd number of equal segments in series, so that its ends
-    stay at the bottom and the top.
+    A load that the schematic splits into segments is drawn as one PCell of
+    that many equal segments in series. The count must be odd, so that its
+    ends stay at the bottom and the top.
     """
-    segments = device.get("segments") or max(1, math.ceil(device["l"] / FOLD))
+    segments = device.get("segments", 1)
     if segments % 2 == 0:
         raise SystemExit("draw.py: a folded load needs an odd number of segments")
     params = {"w": f"{device['w']:.4f}u", "l": f"{device['l'] / segments:.4f}u", "b": str(device.get("b", 0))}
