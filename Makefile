@@ -62,13 +62,40 @@ plots: $(LAYOUTS) layout/plot.py
 
 # LONG RUNS OUTSIDE CI
 # Their figures go into doc/design_notes.rst with the command that made them.
-.PHONY: ramp offset-ss-cold
+.PHONY: ramp offset-ss-cold levels model-im3
 
 ramp: netlist layout extract
 	signoff sim signoff/sweeps/ramp.toml startup_slow --out build/signoff/ramp
 
 offset-ss-cold: netlist layout extract
 	signoff sim $(CONFIG) offset --corner ss_cold --out build/signoff/offset_ss_cold
+
+# Gain against LO level and RF level, written to doc/data. The script also runs
+# after a failed simulation, so that it lists the voided levels.
+levels: netlist layout extract
+	signoff sim signoff/sweeps/levels.toml conversion_level --out build/signoff/levels; \
+	status=$$?; \
+	python3 bench/levels.py build/signoff/levels || status=1; \
+	exit $$status
+
+# The model's two-tone IM3 against the level per tone, written to doc/data.
+model-im3: netlist layout extract
+	signoff sim signoff/sweeps/model_im3.toml model_im3 --out build/signoff/model_im3
+	python3 doc/collect.py model-im3 build/signoff/model_im3
+
+# MODEL
+# vvp exits with 0 after a SORRY at run time, so the summary line is checked too.
+MODEL_SOURCES := model/quevix_mixer.sv model/quevix_mixer_tb.sv
+
+.PHONY: model-test
+
+build/model/quevix_mixer_tb.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
+
+model-test: build/model/quevix_mixer_tb.vvp
+	vvp -n $< > build/model/quevix_mixer_tb.log; status=$$?; cat build/model/quevix_mixer_tb.log; exit $$status
+	grep -q '^quevix_mixer_tb: [0-9]* checks, 0 failed$$' build/model/quevix_mixer_tb.log
 
 pending:
 	@cat signoff/pending

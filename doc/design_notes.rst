@@ -208,9 +208,8 @@ DSB noise figure far above the stretch row
    2 MHz, and the quad passes it straight to its outputs with a gain near
    gm2 R2, where the RF signal arrives only through the square law. The
    0.26 um quad made this 1.9 dB worse, by lowering the conversion gain.
-   No fix has been tried yet. Larger bias resistors with a filter at the
-   gates, or gates biased so that this noise is common to the four
-   devices, are the candidates.
+   Two attempts on the interstage cell follow under "Noise attempts". The
+   kept one gives 30.6 dB, and the row stays listed.
 
 Bias current over the corners
    The constant-gm bias gives 30 uA at ss_cold and 75 uA at ff_hot, from
@@ -491,6 +490,182 @@ Bias current below its window at ss_cold with mismatch
    conversion and the start-up runs there were refused (scratch-copy
    ``signoff sim`` conversion and startup), and the change was not kept. The finding is listed in
    ``signoff/pending``.
+
+Noise attempts
+--------------
+
+A ``.noise`` run at the zero crossing of the landed revision, with the
+contribution of every device printed, gave 54.3 nV per root hertz at the IF
+at 2 MHz (scratch copy of ``bench/noise.sp``, ``noise ... 1`` with
+``print all``). Its contributors, in noise power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - At the IF
+     - Share
+   * - the four quad-gate bias resistors
+     - 24.2 nV each
+     - 79.8 %
+   * - the four quad devices (flicker 9.9 nV, channel 4.6 nV, gate 2.3 nV each)
+     - 11.2 nV each
+     - 16.9 %
+   * - the four stage-1 tails
+     - 2.9 nV each
+     - 1.2 %
+   * - R2, six rsil segments
+     - 2.4 nV each
+     - 1.2 %
+   * - IF buffer
+     - 4.9 nV in all
+     - 0.8 %
+
+With the interstage and stage 1 noiseless at the same gain, about 24 nV
+would remain at the IF, which sets a floor near 27.8 dB on the DSB figure.
+The 18 dB stretch row therefore needs less quad flicker noise and more gain
+ahead of the quad, outside the interstage cell. With a common quad tail
+the IF takes gm2 (v_dif_p + v_dif_n - v_sum_p - v_sum_n) of slow gate
+noise, so noise that is common to a sum gate and a dif gate cancels.
+
+Each attempt below was run with ``signoff sim signoff/quevix.toml`` (noise
+and conversion at tt, conversion at the other corners, headroom at ss_cold,
+offset with 30 samples at tt), on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interstage gate bias
+     - DSB NF (dB)
+     - Gain tt / ss_hot (dB)
+     - Offset 3 sigma (mV)
+     - Kept
+   * - four rppd 0.5 um x 38 um from vb2, one a gate (landed)
+     - 35.02
+     - 0.57 / -3.19
+     - 19.4
+     - 
+   * - 1: two shared rppd 38 um from vb2, each feeding a sum gate and the dif
+       gate with the same LO through 2.2 kohm
+     - 30.43, see below
+     - -0.33 / -4.07
+     - 24.6
+     - no
+   * - 2: each sum gate bridged to both dif gates through two 4.2 kohm rppd,
+       each bridge's midpoint tapped to vb2 with 19.4 kohm
+     - 30.59
+     - -0.44 / -4.19
+     - 18.3
+     - yes
+
+The noise bench voided attempt 1. It finds the currents that freeze the LO
+at the quad gates from one 1 uA pattern, which holds only when the sum and
+dif sides have separate DC networks of equal resistance, and the frozen
+peak landed at 3.0 V. A two-by-two calibration in a scratch copy gave
+30.43 dB. Attempt 2 keeps one tap on every bridge so that the bench's
+assumption holds, and its frozen levels match the LO peaks. The offset
+changes follow the mismatch draws, which depend on instance names: the
+landed network with attempt 2's names gives 18.2 mV. Attempt 2 costs 1.0 dB
+of gain at tt and 0.3 dB of crossing spread (10.67 dB against the
+project's 11 dB), and raises the smallest quad overdrive at ss_cold from
+7.6 to 13.4 mV. A third attempt was not run. Estimates in a scratch model of
+the bench put smaller star resistors at 31.4 dB, gate capacitors with
+bridge resistors near 31.0 dB, larger coupling capacitors with rhigh
+resistors at 33 to 34 dB and a low-pass at the gates at 32.6 dB or worse,
+none better than attempt 2.
+
+Real-number model and its fit
+-----------------------------
+
+The model (``model/quevix_mixer.sv``) is a multiplier of the RF and LO pin
+voltages with a third-order term of the RF, an offset and one output pole:
+if = GAIN rf lo (1 - C3 rf^2) + OFFSET, followed by the pole. The fit
+(``model/fit.py``, the ``model`` command bench) takes every parameter from
+block sweeps at the corner under test:
+
+- stage-1 DC transfer of the RF and LO pairs, gates driven about vb1
+  (``bench/fit_stage1.sp``), which gives the RF pair's cubic and the LO
+  part of sum and dif over the whole LO swing;
+- DC transfer of the quad with the followers and the 10 kohm load, over a
+  grid of RF part and LO part at the quad gates (``bench/fit_quad.sp``);
+  the odd part in the RF gives the conversion and its third-order term at
+  each LO level;
+- small-signal paths of the whole mixer at 2.45 and 2.448 GHz, pins over
+  EMF, stage-1 gates over pins, quad gates over stage-1 gates, and the
+  output pole with a frozen LO at the quad gates (``bench/fit_ac.sp``).
+
+GAIN is the LO fundamental of the quad's conversion, taken over the LO that
+actually reaches the quad gates (the stage-1 LO fundamental scaled by the
+stage-1 pole's loss), times the RF path to the quad gates, over the LO at
+the pins. LO compression in stage 1 and in the quad is therefore part of
+GAIN, as review row 5 asks. C3 adds the RF pair's cubic and the quad's
+third-order term referred to the pins. The bench then runs the model in
+Icarus (conversion at 2.45 and 2.448 GHz, and a 5 us two-tone record at
+-25 and -19 dBm per tone) and one transistor conversion run.
+
+First runs, ``signoff sim signoff/quevix.toml model`` at each corner, on the
+extracted core before the noise change below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Model IIP3 (dBm)
+     - -2.71
+     - -5.17
+     - -2.59
+     - -3.50
+     - -3.65
+   * - Model gain less transistor gain, magnitude (dB)
+     - 0.09
+     - 0.15
+     - 0.12
+     - 0.09
+     - 0.10
+
+At tt the model gives 0.48 dB against 0.57 dB from the transistors, and its
+IIP3 of -2.71 dBm sits 0.8 dB below the transistor two-tone figure
+(-1.90 dBm).
+
+Failures and fixes of the model work:
+
+Single-point AC records
+   ``ac lin 2`` between two close frequencies wrote one row, which the
+   record reader refuses. Fix: three points, the first at the wanted
+   frequency.
+
+Cubic folding back above -10 dBm
+   The model's two-tone output at -10 dBm per tone fell below that at
+   -15 dBm at ss_cold (``make model-im3``), because x (1 - C3 x^2) falls
+   again past its peak. Fix: the RF is held at the peak, 1 / sqrt(3 C3),
+   so the output saturates. The known-answer testbench checks the limit,
+   and a planted patch without it fails there.
+
+Parameters dropped without an error
+   ``iverilog -P`` keeps a parameter's default when it cannot read the
+   value and still exits with 0, and ``vvp`` exits with 0 after a run-time
+   SORRY. Fix: the fit treats any compiler output as a failure and
+   compares every parameter that the record testbench prints with the one
+   it set. The make target checks the testbench's summary line.
+
+Model-moving fault
+   The first candidate, the RF tails drawn at 8.4 um instead of 84 um with
+   the same 28 fingers, drew 0.3 um fingers that kept Magic's extraction
+   running for over 17 minutes, so it could not serve CI. The RF tails at
+   the sinks' size (24 um, 8 fingers) moved the model IIP3 only from -2.6
+   to -4.8 dBm at tt and -7.8 dBm at ss_cold, and the quad tail at a
+   quarter width to -6.0 dBm and -8.4 dBm (schematic, block sweeps
+   only), which no row catches. The kept fault leaves the termination
+   resistor's lower end on a wrong label. Both ports then lose their
+   termination, the pins see nearly twice the voltage, and the model IIP3
+   falls to -11.3 dBm at ss_cold and -11.9 dBm at ff_hot (-9.1 dBm at tt),
+   while the conversion gain at the pins rises by about 3.6 dB. No other row
+   catches it.
 
 Results over the corners
 ------------------------

@@ -1,0 +1,152 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parents[1] / "model"
+sys.path.insert(0, str(MODEL))
+
+import fit  # noqa: E402
+from mixmeas import MeasurementError  # noqa: E402
+
+LEVELS = np.linspace(-0.4, 0.4, 161)
+
+
+# LO FUNDAMENTAL
+
+def test_fundamental_of_a_linear_transfer_is_its_slope_times_the_amplitude():
+    assert fit.lo_fundamental(LEVELS, 3.0 * LEVELS, 0.1) == pytest.approx(0.3, rel=1e-6)
+
+
+def test_fundamental_of_a_cube_is_three_quarters():
+    fine = np.linspace(-0.4, 0.4, 8001)
+    assert fit.lo_fundamental(fine, fine**3, 0.2) == pytest.approx(0.75 * 0.2**3, rel=1e-3)
+
+
+def test_fundamental_keeps_the_sign_of_the_transfer():
+    assert fit.lo_fundamental(LEVELS, -2.0 * LEVELS, 0.1) == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_mean_of_a_square_is_half_the_peak_squared():
+    fine = np.linspace(-0.4, 0.4, 8001)
+    assert fit.lo_mean(fine, fine**2, 0.2) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_fundamental_refuses_a_swing_past_the_sweep():
+    with pytest.raises(MeasurementError, match="runs past"):
+        fit.lo_fundamental(LEVELS, LEVELS, 0.5)
+
+
+def test_fundamental_refuses_falling_levels():
+    with pytest.raises(MeasurementError, match="rise"):
+        fit.lo_fundamental(LEVELS[::-1], LEVELS, 0.1)
+
+
+# ODD TERMS
+
+def test_odd_terms_of_a_known_polynomial():
+    response = 0.3 + 2.0 * LEVELS + 0.7 * LEVELS**2 - 5.0 * LEVELS**3
+    first, third = fit.odd_terms(LEVELS, response, 0.15)
+    assert first == pytest.approx(2.0, rel=1e-4)
+    assert third == pytest.approx(-5.0, rel=1e-2)
+
+
+def test_odd_terms_do_not_depend_on_the_order_of_the_points():
+    response = 2.0 * LEVELS - 5.0 * LEVELS**3
+    order = np.random.default_rng(3).permutation(LEVELS.size)
+    assert fit.odd_terms(LEVELS[order], response[order], 0.15) == pytest.approx(
+        fit.odd_terms(LEVELS, response, 0.15))
+
+
+def test_odd_terms_refuse_a_sweep_that_misses_the_span():
+    with pytest.raises(MeasurementError, match="does not cover"):
+        fit.odd_terms(LEVELS, LEVELS, 0.5)
+
+
+# OUTPUT POLE
+
+def test_corner_of_a_one_pole_response():
+    freq = np.logspace(5, 10, 101)
+    response = 0.7 / np.sqrt(1.0 + (freq / 88e6) ** 2)
+    assert fit.corner_frequency(freq, response) == pytest.approx(88e6, rel=0.01)
+
+
+def test_corner_refuses_a_response_that_never_falls():
+    freq = np.logspace(5, 8, 31)
+    with pytest.raises(MeasurementError, match="within 3 dB"):
+        fit.corner_frequency(freq, np.ones_like(freq))
+
+
+def test_corner_refuses_a_garbled_sweep():
+    freq = np.logspace(5, 10, 11)
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(freq[::-1], np.ones_like(freq))
+    with pytest.raises(MeasurementError):
+        fit.corner_frequency(freq, np.zeros_like(freq))
+
+
+# COMPOSITION
+
+def blocks(square_law=4.0, quad_cubic=0.0):
+    """Linear stage 1 and a square-law quad, with unequal RF and LO paths."""
+    paths = {"source_rf": 0.5, "gates_rf": 0.9, "quad_rf": 1.6,
+             "source_lo": 0.45, "gates_lo": 0.8, "quad_lo": 1.2}
+    stage1 = {"dc_rf": 2.0, "dc_lo": 2.0, "cubic_rf": 5.0, "lo_table": (LEVELS, 2.0 * LEVELS)}
+    quad = {"level": LEVELS, "first": square_law * LEVELS, "third": quad_cubic * LEVELS,
+            "rest": 0.01 + 0.0 * LEVELS}
+    return paths, stage1, quad
+
+
+def test_gain_of_ideal_blocks():
+    paths, stage1, quad = blocks()
+    fitted = fit.compose(paths, stage1, quad)
+
+    # lo_quad = 0.2 * 0.45 * 0.8 * 1.2 and gain = 0.9 * 1.6 * 4 * lo_quad / (0.2 * 0.45)
+    assert fitted["lo_quad"] == pytest.approx(0.2 * 0.45 * 0.8 * 1.2, rel=1e-6)
+    assert fitted["gain"] == pytest.approx(0.9 * 1.6 * 4.0 * 0.8 * 1.2, rel=1e-6)
+    assert fitted["offset"] == pytest.approx(0.01, rel=1e-9)
+
+
+def test_third_order_term_adds_the_quad_to_stage_one():
+    paths, stage1, quad = blocks(quad_cubic=-2.0)
+    fitted = fit.compose(paths, stage1, quad)
+
+    # c3 = gates_rf**2 * (k1 - third / first * quad_rf**2)
+    assert fitted["c3"] == pytest.approx(0.81 * (5.0 + 2.0 / 4.0 * 1.6**2), rel=1e-6)
+
+
+def test_composition_refuses_a_quad_that_does_not_convert():
+    paths, stage1, quad = blocks(square_law=-4.0)
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit.compose(paths, stage1, quad)
+
+
+# COMMAND
+
+def test_fit_fails_outside_a_signoff_bench():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(MODEL / "fit.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_model_twotone_gives_the_intercept_of_its_cubic(tmp_path):
+    fitted = {"source_rf": 0.5, "lo_pins": 0.1}
+    parameters = {"GAIN": 20.0, "C3": 10.0, "OFFSET": 0.0, "POLE_HZ": 88e6}
+    low, high = fit.model_twotone(str(tmp_path), parameters, fitted)
+    figures = fit.mixmeas.measure_twotone(low, high, *fit.TWOTONE_DBM)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(fit.model_iip3_estimate(10.0, 0.5), abs=0.1)
+
+
+def test_model_conversion_gives_half_the_gain_times_the_lo(tmp_path):
+    fitted = {"source_rf": 0.5, "lo_pins": 0.1}
+    parameters = {"GAIN": 20.0, "C3": 0.0, "OFFSET": 0.0, "POLE_HZ": 88e6}
+    pole = 1.0 / math.sqrt(1.0 + (2e6 / 88e6) ** 2)
+    assert fit.model_conversion(str(tmp_path), parameters, fitted) == pytest.approx(
+        20.0 * math.log10(20.0 * 0.1 / 2.0 * pole), abs=0.01)

@@ -87,9 +87,11 @@ Two commands do everything on a fresh machine with the tools below:
 `make sim BENCH=headroom CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every configuration, `make layout`, `make extract` and
 `make rules` draw, extract and check the two stages, and `.ci/run` is what
-CI runs. Two longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at
-tt, ss_cold and ss_hot) and `make offset-ss-cold` (30 mismatch samples at
-ss_cold). Their results are recorded in the design notes.
+CI runs. Three longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at
+tt, ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
+ss_cold) and `make levels` (gain against LO level and against RF level up to
+compression at tt, ss_cold and ss_hot). The first two are recorded in the
+design notes, and `make levels` writes its curves to `doc/data`.
 
 Required tools: ngspice, xschem, KLayout's Python module, the IHP SG13G2 kit
 under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
