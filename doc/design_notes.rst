@@ -667,11 +667,27 @@ Model-moving fault
    while the conversion gain at the pins rises by about 3.6 dB. No other row
    catches it.
 
+Level sweeps
+------------
+
+``make levels`` and ``make model-im3`` at commit 1a1b9dc, on the extracted
+core at tt, ss_cold and ss_hot, wrote ``doc/data/gain_vs_lo.csv``,
+``doc/data/compression.csv`` and ``doc/data/model_im3.csv``. No level was
+voided. The gain at the nominal point matches the main run at every corner.
+
+- Gain against LO level rises from -11.9 dB at 100 mVpp to 3.95 dB at
+  800 mVpp at tt (-14.0 to 0.32 dB at ss_cold, -15.6 to 0.07 dB at ss_hot),
+  and is still rising at 800 mVpp.
+- The input 1 dB compression point is -11.2 dBm at tt, -13.7 dBm at ss_cold
+  and -11.3 dBm at ss_hot.
+- The model's products rise at 3 dB per dB up to -20 dBm per tone, and the
+  model saturates above about -10 dBm per tone.
+
 Results over the corners
 ------------------------
 
-From the whole ``signoff run signoff/quevix.toml`` of this revision (commit
-"R2 in silicided poly ..."), on the extracted core: the summing and
+From the whole ``signoff run signoff/quevix.toml`` at commit 1a1b9dc (SIGNOFF
+PASS), on the extracted core: the summing and
 squaring stages from their layouts, the input ports, interstage, bias and
 IF buffer as schematics with the estimated wire loads of the top.
 
@@ -685,11 +701,23 @@ IF buffer as schematics with the estimated wire loads of the top.
      - ff_cold
      - ff_hot
    * - Conversion gain (dB)
-     - 0.57
-     - -1.98
-     - -3.19
-     - 3.60
-     - -1.28
+     - -0.44
+     - -2.96
+     - -4.19
+     - 2.54
+     - -2.30
+   * - Model IIP3 (dBm)
+     - -2.40
+     - -4.91
+     - -2.36
+     - -3.13
+     - -3.11
+   * - Model gain less transistor gain (dB)
+     - 0.08
+     - 0.14
+     - 0.07
+     - 0.08
+     - 0.05
    * - Supply current (mA)
      - 3.59
      - 2.00
@@ -703,11 +731,11 @@ IF buffer as schematics with the estimated wire loads of the top.
      - 64.4
      - 74.8
    * - Sink margin (mV)
-     - 339
+     - 340
      - 410
      - 232
-     - 506
-     - 223
+     - 507
+     - 224
    * - vdd less vb1 (mV)
      - 398
      - 317
@@ -721,9 +749,9 @@ IF buffer as schematics with the estimated wire loads of the top.
      - 9.15
      - 9.12
 
-The gain spread over the locked corners is 6.8 dB. The output offset is
-19.4 mV at 3 sigma of 30 samples at tt, the two-tone IIP3 at tt is
--1.90 dBm, and the DSB noise figure estimate at tt is 35.0 dB against the
+The gain spread over the locked corners is 6.7 dB. The output offset is
+18.3 mV at 3 sigma of 30 samples at tt, the two-tone IIP3 at tt is
+-1.64 dBm, and the DSB noise figure estimate at tt is 30.6 dB against the
 18 dB stretch row. The supply current exceeds 4 mA at both fast corners.
 The specification sets that limit at typical only, where it is 3.59 mA.
 

@@ -68,8 +68,9 @@ it in this project now, or why nothing does yet.
      - medium
      - G taken over the actual LO swing, c3 from RF sweeps at several LO
        phases.
-     - Not covered yet. The model is not built and
-       ``model_gain_agreement`` is pending.
+     - ``model_gain_agreement`` at all five corners, 0.05 to 0.14 dB. The
+       fit takes GAIN from the LO fundamental of the quad's conversion over
+       the LO that reaches the quad gates, after stage-1 compression.
    * - 6
      - LO range of the quad at ss_cold. The LO part of sum and dif nears
        sqrt(2) Vov2, so one device of each pair nears weak inversion at
@@ -79,8 +80,9 @@ it in this project now, or why nothing does yet.
        The headroom bench prints the smallest quad overdrive.
      - Own row ``quad_overdrive`` at every corner. It caught a quad of
        10 um devices going to -23 mV at ss_cold, which was changed back to
-       6 um (design notes). ``model_iip3`` is pending with the model; the
-       ``twotone`` stretch row runs at tt.
+       6 um (design notes). ``model_iip3`` at all five corners, whose fit
+       covers the full LO swing at the quad (-4.9 dBm at ss_cold, the
+       lowest); the ``twotone`` stretch row at tt.
    * - 7
      - CI time. The estimate left out the planted faults and the drawn
        blocks' checks.
@@ -224,3 +226,67 @@ landed revision at the crossings of the ranges.
      - ``make offset-ss-cold``, recorded in the design notes; listed in
        ``signoff/pending``.
 
+Model and noise stage
+---------------------
+
+These rows come from the runs of the model and noise work, not from a
+review, and are kept here with the findings that they cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Model beyond its cubic. x (1 - C3 x^2) falls again past its peak, so
+       the model's two-tone output at -10 dBm per tone at ss_cold read
+       lower than at -15 dBm, and a blocker in a chip simulation would
+       reverse the gain.
+     - medium
+     - The RF is held at the cubic's peak, 1 / sqrt(3 C3), so the model
+       saturates.
+     - Known-answer testbench (limit check) and the planted
+       ``limit_missing`` patch; ``make model-im3``.
+   * - 21
+     - Model parameters lost without an error. ``iverilog -P`` keeps a
+       default for a value that it cannot read and exits with 0, and
+       ``vvp`` exits with 0 after a run-time SORRY.
+     - medium
+     - The fit fails on any compiler output and compares the parameters
+       that the record testbench prints with those it set. The make target
+       checks the testbench's summary line.
+     - ``model`` bench; ``make model-test``; ``tests/test_model.py``.
+   * - 22
+     - A model-moving fault that nothing catches. RF tails at the sinks'
+       size moved the model IIP3 from -2.6 to -4.8 dBm at tt and
+       -7.8 dBm at ss_cold, above the -10 dBm floor. Tails drawn at
+       8.4 um with 28 fingers kept the extraction running for over
+       17 minutes.
+     - medium
+     - The kept fault opens the termination of both ports, which raises
+       the gain at the pins and lowers the model IIP3 against the source's
+       available power.
+     - ``termination_open`` fault, caught by ``model_iip3`` at three
+       corners.
+   * - 23
+     - Quad-gate bias noise. The four 20 kohm gate resistors gave 80 % of
+       the IF noise at the zero crossing (35.0 dB DSB).
+     - low (stretch row)
+     - Each sum gate bridged to both dif gates with a tap to vb2 on every
+       bridge, so their common noise cancels. 30.6 dB at a cost of 1.0 dB
+       of gain at tt. The quad's own noise sets a floor near 27.8 dB.
+     - ``noise`` stretch row at tt, listed in ``signoff/pending``.
+   * - 24
+     - Noise bench calibration. The frozen-LO currents are found from one
+       1 uA pattern, which holds only for separate sum and dif bias
+       networks of equal DC resistance. A shared network put the frozen
+       peak at 3.0 V and voided the run.
+     - low
+     - The kept network has one tap on every bridge, so the assumption
+       holds and the frozen levels match the LO peaks. The bench itself
+       is unchanged.
+     - The bench's own check of each frozen level against its LO peak.

@@ -12,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DATA = os.path.join(ROOT, "doc", "data")
 CORNERS = ("ss_cold", "ff_cold", "tt", "ss_hot", "ff_hot")
+CONDITIONS = {"tt": "tt\n1.2 V, 27 C", "ss_cold": "ss\n1.08 V, -40 C", "ss_hot": "ss\n1.08 V, 85 C",
+              "ff_cold": "ff\n1.32 V, -40 C", "ff_hot": "ff\n1.32 V, 85 C"}
 STYLE = {"tt": ("black", "o"), "ss_cold": ("tab:blue", "s"), "ss_hot": ("tab:red", "^"),
          "ff_cold": ("tab:cyan", "v"), "ff_hot": ("tab:orange", "D")}
 
@@ -126,7 +128,7 @@ def corners():
               label="IIP3, dBm (model)")
     axes.axhline(-9, color="black", linestyle=":")
     axes.axhline(-10, color="tab:red", linestyle=":")
-    axes.set_xticks(list(positions), [c.replace("_", " ") for c in CORNERS])
+    axes.set_xticks(list(positions), [CONDITIONS[c] for c in CORNERS], fontsize=8)
     axes.set_title("Gain and IIP3 over process, supply and temperature")
     axes.legend(fontsize=8)
     save(fig, "corners.png")

@@ -1,0 +1,376 @@
+Quevix datasheet
+================
+
+Quevix is a 2.45 GHz low-IF downconversion mixer for a Bluetooth-class
+receiver on IHP SG13G2. It runs from 1.2 V on the sg13_lv devices and gives a
+differential voltage conversion gain to a 2 MHz IF. The core is a two-stage
+squaring multiplier. Four nMOS pairs in stage 1 form A1 (vx + vy) and
+A1 (vx - vy) on rppd loads, and a quad of four nMOS squares both and takes
+the difference, so the IF is proportional to vx vy. No branch stacks more
+than two devices between vdd and vss.
+
+Function
+--------
+
+.. code-block:: text
+
+    rf_p,rf_n --[input_port]-- x --+                 +- s1 -+                +- sum -+
+                                   +-[summing_stage]-+      +-[interstage]---+       +-[squaring_stage]-- out --[if_buffer]-- if_p,if_n
+    lo_p,lo_n --[input_port]-- y --+                 +- d1 -+                +- dif -+
+               [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
+
+- Each input port terminates its pins in 100 ohm of rppd and couples them
+  through 50 um cap_cmim to the stage-1 gates, which sit on vb1.
+- The summing stage (drawn) holds pairs A and C on the RF and pairs B and D
+  on the LO, each on its own tail.
+- The interstage cell couples sum and dif to the quad through 25 um
+  cap_cmim. Its gate bias bridges each sum gate to both dif gates, with a
+  tap to vb2 on every bridge, so that slow noise common to a sum gate and a
+  dif gate cancels at the IF.
+- The squaring stage (drawn) is the quad on one tail, with silicided-poly
+  loads whose temperature coefficient offsets the quad's mobility drift.
+- The bias is a constant-gm beta multiplier with a start-up circuit. It
+  holds gm1 R1 over process and temperature and sets vb1 and vb2 from
+  replicas of one device of each stage.
+- The IF buffer is a pair of nMOS source followers in isolated p-wells,
+  with the bulk on the source, on nMOS sinks.
+
+The layouts of both multiplier stages are drawn by ``layout/draw.py`` in
+common-centroid form with dummies and tie rings.
+
+.. image:: summing_stage.png
+   :width: 100%
+
+.. image:: squaring_stage.png
+   :width: 60%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - rf_p, rf_n
+     - input
+     - RF, 100 ohm differential termination, AC coupled
+   * - lo_p, lo_n
+     - input
+     - LO, 100 ohm differential termination, AC coupled
+   * - if_p, if_n
+     - output
+     - IF from the source followers, DC coupled, for 10 kohm in parallel
+       with 2 pF differential
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - RF
+     - 2.45 GHz band from a 100 ohm differential source
+   * - LO
+     - 400 mVpp differential EMF behind 100 ohm (200 mVpp at the pins),
+       characterised from 100 to 800 mVpp
+   * - IF load
+     - 10 kohm in parallel with 2 pF, differential
+   * - Bias reference current
+     - 50 uA at tt, 30 to 75 uA over the corners
+
+Performance
+-----------
+
+The figures come from one ``signoff run signoff/quevix.toml`` at commit
+1a1b9dc (SIGNOFF PASS). "Extracted core" means the summing and squaring
+stages from their layouts (capacitance only) with the input ports,
+interstage, bias and IF buffer as schematics with estimated wire loads.
+Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
+amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
+available power per tone of the 100 ohm source, with tones at 2.452 and
+2.453 GHz and the LO at 2.45 GHz. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and
+ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow
+corners and best-case at the fast ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Conversion gain (dB)
+     - at least -3 at tt, -9 at every corner
+     - -0.44
+     - -2.96
+     - -4.19
+     - 2.54
+     - -2.30
+     - extracted core
+   * - Gain spread over the corners (dB)
+     - at most 11
+     - 6.73
+     -
+     -
+     -
+     -
+     - extracted core
+   * - IIP3 (dBm)
+     - at least -10
+     - -2.40
+     - -4.91
+     - -2.36
+     - -3.13
+     - -3.11
+     - model
+   * - Model gain less transistor gain, magnitude (dB)
+     - at most 1
+     - 0.08
+     - 0.14
+     - 0.07
+     - 0.08
+     - 0.05
+     - model and extracted core
+   * - Output offset, 3 sigma of 30 mismatch samples (mV)
+     - at most 40
+     - 18.3
+     -
+     -
+     -
+     -
+     - extracted core with mismatch
+   * - Supply current (mA)
+     - at most 4 at tt
+     - 3.59
+     - 2.00
+     - 2.57
+     - 4.73
+     - 5.58
+     - extracted core
+   * - Follower sink margin (mV)
+     - at least 150 at ss_cold
+     - 340
+     - 410
+     - 232
+     - 507
+     - 224
+     - extracted core
+   * - Bias start-up (us)
+     - at most 20
+     - 9.30
+     - 9.47
+     - 9.40
+     - 9.15
+     - 9.12
+     - extracted core
+   * - Two-tone IIP3, stretch (dBm)
+     - at least -5 at tt
+     - -1.64
+     -
+     -
+     -
+     -
+     - extracted core
+   * - DSB noise figure estimate, stretch (dB)
+     - at most 18 at tt
+     - 30.6, not met
+     -
+     -
+     -
+     -
+     - extracted core, .noise estimate
+
+The specification limits the supply current at typical only. Both fast
+corners draw more than 4 mA, because the constant-gm bias raises every
+current there. The offset row is judged as the mean plus and minus three
+sigma of the 30 samples (-18.3 mV and 13.5 mV). The noise figure is an
+estimate from ngspice ``.noise`` runs with the LO frozen at its peak and at
+its zero crossing in both stages, averaged, since ngspice has no periodic
+noise analysis. It misses the stretch row. The quad's own flicker noise
+alone sets a floor near 27.8 dB at this gain (design notes, "Noise
+attempts").
+
+CI also runs five crossings of the ranges on the extracted core
+(``signoff/crossings.toml``), such as slow devices with low-resistance
+passives at 1.08 V and 85 C and fast devices with high-resistance passives
+at 1.32 V and -40 C, and the device margins inside the drawn cells on their
+schematics (``signoff/margins.toml``).
+
+Curves
+------
+
+Gain against LO level, ``make levels`` at commit 1a1b9dc (extracted core,
+RF at -30 dBm). The gain still rises at 800 mVpp, so a stronger LO buys
+gain at the cost of LO power.
+
+.. image:: gain_vs_lo.png
+
+Gain against RF level up to compression, from the same run, with the LO at
+400 mVpp. The input 1 dB compression point is -11.2 dBm at tt,
+-13.7 dBm at ss_cold and -11.3 dBm at ss_hot.
+
+.. image:: compression.png
+
+Model two-tone output against the level per tone, ``make model-im3`` at
+commit 1a1b9dc (model fitted at each corner). The products rise at 3 dB per
+dB until the RF reaches the limit of the cubic, above about -10 dBm per
+tone, where the model saturates.
+
+.. image:: model_im3.png
+
+Conversion gain (extracted core) and IIP3 (model) over the five corners, from
+the ``signoff run`` above. The dotted lines are the limits.
+
+.. image:: corners.png
+
+Output offset of the 30 mismatch samples at tt, from the same run.
+
+.. image:: offset_histogram.png
+
+The plots are made by ``python3 doc/plots.py`` from the tables in
+``doc/data``, which ``bench/levels.py`` (for ``make levels``) and
+``doc/collect.py`` (for the other runs) write from the run folders. Each
+table's first line names its command and run folder.
+
+Real-number model
+-----------------
+
+``model/quevix_mixer.sv`` is a real-number SystemVerilog module for the
+chip's mixed-signal simulations:
+
+    if_out = pole( GAIN rf (1 - C3 rf^2) lo + OFFSET )
+
+where rf and lo are the differential voltages at the RF and LO pins, if_out
+is the differential IF across the load, and pole is one real pole at
+POLE_HZ. The RF is held at the cubic's peak, 1 / sqrt(3 C3), above which
+the output saturates instead of folding back. The module updates every
+STEP_PS (1 ps by default) and declares ``timescale 1ps / 1fs``.
+
+.. code-block:: systemverilog
+
+    quevix_mixer #(
+        .GAIN(18.45), .C3(10.88), .OFFSET(0.0), .POLE_HZ(88.5e6)
+    ) mixer (
+        .rf_in(rf_pins), .lo_in(lo_pins), .if_out(if_diff)
+    );
+
+The fit (``model/fit.py``, the ``model`` bench of ``signoff/quevix.toml``)
+takes the parameters at each corner from DC and AC block sweeps: the
+stage-1 transfer over the LO swing, the quad's conversion and third-order
+term at each LO level, the follower's gain, the input network and stage-1
+pole, and the output pole with its load. It writes them to
+``quevix_mixer.params`` in the run folder. The values of the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GAIN (1/V)
+     - C3 (1/V^2)
+     - POLE_HZ (MHz)
+     - LO at the pins (V peak)
+     - Pins over EMF, RF
+   * - tt
+     - 18.45
+     - 10.88
+     - 88.5
+     - 0.102
+     - 0.512
+   * - ss_cold
+     - 13.20
+     - 17.73
+     - 85.0
+     - 0.106
+     - 0.532
+   * - ss_hot
+     - 11.53
+     - 9.97
+     - 63.5
+     - 0.106
+     - 0.532
+   * - ff_cold
+     - 27.14
+     - 13.99
+     - 126.6
+     - 0.098
+     - 0.490
+   * - ff_hot
+     - 15.59
+     - 13.93
+     - 93.6
+     - 0.098
+     - 0.490
+
+OFFSET is below 1 nV at every corner, because the sweeps have no mismatch.
+A chip simulation that needs the offset sets it from the mismatch run
+(18.3 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
+100 ohm (the LO at the pins in the table). A different LO level changes the
+conversion as the gain-against-LO curve shows, which the model does not
+follow. The pins-over-EMF ratio turns a source EMF into the pin voltage that
+the model takes, so a testbench with a 100 ohm source drives rf_in with the
+EMF times that ratio.
+
+The known-answer testbench ``model/quevix_mixer_tb.sv`` (``make model-test``,
+run in CI) checks the product of two DC inputs in both sign orders, the
+third-order term, the limit, the offset and the pole's corner frequency.
+Planted patches in ``tests/cases/model`` (wrong sign, gain doubled, RF and LO
+swapped, offset missing, pole doubled, limit missing) must each fail it.
+
+Planted faults
+--------------
+
+CI applies each patch to a copy of the project, rebuilds, and requires that
+its row fails at some corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``tests/faults/bias_startup_gate.patch``
+     - start-up device gate on the wrong net
+     - bias start-up, 30 us at ss_cold
+   * - ``tests/faults/pair_d_uncrossed.patch``
+     - LO pair D drawn with its drains uncrossed (schematic, layout and
+       extraction rebuilt)
+     - conversion gain, below -45 dB at every corner
+   * - ``tests/faults/termination_open.patch``
+     - termination resistor's lower end on a wrong label, so both ports
+       lose their 100 ohm
+     - model IIP3, -11.2 dBm at ff_hot and below -10 dBm at two more
+       corners
+   * - ``tests/faults/layout_row2_drains.patch`` (in
+       ``signoff/summing_stage.toml``)
+     - drain stubs of the lower pair row drawn to the tracks of the row
+       above
+     - LVS of the summing stage
+
+Verification
+------------
+
+``.ci/run`` builds the netlists, layouts and extracted cells from source and
+runs ``signoff run`` on every configuration in ``signoff/``: the main rows
+above, the crossings, the device margins and the two drawn stages (DRC, LVS
+and a block row each). It also runs the project's check of the kit's LU.b
+and wide-metal spacing rules on both layouts, the model's testbench and the
+tests of the project's measurement, fit and layout code. The longer sweeps
+(``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``)
+stay outside CI, with their results recorded here and in the design notes.
+Rows not met and findings still open are listed in ``signoff/pending``.

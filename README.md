@@ -23,24 +23,27 @@ the IF buffer are schematics, with the estimated wire loads of the top.
 
 ## Results
 
-The figures come from one `signoff run` of each configuration at this
-revision (commit "R2 in silicided poly ..."). "Extracted core" means the
-summing and squaring stages from their layouts (capacitance only, fingers
-joined into one transistor each by `layout/merge_fingers.py`) with the
-other cells as schematics. The model is not built, so no figure comes from
-the model.
+The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
+its curves and the use of the real-number model. The table below matches
+its performance table. The figures come from one `signoff run
+signoff/quevix.toml` at commit 1a1b9dc (SIGNOFF PASS). "Extracted core"
+means the summing and squaring stages from their layouts (capacitance only,
+fingers joined into one transistor each by `layout/merge_fingers.py`) with
+the other cells as schematics. "Model" means the real-number SystemVerilog
+model, fitted at the same corner from block sweeps of the extracted core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | 0.57 | -1.98 | -3.19 | 3.60 | -1.28 | extracted core, `quevix.toml` | met |
-| Gain spread, dB | at most 11 | 6.79 over the corners | | | | | extracted core, `quevix.toml` | met |
-| Supply current, mA | at most 4 at tt | 3.59 | 2.00 | 2.57 | 4.73 | 5.58 | extracted core, `quevix.toml` | met |
-| Sink margin, mV | at least 150 at ss_cold | 339 | 410 | 232 | 506 | 223 | extracted core, `quevix.toml` | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 19.4 | | | | | extracted core with mismatch, `quevix.toml` | met |
-| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | extracted core, `quevix.toml` | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.90 | | | | | extracted core, `quevix.toml` | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 35.0 | | | | | extracted core, `quevix.toml` | not met |
-| Model IIP3 and model gain agreement | | | | | | | | not built |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.44 | -2.96 | -4.19 | 2.54 | -2.30 | extracted core | met |
+| Gain spread, dB | at most 11 | 6.73 over the corners | | | | | extracted core | met |
+| IIP3, dBm | at least -10 | -2.40 | -4.91 | -2.36 | -3.13 | -3.11 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.08 | 0.14 | 0.07 | 0.08 | 0.05 | model and extracted core | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 18.3 | | | | | extracted core with mismatch | met |
+| Supply current, mA | at most 4 at tt | 3.59 | 2.00 | 2.57 | 4.73 | 5.58 | extracted core | met |
+| Sink margin, mV | at least 150 at ss_cold | 340 | 410 | 232 | 507 | 224 | extracted core | met |
+| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | extracted core | met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.64 | | | | | extracted core | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 30.6 | | | | | extracted core | not met |
 
 The drawn stages carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
@@ -48,22 +51,24 @@ block with its real load.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 4.36 | 2.64 | 6.09 | extracted summing stage, `summing_stage.toml` |
-| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.72 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | STAGE1_TT | STAGE1_SS_HOT | STAGE1_FF_COLD | extracted summing stage, `summing_stage.toml` |
+| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | QUAD_TT | QUAD_SS_HOT | QUAD_FF_COLD | extracted squaring stage, `squaring_stage.toml` |
 
 Each block floor spends half of the conversion gain's margin on the
 extracted core, so a block that meets its own row cannot pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core: gain -5.05 to 5.30 dB, a span of 10.4 dB against the
-project's 11 dB, and a smallest sink margin of 157 mV) and the device
+extracted core: gain CROSS_LOW to CROSS_HIGH dB, a span of CROSS_SPAN dB against the
+project's 11 dB, and a smallest sink margin of CROSS_SINK mV) and the device
 margins inside the multiplier cells (`margins.toml`, schematics), and the
 project's own check of the kit's LU.b and wide-metal spacing rules on both
 layouts (`make rules`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
-ngspice has no periodic noise analysis. The rows that are not met, the
-findings still open and the parts that are not built yet are listed in
+ngspice has no periodic noise analysis. Two attempts on the interstage
+cell took it from 35.0 to 30.6 dB, and the quad's own noise sets a floor
+near 27.8 dB, so the stretch row stays listed. The rows that are not met,
+the findings still open and the parts that are not built yet are listed in
 `signoff/pending` with their reasons. The design notes in
 `doc/design_notes.rst` keep every change and failure, and
 `doc/design_review.rst` the review findings with what covers each.
@@ -82,19 +87,24 @@ findings still open and the parts that are not built yet are listed in
 Two commands do everything on a fresh machine with the tools below:
 
     make gain     # netlists the cells, draws and extracts the two stages, runs the conversion bench at tt
-    make test     # the tests of the project's own measurement and layout code
+    make test     # the tests of the project's own measurement, fit, model and layout code
 
 `make sim BENCH=headroom CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every configuration, `make layout`, `make extract` and
 `make rules` draw, extract and check the two stages, and `.ci/run` is what
-CI runs. Three longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at
-tt, ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
-ss_cold) and `make levels` (gain against LO level and against RF level up to
-compression at tt, ss_cold and ss_hot). The first two are recorded in the
-design notes, and `make levels` writes its curves to `doc/data`.
+CI runs. `make model-test` runs the known-answer testbench of the model.
+Four longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
+ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
+ss_cold), `make levels` (gain against LO level and against RF level up to
+compression at tt, ss_cold and ss_hot) and `make model-im3` (the model's
+two-tone products against level at the same corners). The first two are
+recorded in the design notes, and the last two write their curves to
+`doc/data`, from which `python3 doc/plots.py` draws the datasheet's plots
+(it needs matplotlib, which CI does not install).
 
-Required tools: ngspice, xschem, KLayout's Python module, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
+Required tools: ngspice, xschem, Icarus Verilog (iverilog and vvp), KLayout's
+Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy
+and pytest, and `signoff`, the
 sign-off command installed on the machine. The last line of `signoff run`
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
@@ -122,6 +132,9 @@ section 2.1. We changed it as follows.
   quad's gates sit on vb2. At 1.08 V the stage-1 drops move too much over
   temperature for DC coupling, and the coupling also blocks the DC
   imbalance between sum and dif, which would otherwise dominate the offset.
+  The quad-gate bias bridges each sum gate to both dif gates, with a tap to
+  vb2 on every bridge, so that the bias resistors' noise common to a sum
+  and a dif gate cancels at the IF.
 - Buffer. An IF buffer of two nMOS source followers in the kit's isolated
   p-well, with the bulk on the source and nMOS sinks, drives the 10 kohm
   and 2 pF load.
@@ -133,7 +146,8 @@ section 2.1. We changed it as follows.
 | `design/` | xschem leaf schematics and symbols, and the netlister script |
 | `netlist/` | the hand-written top `quevix` with its wire loads |
 | `layout/` | the layout script of the two stages, the finger merge of their extracted netlists, the kit-rule script and the layout plot script |
-| `bench/` | ngspice decks and the measurement script `mixmeas.py` |
+| `bench/` | ngspice decks, the measurement script `mixmeas.py` and the level-sweep table script |
+| `model/` | the real-number SystemVerilog model, its testbenches and its fit `fit.py` |
 | `signoff/` | sign-off configurations, the locked limits, `pending`, and the longer runs in `sweeps/` |
-| `tests/` | tests of the measurement and layout code, and the planted faults |
-| `doc/` | design review table, design notes and the layout plots |
+| `tests/` | tests of the measurement, fit, model and layout code, the planted faults, and the model's planted bugs in `cases/` |
+| `doc/` | datasheet, design review table, design notes, plots, their scripts and the recorded tables in `data/` |
