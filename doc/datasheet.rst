@@ -202,9 +202,9 @@ current there. The offset row is judged as the mean plus and minus three
 sigma of the 30 samples (-18.3 mV and 13.5 mV). The noise figure is an
 estimate from ngspice ``.noise`` runs with the LO frozen at its peak and at
 its zero crossing in both stages, averaged, since ngspice has no periodic
-noise analysis. It misses the stretch row. The quad's own flicker noise
-alone sets a floor near 27.8 dB at this gain (design notes, "Noise
-attempts").
+noise analysis. It misses the stretch row. With the interstage and stage 1
+taken as noiseless, the rest, mostly the quad's own flicker noise, still
+sets a floor near 27.8 dB at this gain (design notes, "Noise attempts").
 
 CI also runs five crossings of the ranges on the extracted core
 (``signoff/crossings.toml``), such as slow devices with low-resistance
@@ -374,3 +374,8 @@ tests of the project's measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``)
 stay outside CI, with their results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
+Besides the noise figure, one finding stays open there. With mismatch at
+ss_cold the bias current spreads by 12.2 % (one sigma), and three of 30
+samples of ``make offset-ss-cold`` at commit e0e603e fell below the 25 uA
+edge of the benches' bias window (lowest 21.5 uA), so those samples were
+voided. The other 27 give -13.5 to 9.6 mV at 3 sigma.

@@ -480,6 +480,15 @@ applies. The other 29 give a mean of 1.4 mV and a sigma of 4.7 mV, so
 about 15.4 mV at 3 sigma against 40 mV. The bias current over the 30
 samples has a mean of 31.0 uA and a sigma of 3.6 uA (11.7 %).
 
+With the bridged quad-gate bias (commit e0e603e) the same run voids three
+samples (8, 17 and 19, at 21.5, 22.5 and 24.6 uA). The mismatch draws
+follow the instance names and their order in the netlist, so the new
+interstage resistors give every device new draws, the bias devices too.
+The other 27 give a mean of -1.9 mV and a sigma of 3.8 mV, so -13.5 to
+9.6 mV at 3 sigma. The bias current has a mean of 29.8 uA and a sigma of
+3.6 uA (12.2 %), computed here from each sample's record
+(``make offset-ss-cold``, 40 s on eight cores).
+
 Bias current below its window at ss_cold with mismatch
    Cause: the beta multiplier sets its current through a 46 mV drop on Rb
    at ss_cold, and the threshold mismatch of MREF (6 um / 0.13 um) and MK
@@ -663,9 +672,11 @@ Model-moving fault
    only), which no row catches. The kept fault leaves the termination
    resistor's lower end on a wrong label. Both ports then lose their
    termination, the pins see nearly twice the voltage, and the model IIP3
-   falls to -11.3 dBm at ss_cold and -11.9 dBm at ff_hot (-9.1 dBm at tt),
-   while the conversion gain at the pins rises by about 3.6 dB. No other row
-   catches it.
+   fell to -11.3 dBm at ss_cold and -11.9 dBm at ff_hot (-9.1 dBm at tt,
+   before the noise change), while the conversion gain at the pins rose by
+   about 3.6 dB. No other row catches it. In the main run at commit
+   1a1b9dc the fault is caught at three corners, at worst -11.2 dBm at
+   ff_hot.
 
 Level sweeps
 ------------
@@ -756,7 +767,8 @@ The gain spread over the locked corners is 6.7 dB. The output offset is
 The specification sets that limit at typical only, where it is 3.59 mA.
 
 The crossings, from ``signoff run signoff/crossings.toml`` on the extracted
-core:
+core, and the device margins below come from the ``.ci/run`` of commit
+e0e603e on a fresh clone:
 
 .. list-table::
    :header-rows: 1
@@ -768,17 +780,17 @@ core:
      - ff_cold_highr
      - ss_cold_high
    * - Conversion gain (dB)
-     - -5.05
-     - -3.30
-     - -2.96
-     - 5.30
-     - 2.61
+     - -6.27
+     - -4.40
+     - -4.00
+     - 4.40
+     - 1.65
    * - Sink margin (mV)
      - 241
      - 157
      - 189
      - 505
-     - 540
+     - 541
    * - vdd less vb1 (mV)
      - 326
      - 346
@@ -798,44 +810,46 @@ signoff/margins.toml`` on the schematics:
      - Smallest quad overdrive (mV)
    * - tt
      - 86.5
-     - 255.0
-     - 50.6
+     - 258.9
+     - 57.2
    * - ss_cold
      - 57.2
-     - 440.5
-     - 7.6
+     - 443.3
+     - 13.4
    * - ss_hot
      - 28.8
-     - 283.8
-     - 52.3
+     - 286.7
+     - 57.3
    * - ff_cold
      - 143.1
-     - 247.5
-     - 40.6
+     - 252.4
+     - 49.2
    * - ff_hot
      - 111.1
-     - 67.9
-     - 124.3
+     - 72.1
+     - 130.2
    * - ss_hot_lowr
      - 13.6
-     - 297.0
-     - 71.9
+     - 300.6
+     - 77.2
    * - ff_hot_low
      - 45.3
-     - 77.5
-     - 103.4
+     - 81.2
+     - 108.9
    * - tt_hot_low
      - 38.2
-     - 174.5
-     - 77.3
+     - 177.9
+     - 82.6
    * - ff_cold_highr
      - 151.7
-     - 259.3
-     - 16.3
+     - 263.5
+     - 24.5
    * - ss_cold_high
-     - 113.1
-     - 472.2
-     - 6.0
+     - 113.0
+     - 476.0
+     - 13.7
 
 The stage-1 tails keep 13.6 mV at ss_hot_lowr, the closest margin, and the
-quad stays out of weak inversion at the LO peak by 6.0 mV at ss_cold_high.
+quad stays out of weak inversion at the LO peak by 13.4 mV at ss_cold. The
+gain over the crossings spans 10.67 dB (4.40 dB at ff_cold_highr, -6.27 dB
+at ss_hot_lowr) against the project's 11 dB.

@@ -219,7 +219,8 @@ landed revision at the crossings of the ranges.
      - Bias spread at ss_cold with mismatch. The beta multiplier's current
        spreads by 11.7 % (one sigma) at ss_cold, so one of 30 fixed-seed
        samples falls to 24.3 uA, below the 25 uA edge of the bench window,
-       and its run is voided.
+       and its run is voided. With the bridged quad-gate bias the draws
+       change and three samples are voided (lowest 21.5 uA, 12.2 %).
      - medium
      - Not fixed. A longer MREF and MK at the same W/L halve their
        threshold mismatch, but the current at ss_cold fell to 18 uA.

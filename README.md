@@ -47,18 +47,19 @@ model, fitted at the same corner from block sweeps of the extracted core.
 
 The drawn stages carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
-block with its real load.
+block with its real load. These figures and the crossings below come from
+`.ci/run` on a fresh clone of commit e0e603e.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | STAGE1_TT | STAGE1_SS_HOT | STAGE1_FF_COLD | extracted summing stage, `summing_stage.toml` |
-| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | QUAD_TT | QUAD_SS_HOT | QUAD_FF_COLD | extracted squaring stage, `squaring_stage.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.83 | 2.15 | 5.53 | extracted summing stage, `summing_stage.toml` |
+| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.72 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
 
 Each block floor spends half of the conversion gain's margin on the
 extracted core, so a block that meets its own row cannot pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core: gain CROSS_LOW to CROSS_HIGH dB, a span of CROSS_SPAN dB against the
-project's 11 dB, and a smallest sink margin of CROSS_SINK mV) and the device
+extracted core: gain -6.27 to 4.40 dB, a span of 10.7 dB against the
+project's 11 dB, and a smallest sink margin of 157 mV) and the device
 margins inside the multiplier cells (`margins.toml`, schematics), and the
 project's own check of the kit's LU.b and wide-metal spacing rules on both
 layouts (`make rules`).
