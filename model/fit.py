@@ -145,14 +145,6 @@ def compose(paths, stage1, quad):
     }
 
 
-def model_iip3_estimate(c3, source_rf):
-    """IIP3 in dBm of the cubic model alone, from c3 at the pins."""
-    if not c3 > 0:
-        raise MeasurementError(f"third-order term {c3:.4g} per V^2 is not compressive")
-    pin_amplitude = math.sqrt(4.0 / (3.0 * c3))
-    return mixmeas.available_power_dbm(pin_amplitude / source_rf)
-
-
 # SIMULATIONS
 
 def environment(name):

@@ -135,13 +135,18 @@ def test_fit_fails_outside_a_signoff_bench():
     assert "SIGNOFF_DIR" in result.stderr
 
 
+def cubic_iip3_dbm(c3, source_rf):
+    """IIP3 of x (1 - c3 x^2) at the pins, sqrt(4 / (3 c3)) peak, referred to the source."""
+    return fit.mixmeas.available_power_dbm(math.sqrt(4.0 / (3.0 * c3)) / source_rf)
+
+
 def test_model_twotone_gives_the_intercept_of_its_cubic(tmp_path):
     fitted = {"source_rf": 0.5, "lo_pins": 0.1}
     parameters = {"GAIN": 20.0, "C3": 10.0, "OFFSET": 0.0, "POLE_HZ": 88e6}
     low, high = fit.model_twotone(str(tmp_path), parameters, fitted)
     figures = fit.mixmeas.measure_twotone(low, high, *fit.TWOTONE_DBM)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
-    assert figures["iip3_dbm"] == pytest.approx(fit.model_iip3_estimate(10.0, 0.5), abs=0.1)
+    assert figures["iip3_dbm"] == pytest.approx(cubic_iip3_dbm(10.0, 0.5), abs=0.1)
 
 
 def test_model_conversion_gives_half_the_gain_times_the_lo(tmp_path):
