@@ -21,7 +21,7 @@ Rlop lo_sp lo_p 50
 Rlon lo_sn lo_n 50
 
 * MIXER
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n quevix
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n 0 quevix
 
 * IF LOAD
 Rload if_p if_n 10k

@@ -2,7 +2,7 @@ Quevix model fit, DC transfer of the quad and the IF follower
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias nbias vb1 vb2 vdd 0 bias
+Xbias nbias vb1 vb2 vdd 0 0 bias
 
 * QUAD WITH ITS LOAD
 Xsq sum_p sum_n dif_p dif_n out_p out_n nbias vdd 0 squaring_stage

@@ -2,7 +2,7 @@ Quevix model fit, stage-1 DC transfer of the RF and LO pairs
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias nbias vb1 vb2 vdd 0 bias
+Xbias nbias vb1 vb2 vdd 0 0 bias
 
 * STAGE 1 WITH ITS LOAD
 Xsum x_p x_n y_p y_n s1_p s1_n d1_p d1_n nbias vdd 0 summing_stage

@@ -482,6 +482,110 @@ def measure_startup(ramp, zero, bias_design, tail=1e-6, t0=0.0, notes=None):
     return figures
 
 
+def measure_standby(columns, start, length, lo_freq=2.448e9, *, bias_column, bias_sign=1,
+                    supply_column="i(vdd)", supply_sign=-1, time_column="time", source="data"):
+    """Mean supply current with pd high, over whole LO periods.
+
+    The bias reference current is printed beside it and not held to the
+    window, since it is meant to be off.
+    """
+    check_whole_periods(lo_freq, length)
+    time = column(columns, time_column, source)
+    supply = supply_sign * column(columns, supply_column, source)
+    bias = bias_sign * column(columns, bias_column, source)
+    return {"standby_ua": window_mean(time, supply, start, length) * 1e6,
+            "bias_off_ua": window_mean(time, bias, start, length) * 1e6}
+
+
+def falling_edge(time, values, source="data"):
+    """Time of the first fall of a logic trace through half its starting level."""
+    time, values = _trace(time, values)
+    high = float(values[0])
+    if not high > 0:
+        raise MeasurementError(f"{source}: the trace starts at {high:.4g} V, not high")
+    below = np.flatnonzero(values < high / 2.0)
+    if below.size == 0:
+        raise MeasurementError(f"{source}: the trace never falls below {high / 2.0:.4g} V")
+    last = int(below[0])
+    before, after = values[last - 1], values[last]
+    return float(time[last - 1] + (high / 2.0 - before) / (after - before) * (time[last] - time[last - 1]))
+
+
+def band_settle_time(time, values, start, tolerance=0.01, tail=1e-6):
+    """Time from start until a trace stays within tolerance of its final value.
+
+    The final value is the mean over the last `tail` seconds, and the band
+    is tolerance times its magnitude. Returns the settle time and the final
+    value, or raises NotSettled when the trace is still outside its band
+    inside the final-value window.
+    """
+    time, values = _trace(time, values)
+    end = float(time[-1])
+    if not (math.isfinite(tail) and 0 < tail < end - start):
+        raise MeasurementError(f"tail {tail} s does not fit between {start:.6g} s and the end of the record")
+    tail_start = end - tail
+    final = window_mean(time, values, tail_start, tail)
+    band = tolerance * abs(final)
+    if not band > 0:
+        raise NotSettled(f"final value {final:.4g} is zero")
+
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(values - final) > band))
+    if outside.size == 0:
+        return 0.0, final
+    last = int(outside[-1])
+    if last == time.size - 1:
+        raise NotSettled("still outside its band at the end of the record")
+    edge = final + np.sign(values[last] - final) * band
+    before, after_value = values[last], values[last + 1]
+    crossing = float(time[last] + (edge - before) / (after_value - before) * (time[last + 1] - time[last]))
+    if crossing > tail_start:
+        raise NotSettled(f"settles at {crossing:.6g} s, inside the final-value window from {tail_start:.6g} s")
+    return max(crossing - start, 0.0), final
+
+
+def measure_wake(columns, *, bias_column, bias_design, bias_sign=1, time_column="time",
+                 pd_column="pd", tolerance=0.01, tail=1e-6, source="data", notes=None):
+    """Wake time from pd falling until the bias current and every bias node settle.
+
+    Every column other than time and pd is a bias node, judged within
+    tolerance of its final value. A wake whose bias current ends outside its
+    window, or whose nodes have not settled by the end of the record, gets
+    the record length after the fall as its wake time, a lower bound, and
+    woke = 0. The record must therefore be longer than the wake limit.
+    """
+    time = column(columns, time_column, source)
+    fall = falling_edge(time, column(columns, pd_column, source), source)
+    skip = {_column_key(time_column), _column_key(pd_column)}
+    nodes = {name: values for name, values in columns.items() if _column_key(name) not in skip}
+    if _column_key(bias_column) not in {_column_key(name) for name in nodes}:
+        raise MeasurementError(f"{source}: no column '{bias_column}'")
+    if len(nodes) < 2:
+        raise MeasurementError(f"{source}: no bias node besides the bias current")
+
+    record = float(time[-1]) - fall
+    figures = {}
+    woke = 1
+    for name, values in nodes.items():
+        label = _column_key(name)
+        if label == _column_key(bias_column):
+            values = bias_sign * values
+        try:
+            settle, final = band_settle_time(time, values, fall, tolerance, tail)
+            if label == _column_key(bias_column):
+                check_bias(final, bias_design)
+                figures["bias_ua"] = final * 1e6
+        except (NotSettled, BiasOutOfRange) as error:
+            settle = record
+            woke = 0
+            if notes is not None:
+                notes.append(f"{label}: {error}; wake time set to the record length, a lower bound")
+        figures[f"wake_{label}_us"] = settle * 1e6
+    figures["wake_us"] = max(value for key, value in figures.items() if key.startswith("wake_"))
+    figures["woke"] = woke
+    return figures
+
+
 def measure_headroom(columns, start, length=None, *, bias_column, bias_design,
                      bias_sign=1, time_column="time", worst_name="worst", source="data"):
     time = column(columns, time_column, source)
@@ -596,6 +700,33 @@ def build_parser():
                         help="window length in s, a whole number of LO periods")
     offset.add_argument("--lo-freq", type=finite_float, default=2.448e9, help="LO in Hz (default: 2.448e9)")
 
+    standby = commands.add_parser(
+        "standby", parents=[files, window_start],
+        help="mean supply current with pd high",
+        description="Mean supply current over whole LO periods, with the bias current that should be off.")
+    standby.add_argument("--bias-column", required=True, help="column of the bias reference current")
+    standby.add_argument("--bias-sign", type=int, choices=(1, -1), default=1,
+                         help="multiplies the bias column so that the current reads positive (default: 1)")
+    standby.add_argument("--file", default="standby.txt", help="wrdata file (default: standby.txt)")
+    standby.add_argument("--length", type=finite_float, required=True,
+                         help="window length in s, a whole number of LO periods")
+    standby.add_argument("--lo-freq", type=finite_float, default=2.448e9, help="LO in Hz (default: 2.448e9)")
+    standby.add_argument("--supply-column", default="i(vdd)", help="supply source current (default: i(vdd))")
+    standby.add_argument("--supply-sign", type=int, choices=(1, -1), default=-1,
+                         help="multiplies the supply column so that drawn current reads positive (default: -1)")
+
+    wake = commands.add_parser(
+        "wake", parents=[files, bias],
+        help="time from pd falling until every bias node settles",
+        description="Time from pd falling until the bias current and every other column stay within "
+                    "TOLERANCE of their final values.")
+    wake.add_argument("--file", default="wake.txt", help="wrdata file (default: wake.txt)")
+    wake.add_argument("--pd-column", default="pd", help="power-down input (default: pd)")
+    wake.add_argument("--tolerance", type=finite_float, default=0.01,
+                      help="band about each final value, as a fraction of it (default: 0.01)")
+    wake.add_argument("--tail", type=finite_float, default=1e-6,
+                      help="final value is the mean over the last TAIL s (default: 1e-6)")
+
     headroom = commands.add_parser(
         "headroom", parents=[files, bias, window_start],
         help="minimum of every margin_<name> column",
@@ -639,7 +770,7 @@ def _load(arguments, name):
 
 def run(arguments):
     bias = {}
-    if hasattr(arguments, "bias_column"):
+    if hasattr(arguments, "bias_design"):
         bias = dict(bias_column=arguments.bias_column, bias_design=arguments.bias_design,
                     bias_sign=arguments.bias_sign)
 
@@ -679,6 +810,23 @@ def run(arguments):
         return measure_offset(columns, arguments.start, arguments.length, arguments.lo_freq,
                               time_column=arguments.time_column, if_p=arguments.if_p_column,
                               if_n=arguments.if_n_column, source=path, **bias)
+
+    if arguments.command == "standby":
+        columns, path = _load(arguments, arguments.file)
+        return measure_standby(columns, arguments.start, arguments.length, arguments.lo_freq,
+                               bias_column=arguments.bias_column, bias_sign=arguments.bias_sign,
+                               supply_column=arguments.supply_column, supply_sign=arguments.supply_sign,
+                               time_column=arguments.time_column, source=path)
+
+    if arguments.command == "wake":
+        columns, path = _load(arguments, arguments.file)
+        notes = []
+        figures = measure_wake(columns, time_column=arguments.time_column, pd_column=arguments.pd_column,
+                               tolerance=arguments.tolerance, tail=arguments.tail, source=path,
+                               notes=notes, **bias)
+        for note in notes:
+            print(f"mixmeas wake: {note}", file=sys.stderr)
+        return figures
 
     if arguments.command == "headroom":
         columns, path = _load(arguments, arguments.file)

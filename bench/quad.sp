@@ -19,7 +19,7 @@ Vdd vdd 0 {vdd}
 .subckt quad_point vdd vss out_p out_n vx=0 vy=0
 Xsq sum_p sum_n dif_p dif_n out_p out_n nbias vdd vss squaring_stage
 Xbuf out_p out_n if_p if_n nbias vdd vss if_buffer
-Xbias nbias vb1 vb2 vdd vss bias
+Xbias nbias vb1 vb2 vdd vss 0 bias
 Rload if_p if_n 10k
 Bsp sum_p vss v = v(vb2) + ({vx} + {vy}) / 2
 Bsn sum_n vss v = v(vb2) - ({vx} + {vy}) / 2

@@ -7,7 +7,7 @@ Rrfpr rf_p_ramp 0 50
 Rrfnr rf_n_ramp 0 50
 Rlopr lo_p_ramp 0 50
 Rlonr lo_n_ramp 0 50
-Xramp vdd_ramp 0 rf_p_ramp rf_n_ramp lo_p_ramp lo_n_ramp if_p_ramp if_n_ramp quevix
+Xramp vdd_ramp 0 rf_p_ramp rf_n_ramp lo_p_ramp lo_n_ramp if_p_ramp if_n_ramp 0 quevix
 Rloadr if_p_ramp if_n_ramp 10k
 Cloadr if_p_ramp if_n_ramp 2p
 
@@ -17,7 +17,7 @@ Rrfpz rf_p_zero 0 50
 Rrfnz rf_n_zero 0 50
 Rlopz lo_p_zero 0 50
 Rlonz lo_n_zero 0 50
-Xzero vdd_zero 0 rf_p_zero rf_n_zero lo_p_zero lo_n_zero if_p_zero if_n_zero quevix
+Xzero vdd_zero 0 rf_p_zero rf_n_zero lo_p_zero lo_n_zero if_p_zero if_n_zero 0 quevix
 Rloadz if_p_zero if_n_zero 10k
 Cloadz if_p_zero if_n_zero 2p
 

@@ -7,7 +7,7 @@ Rrfp rf_p 0 50
 Rrfn rf_n 0 50
 Rlop lo_p 0 50
 Rlon lo_n 0 50
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n quevix
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n 0 quevix
 Rload if_p if_n 10k
 Cload if_p if_n 2p
 

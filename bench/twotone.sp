@@ -18,7 +18,7 @@ Rlowp low_sp rf_p_low 50
 Rlown low_sn rf_n_low 50
 Rlolp lo_sp lo_p_low 50
 Rloln lo_sn lo_n_low 50
-Xlow vdd 0 rf_p_low rf_n_low lo_p_low lo_n_low if_p_low if_n_low quevix
+Xlow vdd 0 rf_p_low rf_n_low lo_p_low lo_n_low if_p_low if_n_low 0 quevix
 Rloadl if_p_low if_n_low 10k
 Cloadl if_p_low if_n_low 2p
 
@@ -31,7 +31,7 @@ Rhighp high_sp rf_p_high 50
 Rhighn high_sn rf_n_high 50
 Rlohp lo_sp lo_p_high 50
 Rlohn lo_sn lo_n_high 50
-Xhigh vdd 0 rf_p_high rf_n_high lo_p_high lo_n_high if_p_high if_n_high quevix
+Xhigh vdd 0 rf_p_high rf_n_high lo_p_high lo_n_high if_p_high if_n_high 0 quevix
 Rloadh if_p_high if_n_high 10k
 Cloadh if_p_high if_n_high 2p
 

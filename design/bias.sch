@@ -9,6 +9,7 @@ C {devices/opin.sym} -300 -270 0 0 {name=p2 lab=vb1}
 C {devices/opin.sym} -300 -240 0 0 {name=p3 lab=vb2}
 C {devices/iopin.sym} -300 -210 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -300 -150 0 0 {name=p6 lab=pd}
 T {PORTS} -560 -360 0 0 0.4 0.4 {}
 T {BETA MULTIPLIER} -60 -160 0 0 0.4 0.4 {}
 N 20 -30 20 -50 {lab=vdd}
@@ -100,8 +101,8 @@ T {Rb, 1.4 kohm, gm of MREF near 1 / Rb} 460 380 0 0 0.25 0.25 {}
 T {START-UP} 780 -160 0 0 0.4 0.4 {}
 N 820 -30 820 -50 {lab=vdd}
 C {devices/lab_pin.sym} 820 -50 0 0 {name=l28 sig_type=std_logic lab=vdd}
-N 780 0 760 0 {lab=vss}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l29 sig_type=std_logic lab=vss}
+N 780 0 760 0 {lab=pd}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l29 sig_type=std_logic lab=pd}
 N 820 30 820 50 {lab=su}
 C {devices/lab_pin.sym} 820 50 0 0 {name=l30 sig_type=std_logic lab=su}
 N 820 0 840 0 {lab=vdd}
@@ -115,7 +116,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak pull-up, under 1 uA} 740 80 0 0 0.25 0.25 {}
+T {weak pull-up, under 1 uA,
+cut by pd} 740 80 0 0 0.25 0.25 {}
 N 820 270 820 250 {lab=su}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l32 sig_type=std_logic lab=su}
 N 780 300 760 300 {lab=n1}
@@ -312,3 +314,144 @@ l=20u
 m=1
 spiceprefix=X}
 T {0.6 pF, return for the quad gate resistors} 1260 980 0 0 0.25 0.25 {}
+T {POWER-DOWN} -60 1090 0 0 0.4 0.4 {}
+N 20 1170 20 1150 {lab=vdd}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l80 sig_type=std_logic lab=vdd}
+N -20 1200 -40 1200 {lab=pd}
+C {devices/lab_pin.sym} -40 1200 0 0 {name=l81 sig_type=std_logic lab=pd}
+N 20 1230 20 1250 {lab=pd_b}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l82 sig_type=std_logic lab=pd_b}
+N 20 1200 40 1200 {lab=vdd}
+C {devices/lab_pin.sym} 40 1200 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MI1
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {inverter} -60 1280 0 0 0.25 0.25 {}
+N 20 1470 20 1450 {lab=pd_b}
+C {devices/lab_pin.sym} 20 1450 0 0 {name=l84 sig_type=std_logic lab=pd_b}
+N -20 1500 -40 1500 {lab=pd}
+C {devices/lab_pin.sym} -40 1500 0 0 {name=l85 sig_type=std_logic lab=pd}
+N 20 1530 20 1550 {lab=vss}
+C {devices/lab_pin.sym} 20 1550 0 0 {name=l86 sig_type=std_logic lab=vss}
+N 20 1500 40 1500 {lab=vss}
+C {devices/lab_pin.sym} 40 1500 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MI2
+w=0.5u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 280 1170 280 1150 {lab=vdd}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l88 sig_type=std_logic lab=vdd}
+N 240 1200 220 1200 {lab=pd_b}
+C {devices/lab_pin.sym} 220 1200 0 0 {name=l89 sig_type=std_logic lab=pd_b}
+N 280 1230 280 1250 {lab=pg}
+C {devices/lab_pin.sym} 280 1250 0 0 {name=l90 sig_type=std_logic lab=pg}
+N 280 1200 300 1200 {lab=vdd}
+C {devices/lab_pin.sym} 300 1200 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1200 0 0 {name=MU1
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {holds the mirror off} 200 1280 0 0 0.25 0.25 {}
+N 540 1470 540 1450 {lab=n1}
+C {devices/lab_pin.sym} 540 1450 0 0 {name=l92 sig_type=std_logic lab=n1}
+N 500 1500 480 1500 {lab=pd}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l93 sig_type=std_logic lab=pd}
+N 540 1530 540 1550 {lab=vss}
+C {devices/lab_pin.sym} 540 1550 0 0 {name=l94 sig_type=std_logic lab=vss}
+N 540 1500 560 1500 {lab=vss}
+C {devices/lab_pin.sym} 560 1500 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1500 0 0 {name=MD1
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 800 1470 800 1450 {lab=nbias}
+C {devices/lab_pin.sym} 800 1450 0 0 {name=l96 sig_type=std_logic lab=nbias}
+N 760 1500 740 1500 {lab=pd}
+C {devices/lab_pin.sym} 740 1500 0 0 {name=l97 sig_type=std_logic lab=pd}
+N 800 1530 800 1550 {lab=vss}
+C {devices/lab_pin.sym} 800 1550 0 0 {name=l98 sig_type=std_logic lab=vss}
+N 800 1500 820 1500 {lab=vss}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1500 0 0 {name=MD2
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1060 1470 1060 1450 {lab=vb1}
+C {devices/lab_pin.sym} 1060 1450 0 0 {name=l100 sig_type=std_logic lab=vb1}
+N 1020 1500 1000 1500 {lab=pd}
+C {devices/lab_pin.sym} 1000 1500 0 0 {name=l101 sig_type=std_logic lab=pd}
+N 1060 1530 1060 1550 {lab=vss}
+C {devices/lab_pin.sym} 1060 1550 0 0 {name=l102 sig_type=std_logic lab=vss}
+N 1060 1500 1080 1500 {lab=vss}
+C {devices/lab_pin.sym} 1080 1500 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1500 0 0 {name=MD3
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1320 1470 1320 1450 {lab=vb2}
+C {devices/lab_pin.sym} 1320 1450 0 0 {name=l104 sig_type=std_logic lab=vb2}
+N 1280 1500 1260 1500 {lab=pd}
+C {devices/lab_pin.sym} 1260 1500 0 0 {name=l105 sig_type=std_logic lab=pd}
+N 1320 1530 1320 1550 {lab=vss}
+C {devices/lab_pin.sym} 1320 1550 0 0 {name=l106 sig_type=std_logic lab=vss}
+N 1320 1500 1340 1500 {lab=vss}
+C {devices/lab_pin.sym} 1340 1500 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1500 0 0 {name=MD4
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1580 1470 1580 1450 {lab=su}
+C {devices/lab_pin.sym} 1580 1450 0 0 {name=l108 sig_type=std_logic lab=su}
+N 1540 1500 1520 1500 {lab=pd}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=l109 sig_type=std_logic lab=pd}
+N 1580 1530 1580 1550 {lab=vss}
+C {devices/lab_pin.sym} 1580 1550 0 0 {name=l110 sig_type=std_logic lab=vss}
+N 1580 1500 1600 1500 {lab=vss}
+C {devices/lab_pin.sym} 1600 1500 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=MD5
+w=1u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {pull n1, nbias, vb1, vb2 and su to vss;
+off leakage is far below the 50 uA loop} 460 1580 0 0 0.25 0.25 {}

@@ -16,6 +16,7 @@ B 5 147.5 -22.5 152.5 -17.5 {name=vb1 dir=out}
 B 5 147.5 17.5 152.5 22.5 {name=vb2 dir=out}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+B 5 -152.5 -2.5 -147.5 2.5 {name=pd dir=in}
 L 7 130 -60 150 -60 {}
 T {nbias} 125 -66 0 1 0.2 0.2 {}
 L 7 130 -20 150 -20 {}
@@ -26,5 +27,7 @@ L 7 0 -100 0 -80 {}
 T {vdd} 5 -78 0 0 0.2 0.2 {}
 L 7 0 80 0 100 {}
 T {vss} 5 62 0 0 0.2 0.2 {}
+L 7 -150 0 -130 0 {}
+T {pd} -125 -6 0 0 0.2 0.2 {}
 T {@symname} -45 -6 0 0 0.3 0.3 {}
 T {@name} 135 -100 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * Quevix 2.45 GHz low-IF downconversion mixer, top level
 
-.subckt quevix vdd vss rf_p rf_n lo_p lo_n if_p if_n
+.subckt quevix vdd vss rf_p rf_n lo_p lo_n if_p if_n pd
 
 * INPUT PORTS
 Xrf rf_p rf_n x_p x_n vb1 vss input_port
@@ -15,7 +15,7 @@ Xsq sum_p sum_n dif_p dif_n out_p out_n nbias vdd vss squaring_stage
 Xbuf out_p out_n if_p if_n nbias vdd vss if_buffer
 
 * BIAS
-Xbias nbias vb1 vb2 vdd vss bias
+Xbias nbias vb1 vb2 vdd vss pd bias
 
 * Each group below holds only wiring inside its own cell, or routes that stay
 * when the cell beside them is drawn. The summing and squaring stages are
@@ -56,5 +56,6 @@ XCWifn if_n vss cparasitic c=20f
 XCWnbias nbias vss cparasitic c=40f
 XCWvb1 vb1 vss cparasitic c=20f
 XCWvb2 vb2 vss cparasitic c=20f
+XCWpd pd vss cparasitic c=10f
 
 .ends quevix
