@@ -62,13 +62,16 @@ plots: $(LAYOUTS) layout/plot.py
 
 # LONG RUNS OUTSIDE CI
 # Their figures go into doc/design_notes.rst with the command that made them.
-.PHONY: ramp offset-ss-cold levels model-im3
+.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle
 
 ramp: netlist layout extract
 	signoff sim signoff/sweeps/ramp.toml startup_slow --out build/signoff/ramp
 
 offset-ss-cold: netlist layout extract
 	signoff sim $(CONFIG) offset --corner ss_cold --out build/signoff/offset_ss_cold
+
+pd-toggle: netlist layout extract
+	signoff sim signoff/sweeps/pd_toggle.toml pd_toggle --out build/signoff/pd_toggle
 
 # Gain against LO level and RF level, written to doc/data. The script also runs
 # after a failed simulation, so that it lists the voided levels.

@@ -497,18 +497,33 @@ def measure_standby(columns, start, length, lo_freq=2.448e9, *, bias_column, bia
             "bias_off_ua": window_mean(time, bias, start, length) * 1e6}
 
 
-def falling_edge(time, values, source="data"):
-    """Time of the first fall of a logic trace through half its starting level."""
+def logic_edges(time, values, source="data"):
+    """Times of the falls and rises of a logic trace through half its highest level.
+
+    Returns two lists, falls and rises, each crossing interpolated between samples.
+    """
     time, values = _trace(time, values)
-    high = float(values[0])
+    high = float(np.max(values))
     if not high > 0:
-        raise MeasurementError(f"{source}: the trace starts at {high:.4g} V, not high")
-    below = np.flatnonzero(values < high / 2.0)
-    if below.size == 0:
-        raise MeasurementError(f"{source}: the trace never falls below {high / 2.0:.4g} V")
-    last = int(below[0])
-    before, after = values[last - 1], values[last]
-    return float(time[last - 1] + (high / 2.0 - before) / (after - before) * (time[last] - time[last - 1]))
+        raise MeasurementError(f"{source}: the logic trace never rises above 0 V")
+    above = values > high / 2.0
+    falls, rises = [], []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        before, after = values[index], values[index + 1]
+        crossing = float(time[index] + (high / 2.0 - before) / (after - before) * (time[index + 1] - time[index]))
+        (falls if above[index] else rises).append(crossing)
+    return falls, rises
+
+
+def falling_edge(time, values, source="data"):
+    """Time of the first fall of a logic trace that starts high."""
+    time, values = _trace(time, values)
+    falls, rises = logic_edges(time, values, source)
+    if not values[0] > np.max(values) / 2.0:
+        raise MeasurementError(f"{source}: the logic trace starts low")
+    if not falls:
+        raise MeasurementError(f"{source}: the logic trace never falls")
+    return falls[0]
 
 
 def band_settle_time(time, values, start, tolerance=0.01, tail=1e-6):
@@ -583,6 +598,63 @@ def measure_wake(columns, *, bias_column, bias_design, bias_sign=1, time_column=
         figures[f"wake_{label}_us"] = settle * 1e6
     figures["wake_us"] = max(value for key, value in figures.items() if key.startswith("wake_"))
     figures["woke"] = woke
+    return figures
+
+
+def measure_toggle(columns, early=2e-6, late=3e-6, length=500e-9, if_freq=2e6, rf_freq=2.45e9,
+                   lo_freq=2.448e9, tolerance=0.01, *, bias_column, bias_design, bias_sign=1,
+                   supply_column="i(vdd)", supply_sign=-1, time_column="time", pd_column="pd",
+                   rf_p="rf_p", rf_n="rf_n", if_p="if_p", if_n="if_n", source="data"):
+    """Gain, bias settling and standby current of each wake of a toggled pd.
+
+    Each fall of pd starts a wake that lasts until the next rise or the end
+    of the record. Its gain is taken in two windows, early and late after the
+    fall, and its bias settle time within tolerance of the current just
+    before the wake ends. The standby current is the mean supply current over
+    the last whole LO periods before each fall that follows a rise.
+    """
+    time = column(columns, time_column, source)
+    falls, rises = logic_edges(time, column(columns, pd_column, source), source)
+    if not falls:
+        raise MeasurementError(f"{source}: pd never falls")
+    rf = column(columns, rf_p, source) - column(columns, rf_n, source)
+    intermediate = column(columns, if_p, source) - column(columns, if_n, source)
+    bias = bias_sign * column(columns, bias_column, source)
+    supply = supply_sign * column(columns, supply_column, source)
+    standby_length = 49 / lo_freq
+
+    figures = {}
+    gains = []
+    for number, fall in enumerate(falls, start=1):
+        end = min([rise for rise in rises if rise > fall] + [float(time[-1])])
+        if fall + late + length > end:
+            raise MeasurementError(
+                f"{source}: wake {number} lasts {1e6 * (end - fall):.4g} us, shorter than its late window")
+        for label, offset in (("early", early), ("late", late)):
+            gain = ratio_db(tone_amplitude(time, intermediate, if_freq, fall + offset, length),
+                            tone_amplitude(time, rf, rf_freq, fall + offset, length))
+            figures[f"gain_{label}_{number}_db"] = gain
+            gains.append(gain)
+
+        inside = (time >= fall) & (time <= end)
+        try:
+            settle, final = band_settle_time(time[inside], bias[inside], fall, tolerance, length)
+        except NotSettled as error:
+            raise MeasurementError(f"{source}: wake {number}: bias current {error}") from None
+        check_bias(final, bias_design)
+        figures[f"settle_{number}_us"] = settle * 1e6
+
+        off = [rise for rise in rises if rise < fall]
+        if off:
+            stop = fall - standby_length / 10.0
+            if stop - standby_length < off[-1]:
+                raise MeasurementError(f"{source}: power-down before wake {number} is too short")
+            figures[f"standby_{number}_ua"] = window_mean(time, supply, stop - standby_length, standby_length) * 1e6
+
+    reference = figures[f"gain_late_{len(falls)}_db"]
+    figures["gain_change_db"] = max(abs(gain - reference) for gain in gains)
+    figures["settle_us"] = max(figures[f"settle_{number}_us"] for number in range(1, len(falls) + 1))
+    figures["wakes"] = len(falls)
     return figures
 
 
@@ -727,6 +799,18 @@ def build_parser():
     wake.add_argument("--tail", type=finite_float, default=1e-6,
                       help="final value is the mean over the last TAIL s (default: 1e-6)")
 
+    toggle = commands.add_parser(
+        "toggle", parents=[files, bias, differential],
+        help="gain, bias settling and standby of each wake of a toggled pd",
+        description="For each fall of pd: the gain in an early and a late window, the bias settle time, "
+                    "and the standby current before it.")
+    toggle.add_argument("--file", default="pd_toggle.txt", help="wrdata file (default: pd_toggle.txt)")
+    toggle.add_argument("--pd-column", default="pd", help="power-down input (default: pd)")
+    toggle.add_argument("--early", type=finite_float, default=2e-6, help="early window after the fall in s (default: 2e-6)")
+    toggle.add_argument("--late", type=finite_float, default=3e-6, help="late window after the fall in s (default: 3e-6)")
+    toggle.add_argument("--length", type=finite_float, default=500e-9,
+                        help="window length in s, whole periods of both tones (default: 500e-9)")
+
     headroom = commands.add_parser(
         "headroom", parents=[files, bias, window_start],
         help="minimum of every margin_<name> column",
@@ -827,6 +911,12 @@ def run(arguments):
         for note in notes:
             print(f"mixmeas wake: {note}", file=sys.stderr)
         return figures
+
+    if arguments.command == "toggle":
+        columns, path = _load(arguments, arguments.file)
+        return measure_toggle(columns, arguments.early, arguments.late, arguments.length,
+                              time_column=arguments.time_column, pd_column=arguments.pd_column,
+                              if_p=arguments.if_p_column, if_n=arguments.if_n_column, source=path, **bias)
 
     if arguments.command == "headroom":
         columns, path = _load(arguments, arguments.file)

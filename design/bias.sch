@@ -116,7 +116,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {weak pull-up, under 1 uA,
+T {weak pull-up, about 1.7 uA at tt,
 cut by pd} 740 80 0 0 0.25 0.25 {}
 N 820 270 820 250 {lab=su}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l32 sig_type=std_logic lab=su}

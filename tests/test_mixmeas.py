@@ -630,3 +630,182 @@ def test_offset_cli(tmp_path):
     (tmp_path / "offset.txt").write_text("time v(if_p)\n0 0.6\n1e-9 oops\n")
     assert_failed(run_cli("offset", "--start", "10e-9", "--length", str(49 / 2.448e9), "--bias-column",
                           "i(vbias)", "--bias-design", "20e-6", cwd=tmp_path))
+
+
+# STANDBY
+
+def standby_columns(current, ripple=1e-3):
+    time = grid(30e-9, 5e-12)
+    return {
+        "time": time,
+        "i(vdd)": -(current + ripple * np.sin(2 * np.pi * 2.448e9 * time)),
+        "ibias": np.full_like(time, 1e-12),
+    }
+
+
+@pytest.mark.parametrize("current", [2e-6, 0.3e-6])
+def test_standby_mean_over_whole_lo_periods(current):
+    # the LO ripple is a thousand times the leakage and must cancel
+    figures = mixmeas.measure_standby(standby_columns(current), 8e-9, 49 / 2.448e9, bias_column="ibias")
+    assert figures["standby_ua"] == pytest.approx(current * 1e6, rel=0.02)
+    assert figures["bias_off_ua"] == pytest.approx(1e-6)
+
+
+def test_standby_rejects_a_partial_lo_period():
+    with pytest.raises(MeasurementError, match="whole number"):
+        mixmeas.measure_standby(standby_columns(1e-6), 8e-9, 48.5 / 2.448e9, bias_column="ibias")
+
+
+def test_standby_cli(tmp_path):
+    write_wrdata(tmp_path / "standby.txt", standby_columns(0.5e-6))
+    arguments = ["standby", "--bias-column", "ibias", "--start", "8e-9", "--length", str(49 / 2.448e9)]
+    good = run_cli(*arguments, cwd=tmp_path)
+    assert good.returncode == 0, good.stderr
+    assert figures_from(good.stdout)["standby_ua"] == pytest.approx(0.5, rel=0.02)
+    (tmp_path / "standby.txt").write_text(" time i(vdd) ibias\n 0 1e-6 0\n 1e-9 x 0\n")
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+    (tmp_path / "standby.txt").unlink()
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+
+
+# WAKE
+
+FALL = 0.5e-6
+
+
+def pd_trace(time, edges, high=1.2, edge=1e-9):
+    """Logic level that starts high and changes at each edge time, with linear edges."""
+    level = np.full_like(time, high)
+    state = high
+    for when in edges:
+        target = 0.0 if state > 0 else high
+        ramp = np.clip((time - when) / edge, 0.0, 1.0)
+        level = np.where(time >= when, state + (target - state) * ramp, level)
+        state = target
+    return level
+
+
+def wake_columns(taus, bias_final=50e-6, stop=30e-6):
+    """Bias nodes that rise from zero with time constants taus after pd falls."""
+    time = grid(stop, 20e-9, breakpoints=(FALL, FALL + 1e-9))
+    after = np.clip(time - FALL, 0.0, None)
+    columns = {"time": time, "pd": pd_trace(time, [FALL])}
+    columns["ibias"] = bias_final * (1.0 - np.exp(-after / 20e-9))
+    for number, tau in enumerate(taus):
+        columns[f"node_{number}"] = 0.5 * (1.0 - np.exp(-after / tau))
+    return columns
+
+
+def test_logic_edges_are_interpolated():
+    time = np.linspace(0.0, 10e-6, 10001)
+    falls, rises = mixmeas.logic_edges(time, pd_trace(time, [1e-6, 4e-6, 6e-6], edge=2e-9))
+    assert falls == pytest.approx([1e-6 + 1e-9, 6e-6 + 1e-9], abs=1e-12)
+    assert rises == pytest.approx([4e-6 + 1e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("taus, slowest", [((0.3e-6, 0.1e-6), 0), ((0.1e-6, 0.3e-6), 1)])
+def test_wake_is_the_slowest_node(taus, slowest):
+    # a rise from zero enters its 1 % band after tau ln(100)
+    figures = mixmeas.measure_wake(wake_columns(taus), bias_column="ibias", bias_design=50e-6)
+    expected = taus[slowest] * math.log(100.0) * 1e6
+    assert figures["wake_us"] == pytest.approx(expected, rel=0.02)
+    assert figures[f"wake_node_{slowest}_us"] == figures["wake_us"]
+    assert figures["woke"] == 1
+    assert figures["bias_ua"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_wake_falling_node():
+    columns = wake_columns((0.1e-6,))
+    columns["node_0"] = 1.2 - 0.7 * columns["node_0"] / 0.5
+    figures = mixmeas.measure_wake(columns, bias_column="ibias", bias_design=50e-6)
+    # 0.7 V of fall must end inside 5 mV, 1 % of its 0.5 V final value
+    assert figures["wake_us"] == pytest.approx(0.1 * math.log(0.7 / 0.005), rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["dead_bias", "slow_node"])
+def test_wake_that_never_settles_gets_the_record_length(damage):
+    columns = wake_columns((0.1e-6,), bias_final=5e-6 if damage == "dead_bias" else 50e-6)
+    if damage == "slow_node":
+        columns["node_0"] = columns["time"] * 1e4
+    notes = []
+    figures = mixmeas.measure_wake(columns, bias_column="ibias", bias_design=50e-6, notes=notes)
+    assert figures["woke"] == 0
+    assert figures["wake_us"] == pytest.approx((columns["time"][-1] - FALL - 1e-9 / 2) * 1e6, rel=1e-4)
+    assert notes and "lower bound" in notes[0]
+
+
+def test_wake_needs_pd_and_nodes():
+    columns = wake_columns((0.1e-6,))
+    with pytest.raises(MeasurementError, match="no column 'pd'"):
+        mixmeas.measure_wake({key: value for key, value in columns.items() if key != "pd"},
+                             bias_column="ibias", bias_design=50e-6)
+    with pytest.raises(MeasurementError, match="no bias node"):
+        mixmeas.measure_wake({key: value for key, value in columns.items() if key != "node_0"},
+                             bias_column="ibias", bias_design=50e-6)
+    stuck = dict(columns, pd=np.full_like(columns["time"], 1.2))
+    with pytest.raises(MeasurementError, match="never falls"):
+        mixmeas.measure_wake(stuck, bias_column="ibias", bias_design=50e-6)
+
+
+def test_wake_cli(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_columns((0.2e-6, 0.1e-6)))
+    arguments = ["wake", "--bias-column", "ibias", "--bias-design", "50e-6"]
+    good = run_cli(*arguments, cwd=tmp_path)
+    assert good.returncode == 0, good.stderr
+    assert figures_from(good.stdout)["wake_us"] == pytest.approx(0.2 * math.log(100.0), rel=0.02)
+    (tmp_path / "wake.txt").write_text(" time pd ibias\n 0 1.2 0\n 1e-9 1.2 nan\n")
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+
+
+# POWER-DOWN TOGGLE
+
+TOGGLE_FALLS = (0.5e-6, 5.5e-6, 10.5e-6)
+TOGGLE_RF = 50e6
+TOGGLE_IF = 2e6
+
+
+def toggle_columns(if_amplitudes, rf_amplitude=0.01):
+    """Three wakes of 4 us, each with its own IF amplitude once awake, and 2 uA while off."""
+    edges = []
+    for fall in TOGGLE_FALLS:
+        edges += [fall, fall + 4e-6]
+    edges = edges[:-1]
+    time = grid(14.5e-6, 1e-9, breakpoints=edges)
+    pd = pd_trace(time, edges)
+    on = pd < 0.6
+    rf = rf_amplitude * np.sin(2 * np.pi * TOGGLE_RF * time)
+    gain = np.zeros_like(time)
+    for fall, amplitude in zip(TOGGLE_FALLS, if_amplitudes):
+        gain = np.where((time > fall) & (time < fall + 4e-6), amplitude, gain)
+    output = gain * np.sin(2 * np.pi * TOGGLE_IF * time)
+    return {
+        "time": time, "pd": pd, "v(rf_p)": rf / 2, "v(rf_n)": -rf / 2,
+        "v(if_p)": 0.6 + output / 2, "v(if_n)": 0.6 - output / 2,
+        "i(vdd)": -np.where(on, 3.5e-3, 2e-6), "ibias": np.where(on, 50e-6, 1e-12),
+    }
+
+
+def measure_toggle(columns):
+    return mixmeas.measure_toggle(columns, rf_freq=TOGGLE_RF, if_freq=TOGGLE_IF, lo_freq=490e6,
+                                  bias_column="ibias", bias_design=50e-6)
+
+
+def test_toggle_known_gains():
+    figures = measure_toggle(toggle_columns((0.01, 0.01 * 10 ** (0.2 / 20), 0.01)))
+    assert figures["wakes"] == 3
+    assert figures["gain_late_1_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_early_2_db"] == pytest.approx(0.2, abs=0.01)
+    assert figures["gain_change_db"] == pytest.approx(0.2, abs=0.01)
+    assert figures["standby_2_ua"] == pytest.approx(2.0, rel=0.01)
+    assert "standby_1_ua" not in figures
+    assert figures["settle_us"] < 0.01
+
+
+def test_toggle_refuses_a_dead_wake_and_a_short_one():
+    columns = toggle_columns((0.01, 0.01, 0.01))
+    columns["ibias"] = np.where(columns["time"] > 10e-6, 1e-9, columns["ibias"])
+    with pytest.raises(MeasurementError, match="bias current"):
+        measure_toggle(columns)
+    with pytest.raises(MeasurementError, match="shorter than its late window"):
+        mixmeas.measure_toggle(toggle_columns((0.01, 0.01, 0.01)), late=3.6e-6, rf_freq=TOGGLE_RF,
+                               if_freq=TOGGLE_IF, lo_freq=490e6, bias_column="ibias", bias_design=50e-6)
