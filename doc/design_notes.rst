@@ -853,3 +853,66 @@ The stage-1 tails keep 13.6 mV at ss_hot_lowr, the closest margin, and the
 quad stays out of weak inversion at the LO peak by 13.4 mV at ss_cold. The
 gain over the crossings spans 10.67 dB (4.40 dB at ff_cold_highr, -6.27 dB
 at ss_hot_lowr) against the project's 11 dB.
+
+Power-down mode
+---------------
+
+The input ``pd`` (high is off) acts only inside the bias cell. One inverter
+of sg13_lv devices (MI1, MI2) gives pd_b. While pd is high, MU1 pulls the
+mirror's gate line pg to vdd, and MD1 to MD4 pull n1, nbias, vb1 and vb2 to
+vss, so every tail, sink and replica carries no current. The start-up is
+held off by MD5 on su, and its weak pull-up MS2 now has its gate on pd, so
+that it is cut off too. Every bench ties pd to vss. The switches sit on bias
+nodes only and add no capacitance to the signal path.
+
+The conversion gain at tt moved from -0.43971 dB to -0.43972 dB
+(``signoff sim`` conversion at tt, extracted core, before and after the
+change at commit 9b65464).
+
+Two benches judge the mode. ``standby`` takes the mean supply current over
+49 LO periods of a 30 ns transient with pd high, the LO running and RF off.
+``wake`` starts with pd high, lets it fall at 0.5 us, and reports the time
+until the bias current and every bias node of the signal path (vb1, vb2,
+the four stage-1 gates, the four quad gates, the four stage-1 tails and the
+quad tail) stay within 1 % of their values over the last microsecond of the
+30 us record, with RF and LO off. A wake that never settles reads as the
+record length after the fall and fails the 20 us row. The first runs, at
+commit 9b65464 on the extracted core (``signoff sim`` standby and wake):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Standby current (uA)
+     - 0.033
+     - 0.0001
+     - 0.070
+     - 0.006
+     - 1.60
+   * - Wake time (us)
+     - 1.41
+     - 2.00
+     - 1.80
+     - 1.10
+     - 1.03
+
+The bias current itself is back within 1 % about 25 ns after pd falls. The
+stage-1 tails settle last, because vb1 must first recharge the four 3.75 pF
+input capacitors and its own 0.6 pF from a 25 uA replica, and the tails then
+follow the stage-1 gates. The quad gates settle before the stage-1 gates.
+
+Start-up pull-up left uncut
+   The first candidate for the planted fault kept MS2's gate on vss, so that
+   power-down does not cut it. MD5 still holds su low, so MS1 stays off and
+   no current flows from pg into n1, but MS2 itself draws about 1.7 uA from
+   vdd to vss for as long as the mixer is off. Standby rose to 1.71 uA at tt
+   (1.06 to 3.67 uA at the other corners), which fails the 1 uA row at tt.
+   The run also showed that MS2 carries about 1.7 uA at tt in normal
+   operation, not the "under 1 uA" that the schematic said, and its comment
+   was corrected. This slip is kept as the fault
+   ``tests/faults/standby_pullup_uncut.patch``.

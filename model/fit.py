@@ -304,6 +304,20 @@ def block_figures(folder, header, netlist):
     return fitted
 
 
+def wake_time(folder, header, netlist):
+    """Microseconds from pd falling until the bias has settled, at the corner."""
+    spice("wake", folder, header, netlist)
+    figures = mixmeas.measure_wake(read(folder, "wake.txt"), bias_column="ibias", bias_design=BIAS_DESIGN,
+                                   source="wake.txt")
+    wake_us = figures["wake_us"]
+    # A wake that never settled reads as the record length, which is no wake time
+    if figures.get("woke") != 1:
+        raise MeasurementError("wake.txt: the bias did not settle by the end of the record")
+    if not (math.isfinite(wake_us) and wake_us > 0):
+        raise MeasurementError(f"wake.txt: wake time {wake_us} us is not positive")
+    return float(wake_us)
+
+
 # MODEL RUNS
 
 def model_conversion(folder, parameters, fitted):
@@ -374,8 +388,9 @@ def main(argv=None):
                 raise MeasurementError(f"{tool} is not installed")
 
         fitted = block_figures(folder, header, netlist)
+        wake_us = wake_time(folder, header, netlist)
         parameters = {"GAIN": fitted["gain"], "C3": fitted["c3"], "OFFSET": fitted["offset"],
-                      "POLE_HZ": fitted["pole_hz"]}
+                      "POLE_HZ": fitted["pole_hz"], "T_WAKE_NS": 1e3 * wake_us}
         write_parameters(folder, parameters, fitted)
         for key in ("bias_ua", "stage1_rf_db", "stage1_lo_db", "source_rf", "gates_rf", "quad_rf",
                     "lo_pins", "lo_quad", "follower_gain"):
@@ -384,6 +399,7 @@ def main(argv=None):
         print(f"c3_per_volt2 = {parameters['C3']:.6g}")
         print(f"offset_mv = {1e3 * parameters['OFFSET']:.6g}")
         print(f"pole_mhz = {1e-6 * parameters['POLE_HZ']:.6g}")
+        print(f"wake_us = {wake_us:.6g}")
 
         model_gain = model_conversion(folder, parameters, fitted)
         print(f"model_gain_db = {model_gain:.6g}")

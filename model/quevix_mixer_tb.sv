@@ -6,6 +6,7 @@ module quevix_mixer_tb;
     localparam real C3 = 10.0;        // 1/V^2
     localparam real OFFSET = 0.012;   // V
     localparam real POLE_HZ = 1.0e9;
+    localparam real T_WAKE_NS = 2.0;
     localparam real STEP_PS = 1.0;
 
     localparam real TWO_PI = 6.283185307179586;
@@ -16,17 +17,24 @@ module quevix_mixer_tb;
     localparam real BELOW_TOLERANCE = 0.001; // of the expected ratio below the pole
     localparam real TONE_RF = 0.02;          // V, peak of the RF sine
     localparam real TONE_LO = 0.25;          // V, DC LO under the RF sine
+    localparam real OFF_TOLERANCE = 1.0e-12; // V, output while powered down
+    localparam real RISE_PS = 160.0;         // about one time constant of the pole
+    localparam real RISE_TOLERANCE = 0.01;   // of the settled value
+    localparam real WAKE_RF = 0.1;           // V
+    localparam real WAKE_LO = 0.2;           // V
 
     real rf;
     real lo;
     real if_out;
+    logic pd;
     integer checks = 0;
     integer errors = 0;
 
     quevix_mixer #(
-        .GAIN(GAIN), .C3(C3), .OFFSET(OFFSET), .POLE_HZ(POLE_HZ), .STEP_PS(STEP_PS)
+        .GAIN(GAIN), .C3(C3), .OFFSET(OFFSET), .POLE_HZ(POLE_HZ), .T_WAKE_NS(T_WAKE_NS),
+        .STEP_PS(STEP_PS)
     ) dut (
-        .rf_in(rf), .lo_in(lo), .if_out(if_out)
+        .rf_in(rf), .lo_in(lo), .pd(pd), .if_out(if_out)
     );
 
     function automatic real magnitude(input real x);
@@ -96,6 +104,7 @@ module quevix_mixer_tb;
     initial begin
         rf = 0.0;
         lo = 0.0;
+        pd = 1'b0;
         // every read and write of the testbench falls half a step after an update
         #(STEP_PS / 2.0);
         check("start at the offset", if_out, OFFSET, 1.0e-12);
@@ -128,6 +137,32 @@ module quevix_mixer_tb;
         tone_amplitude(POLE_HZ / 10.0, 10, amplitude);
         check("ratio to the DC gain at a tenth of the pole", amplitude / dc_amplitude,
               1.0 / $sqrt(1.01), BELOW_TOLERANCE / $sqrt(1.01));
+
+        // POWER-DOWN
+        // A pole that only decays to zero still shows about the settled value one
+        // step after pd rises, so the first check is taken there.
+        hold_dc(WAKE_RF, WAKE_LO);
+        pd <= 1'b1;
+        #(STEP_PS);
+        check("zero a step after pd rises", if_out, 0.0, OFF_TOLERANCE);
+        #(SETTLE_PS);
+        check("zero while powered down", if_out, 0.0, OFF_TOLERANCE);
+        pd <= 1'bx;
+        #(SETTLE_PS);
+        check("zero with pd unknown", if_out, 0.0, OFF_TOLERANCE);
+        pd <= 1'b1;
+        #(STEP_PS);
+
+        // WAKE
+        pd <= 1'b0;
+        #(T_WAKE_NS * 1000.0 - STEP_PS);
+        check("zero a step before the wake time", if_out, 0.0, OFF_TOLERANCE);
+        #(STEP_PS + RISE_PS);
+        check("rise from zero one time constant after the wake time", if_out,
+              settled(WAKE_RF, WAKE_LO) * (1.0 - $exp(-TWO_PI * POLE_HZ * RISE_PS * 1.0e-12)),
+              RISE_TOLERANCE * settled(WAKE_RF, WAKE_LO));
+        #(SETTLE_PS);
+        check("settled after the wake time", if_out, settled(WAKE_RF, WAKE_LO), DC_TOLERANCE);
 
         $display("quevix_mixer_tb: %0d checks, %0d failed", checks, errors);
         if (errors != 0) $fatal(1, "quevix_mixer_tb: %0d of %0d checks failed", errors, checks);

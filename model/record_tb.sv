@@ -5,6 +5,7 @@ module record_tb #(
     parameter real C3 = 0.0,         // 1/V^2
     parameter real OFFSET = 0.0,     // V
     parameter real POLE_HZ = 1.0e9,
+    parameter real T_WAKE_NS = 0.0,
     parameter real STEP_PS = 1.0,
     parameter real RF1_HZ = 2.45e9,
     parameter real RF1_V = 0.01,     // V peak at the pins
@@ -22,11 +23,13 @@ module record_tb #(
     real rf;
     real lo;
     real if_out;
+    logic pd;
 
     quevix_mixer #(
-        .GAIN(GAIN), .C3(C3), .OFFSET(OFFSET), .POLE_HZ(POLE_HZ), .STEP_PS(STEP_PS)
+        .GAIN(GAIN), .C3(C3), .OFFSET(OFFSET), .POLE_HZ(POLE_HZ), .T_WAKE_NS(T_WAKE_NS),
+        .STEP_PS(STEP_PS)
     ) dut (
-        .rf_in(rf), .lo_in(lo), .if_out(if_out)
+        .rf_in(rf), .lo_in(lo), .pd(pd), .if_out(if_out)
     );
 
     function automatic bit whole_fs(input real ps);
@@ -44,6 +47,7 @@ module record_tb #(
     // update at each step reads the value held over the step before it.
     real t;  // s
     initial begin
+        pd = 1'b0;  // awake for the whole record
         forever begin
             t = $realtime * 1.0e-12;
             rf <= RF1_V * $cos(TWO_PI * RF1_HZ * t) + RF2_V * $cos(TWO_PI * RF2_HZ * t);
@@ -65,13 +69,16 @@ module record_tb #(
                    STEP_PS, SAMPLE_PS);
         if (!(STOP_NS > 0.0) || !(POLE_HZ > 0.0))
             $fatal(1, "record_tb: STOP_NS %g and POLE_HZ %g must be positive", STOP_NS, POLE_HZ);
+        if (!(T_WAKE_NS >= 0.0))
+            $fatal(1, "record_tb: T_WAKE_NS %g must not be negative", T_WAKE_NS);
         if (too_coarse(RF1_HZ, RF1_V) || too_coarse(RF2_HZ, RF2_V) || too_coarse(LO_HZ, LO_V))
             $fatal(1, "record_tb: STEP_PS %g gives fewer than %0d steps a period of a tone",
                    STEP_PS, MIN_STEPS_PER_PERIOD);
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "record_tb: cannot open %s", path);
-        $display("record_tb: GAIN=%.9e C3=%.9e OFFSET=%.9e POLE_HZ=%.9e STEP_PS=%.9e",
-                 GAIN, C3, OFFSET, POLE_HZ, STEP_PS);
+        $display("record_tb: GAIN=%.9e C3=%.9e OFFSET=%.9e", GAIN, C3, OFFSET);
+        $display("record_tb: POLE_HZ=%.9e T_WAKE_NS=%.9e STEP_PS=%.9e", POLE_HZ, T_WAKE_NS,
+                 STEP_PS);
         $display("record_tb: RF1_HZ=%.9e RF1_V=%.9e RF2_HZ=%.9e RF2_V=%.9e LO_HZ=%.9e LO_V=%.9e",
                  RF1_HZ, RF1_V, RF2_HZ, RF2_V, LO_HZ, LO_V);
         $display("record_tb: STOP_NS=%.9e SAMPLE_PS=%.9e", STOP_NS, SAMPLE_PS);

@@ -142,7 +142,7 @@ def cubic_iip3_dbm(c3, source_rf):
 
 def test_model_twotone_gives_the_intercept_of_its_cubic(tmp_path):
     fitted = {"source_rf": 0.5, "lo_pins": 0.1}
-    parameters = {"GAIN": 20.0, "C3": 10.0, "OFFSET": 0.0, "POLE_HZ": 88e6}
+    parameters = {"GAIN": 20.0, "C3": 10.0, "OFFSET": 0.0, "POLE_HZ": 88e6, "T_WAKE_NS": 3000.0}
     low, high = fit.model_twotone(str(tmp_path), parameters, fitted)
     figures = fit.mixmeas.measure_twotone(low, high, *fit.TWOTONE_DBM)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
@@ -151,7 +151,102 @@ def test_model_twotone_gives_the_intercept_of_its_cubic(tmp_path):
 
 def test_model_conversion_gives_half_the_gain_times_the_lo(tmp_path):
     fitted = {"source_rf": 0.5, "lo_pins": 0.1}
-    parameters = {"GAIN": 20.0, "C3": 0.0, "OFFSET": 0.0, "POLE_HZ": 88e6}
+    parameters = {"GAIN": 20.0, "C3": 0.0, "OFFSET": 0.0, "POLE_HZ": 88e6, "T_WAKE_NS": 3000.0}
     pole = 1.0 / math.sqrt(1.0 + (2e6 / 88e6) ** 2)
     assert fit.model_conversion(str(tmp_path), parameters, fitted) == pytest.approx(
         20.0 * math.log10(20.0 * 0.1 / 2.0 * pole), abs=0.01)
+
+
+def test_model_refuses_a_negative_wake_time(tmp_path):
+    fitted = {"source_rf": 0.5, "lo_pins": 0.1}
+    parameters = {"GAIN": 20.0, "C3": 0.0, "OFFSET": 0.0, "POLE_HZ": 88e6, "T_WAKE_NS": -1.0}
+    with pytest.raises(MeasurementError, match="exited with"):
+        fit.model_conversion(str(tmp_path), parameters, fitted)
+    assert "must not be negative" in (tmp_path / "model" / "conversion.log").read_text()
+
+
+# WAKE TIME
+
+WAKE_RECORD = "time pd ibias\n0 1.2 0\n1e-6 0 2e-5\n2e-6 0 5e-5\n"
+
+
+@pytest.fixture
+def wake_bench(monkeypatch):
+    """The wake deck and its measurement replaced by fakes that log their calls."""
+    calls = {}
+
+    def spice(name, folder, header, netlist):
+        calls["spice"] = (name, folder, header, netlist)
+        if calls.get("record") is not None:
+            Path(folder, f"{name}.txt").write_text(calls["record"])
+
+    def measure_wake(columns, **options):
+        calls["columns"], calls["options"] = columns, options
+        if isinstance(calls["wake_us"], Exception):
+            raise calls["wake_us"]
+        return {"wake_us": calls["wake_us"], "woke": calls["woke"], "bias_ua": 50.0}
+
+    monkeypatch.setattr(fit, "spice", spice)
+    monkeypatch.setattr(fit.mixmeas, "measure_wake", measure_wake, raising=False)
+    calls.update(record=WAKE_RECORD, wake_us=2.5, woke=1)
+    return calls
+
+
+def test_wake_time_runs_the_wake_deck_and_takes_wake_us(wake_bench, tmp_path):
+    assert fit.wake_time(str(tmp_path), "corner.lib", "cells.spice") == 2.5
+    assert wake_bench["spice"] == ("wake", str(tmp_path), "corner.lib", "cells.spice")
+    assert wake_bench["options"] == {"bias_column": "ibias", "bias_design": 50e-6, "source": "wake.txt"}
+    np.testing.assert_array_equal(wake_bench["columns"]["ibias"], [0.0, 2e-5, 5e-5])
+
+
+@pytest.mark.parametrize("wake_us", [math.nan, math.inf, 0.0, -2.5])
+def test_wake_time_refuses_a_figure_that_is_not_positive(wake_bench, tmp_path, wake_us):
+    wake_bench["wake_us"] = wake_us
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit.wake_time(str(tmp_path), "corner.lib", "cells.spice")
+
+
+def test_wake_time_refuses_a_wake_that_never_settled(wake_bench, tmp_path):
+    wake_bench.update(wake_us=29.5, woke=0)
+    with pytest.raises(MeasurementError, match="did not settle"):
+        fit.wake_time(str(tmp_path), "corner.lib", "cells.spice")
+
+
+def test_wake_time_passes_on_a_bad_record(wake_bench, tmp_path):
+    wake_bench["wake_us"] = MeasurementError("wake.txt: bias never settles")
+    with pytest.raises(MeasurementError, match="never settles"):
+        fit.wake_time(str(tmp_path), "corner.lib", "cells.spice")
+
+
+@pytest.mark.parametrize("record, message", [
+    (None, "file not found"),
+    ("time pd ibias\n0 1.2 0\n1e-6 0\n", "fields"),
+])
+def test_wake_time_refuses_a_missing_or_garbled_record(wake_bench, tmp_path, record, message):
+    wake_bench["record"] = record
+    with pytest.raises(MeasurementError, match=message):
+        fit.wake_time(str(tmp_path), "corner.lib", "cells.spice")
+    assert "columns" not in wake_bench
+
+
+def test_fit_writes_and_prints_the_wake_time(wake_bench, monkeypatch, tmp_path, capsys):
+    fitted = {"gain": 18.0, "c3": 11.0, "offset": 1e-3, "pole_hz": 88e6, "bias_ua": 50.0,
+              "stage1_rf_db": 6.0, "stage1_lo_db": 6.0, "source_rf": 0.5, "gates_rf": 0.9,
+              "quad_rf": 1.6, "lo_pins": 0.1, "lo_quad": 0.09, "follower_gain": 0.8}
+    runs = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "corner.lib")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(fit.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.setattr(fit, "block_figures", lambda *arguments: dict(fitted))
+    monkeypatch.setattr(fit, "model_conversion", lambda folder, parameters, _: runs.append(parameters) or 20.0)
+    monkeypatch.setattr(fit, "model_twotone", lambda folder, parameters, _: runs.append(parameters) or [(), ()])
+    monkeypatch.setattr(fit.mixmeas, "measure_twotone",
+                        lambda *arguments: {"iip3_dbm": -5.0, "iip3_high_dbm": -5.0})
+    wake_bench["wake_us"] = 2.5
+
+    assert fit.main(["--no-transistors"]) == 0
+    assert "wake_us = 2.5\n" in capsys.readouterr().out
+    assert [run["T_WAKE_NS"] for run in runs] == [2500.0, 2500.0]
+    written = (tmp_path / "quevix_mixer.params").read_text().splitlines()
+    assert "T_WAKE_NS = 2.500000e+03" in written

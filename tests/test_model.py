@@ -14,8 +14,8 @@ RECORD = ROOT / "model" / "record_tb.sv"
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
 PLANTED = ("product_sign", "gain_doubled", "rf_lo_swapped", "offset_missing", "pole_doubled",
-           "limit_missing")
-CHECKS = 8  # check lines printed by quevix_mixer_tb
+           "limit_missing", "pd_ignored", "wake_missing")
+CHECKS = 14  # check lines printed by quevix_mixer_tb
 CHECK_LINE = re.compile(r"(PASS|FAIL) [^:]+: \S+, expected \S+, tolerance \S+")
 SUMMARY = re.compile(r"quevix_mixer_tb: (\d+) checks, (\d+) failed")
 ECHO = re.compile(r"([A-Z0-9_]+)=(\S+)")
@@ -149,7 +149,7 @@ def test_known_answer_bench_fails_on_planted_bug(bug, tmp_path):
 # RECORD BENCH
 
 CONVERSION = {
-    "GAIN": 1.5, "C3": 0.0, "OFFSET": 1.234e-3, "POLE_HZ": 1e12, "STEP_PS": 1.0,
+    "GAIN": 1.5, "C3": 0.0, "OFFSET": 1.234e-3, "POLE_HZ": 1e12, "T_WAKE_NS": 3.0, "STEP_PS": 1.0,
     "RF1_HZ": 2.45e9, "RF1_V": 0.02, "RF2_HZ": 2.451e9, "RF2_V": 0.0,
     "LO_HZ": 2.448e9, "LO_V": 0.3, "STOP_NS": 600.0, "SAMPLE_PS": 100.0,
 }
@@ -187,6 +187,11 @@ def test_record_conversion_amplitude(record_bench, tmp_path):
     window = if_out[round(100e-9 / step):round(600e-9 / step)]
     assert np.mean(window) == pytest.approx(CONVERSION["OFFSET"], abs=1e-7)
 
+    # pd is held low from time zero, so the record does not wait out the wake time
+    awake = if_out[1:round(CONVERSION["T_WAKE_NS"] * 1e-9 / step)]
+    assert if_out[0] == pytest.approx(CONVERSION["OFFSET"], rel=1e-9)
+    assert np.max(np.abs(awake)) > 1e-3
+
 
 @pytest.mark.parametrize("plusargs", [(), ("+out=",)])
 def test_record_without_out_fails(record_bench, tmp_path, plusargs):
@@ -205,6 +210,7 @@ def test_record_into_a_missing_folder_fails(record_bench, tmp_path):
     ({"STEP_PS": 50.0}, "fewer than 10 steps"),
     ({"SAMPLE_PS": 100.0005}, "whole numbers of fs"),
     ({"STOP_NS": 0.0}, "must be positive"),
+    ({"T_WAKE_NS": -1.0}, "must not be negative"),
 ])
 def test_record_rejects_bad_parameters(tmp_path, change, message):
     compiled = compile_bench(tmp_path / "record_tb.vvp", [MODEL, RECORD],
