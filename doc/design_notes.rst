@@ -577,11 +577,120 @@ changes follow the mismatch draws, which depend on instance names: the
 landed network with attempt 2's names gives 18.2 mV. Attempt 2 costs 1.0 dB
 of gain at tt and 0.3 dB of crossing spread (10.67 dB against the
 project's 11 dB), and raises the smallest quad overdrive at ss_cold from
-7.6 to 13.4 mV. A third attempt was not run. Estimates in a scratch model of
-the bench put smaller star resistors at 31.4 dB, gate capacitors with
-bridge resistors near 31.0 dB, larger coupling capacitors with rhigh
-resistors at 33 to 34 dB and a low-pass at the gates at 32.6 dB or worse,
-none better than attempt 2.
+7.6 to 13.4 mV. Estimates in a scratch model of the bench put smaller star
+resistors at 31.4 dB, gate capacitors with bridge resistors near 31.0 dB,
+larger coupling capacitors with rhigh resistors at 33 to 34 dB and a
+low-pass at the gates at 32.6 dB or worse, none better than attempt 2.
+
+The third attempt went to the quad's own flicker noise, with a larger gate
+area at the same W/L and the vb2 replica M2R scaled with it. The estimates
+below edit the quad and M2R in the netlisted cells of the extracted core
+and run the noise bench's deck at tt directly in ngspice. The gain column
+is the change of the bench's conversion gain from the EMF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quad device
+     - Gate area
+     - DSB NF (dB)
+     - Gain change (dB)
+   * - 7 um / 0.26 um (landed)
+     - 1
+     - 30.59
+     - 0
+   * - 8.75 um / 0.325 um
+     - 1.56
+     - 30.05
+     - +0.18
+   * - 10.5 um / 0.39 um
+     - 2.25
+     - 29.88
+     - +0.07
+   * - 12 um / 0.45 um
+     - 2.97
+     - 30.01
+     - -0.35
+   * - 14 um / 0.52 um
+     - 4
+     - 30.30
+     - -0.80
+   * - 14 um / 0.52 um, coupling capacitors 35 um
+     - 4
+     - 30.24
+     - -0.71
+   * - 10.5 um / 0.39 um, coupling capacitors 30 um
+     - 2.25
+     - 29.83
+     - +0.13
+
+Flicker power falls with the gate area, and the longer channel raises gm2
+by 6 % at the same current, which covers the added gate capacitance up to
+about twice the area. The 14 um quad adds 33 fF to each quad gate, so its
+gain loss outweighs its lower noise. Larger coupling capacitors gave less
+than 0.1 dB and were left at 25 um.
+
+The 10.5 um / 0.39 um quad (M2R 2.25 um / 0.39 um) was run whole with
+``signoff sim`` on the extracted core at commit 103712a, in a scratch copy,
+except the margins, which come from the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed
+     - Attempt 3
+   * - DSB NF at tt (dB)
+     - 30.59
+     - 29.91
+   * - Gain at tt, ss_cold, ss_hot, ff_cold, ff_hot (dB)
+     - -0.44, -2.96, -4.19, 2.54, -2.30
+     - -0.40, -2.55, -4.51, 3.04, -2.00
+   * - Spread over the corners (dB)
+     - 6.73
+     - 7.55
+   * - Supply at tt (mA)
+     - 3.59
+     - 3.59
+   * - Sink margin at ss_cold (mV)
+     - 410
+     - 409
+   * - Offset, 3 sigma of 30 samples at tt (mV)
+     - 18.3
+     - 15.8
+   * - Smallest quad overdrive at ss_cold (mV)
+     - 13.4
+     - 9.3
+   * - Gain at ff_cold_highr and ss_hot_lowr (dB)
+     - 4.40, -6.27
+     - 4.83, -6.51
+   * - Spread over the crossings (dB)
+     - 10.67
+     - 11.33
+
+Every locked row holds, and the drawn squaring stage passes its own
+configuration (quad slope 11.54 per volt at tt). The attempt was not kept,
+because the spread over the crossings exceeds the project's 11 dB. The
+longer quad is less velocity-saturated, so its gain follows mobility more
+closely and rises most at ff_cold_highr. The 8.75 um / 0.325 um quad also
+reaches 11.06 dB there (4.79 and -6.27 dB). At the zero crossing the IF
+noise falls from 28.7 to 26.5 nV per root hertz. Each quad device gives
+9.2 nV (flicker 7.5 nV, channel 4.7 nV), and the eight bridge resistors
+6.2 nV each, because the larger gm2 lifts them too.
+
+Three attempts and the analysis below put the row out of reach for this
+architecture at a 2 MHz IF. At the
+present conversion gain from the EMF (-6.2 dB), 18 dB leaves 5.8 nV per
+root hertz for the whole IF noise. The RF-band noise (13.1 dB) and the
+thermal noise of R2 (5.8 nV) already reach 18.0 dB, and the channel noise
+of the four quad devices (9.2 nV) alone would give 21 dB. A quad gate
+reaches the IF with a gain of 1.4 at 2 MHz (gm2 R2 and the follower), while
+the RF reaches it only through the square law, 0.49 from the EMF. The
+quad's flicker corner lies near 9 MHz (5 MHz with the 0.39 um quad), and
+larger gates load the stage-1 drains at about 0.08 dB per fF. The row
+would need 13 to 14 dB more gain ahead of the quad at the same noise, and
+A1 is held by the 4 mA supply row and the drain pole, the LO at the quad
+gates by the weak-inversion margin at ss_cold.
 
 Real-number model and its fit
 -----------------------------
