@@ -34,6 +34,9 @@ Function
   replicas of one device of each stage.
 - The IF buffer is a pair of nMOS source followers in isolated p-wells,
   with the bulk on the source, on nMOS sinks.
+- The power-down input pd acts in the bias cell only. While it is high the
+  mirror's gate line is held at vdd and nbias, vb1, vb2 and the loop's own
+  nodes at vss, so no branch carries current.
 
 The layouts of both multiplier stages are drawn by ``layout/draw.py`` in
 common-centroid form with dummies and tie rings.
@@ -66,6 +69,9 @@ Ports
      - output
      - IF from the source followers, DC coupled, for 10 kohm in parallel
        with 2 pF differential
+   * - pd
+     - input
+     - power-down, 1.2 V CMOS level, high is off
 
 Operating conditions
 --------------------
@@ -259,15 +265,18 @@ chip's mixed-signal simulations:
 where rf and lo are the differential voltages at the RF and LO pins, if_out
 is the differential IF across the load, and pole is one real pole at
 POLE_HZ. The RF is held at the cubic's peak, 1 / sqrt(3 C3), above which
-the output saturates instead of folding back. The module updates every
-STEP_PS (1 ps by default) and declares ``timescale 1ps / 1fs``.
+the output saturates instead of folding back. While pd is high (or unknown)
+the output is exactly zero. After pd falls it stays zero for T_WAKE_NS and
+then rises from zero through the pole. The module updates every STEP_PS
+(1 ps by default), samples pd once a step, and declares
+``timescale 1ps / 1fs``.
 
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(18.45), .C3(10.88), .OFFSET(0.0), .POLE_HZ(88.5e6)
+        .GAIN(18.45), .C3(10.88), .OFFSET(0.0), .POLE_HZ(88.5e6), .T_WAKE_NS(1406.5)
     ) mixer (
-        .rf_in(rf_pins), .lo_in(lo_pins), .if_out(if_diff)
+        .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
 
 The fit (``model/fit.py``, the ``model`` bench of ``signoff/quevix.toml``)
@@ -328,9 +337,11 @@ EMF times that ratio.
 
 The known-answer testbench ``model/quevix_mixer_tb.sv`` (``make model-test``,
 run in CI) checks the product of two DC inputs in both sign orders, the
-third-order term, the limit, the offset and the pole's corner frequency.
-Planted patches in ``tests/cases/model`` (wrong sign, gain doubled, RF and LO
-swapped, offset missing, pole doubled, limit missing) must each fail it.
+third-order term, the limit, the offset, the pole's corner frequency, a zero
+output while pd is high or unknown, zero until the wake time has passed, and
+the rise through the pole after it. Planted patches in ``tests/cases/model``
+(wrong sign, gain doubled, RF and LO swapped, offset missing, pole doubled,
+limit missing, pd ignored, wake time missing) must each fail it.
 
 Planted faults
 --------------
@@ -356,6 +367,9 @@ its row fails at some corner.
        lose their 100 ohm
      - model IIP3, -11.2 dBm at ff_hot and below -10 dBm at two more
        corners
+   * - ``tests/faults/standby_pullup_uncut.patch``
+     - the start-up's weak pull-up left on vss, so power-down does not cut it
+     - standby current at tt, 1.71 uA
    * - ``tests/faults/layout_row2_drains.patch`` (in
        ``signoff/summing_stage.toml``)
      - drain stubs of the lower pair row drawn to the tracks of the row

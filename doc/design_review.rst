@@ -291,3 +291,66 @@ review, and are kept here with the findings that they cover.
        holds and the frozen levels match the LO peaks. The bench itself
        is unchanged.
      - The bench's own check of each frozen level against its LO peak.
+
+Power-down and remaining-blocks stage
+-------------------------------------
+
+The signed-off design was reviewed again before the power-down mode was added
+and the remaining blocks were drawn, by reading the netlists, benches and
+extracted capacitances, by hand calculation, and by mismatch runs of the
+extracted core. Rows 26, 28 and 29 belong to the drawing of the input ports,
+the interstage, the bias and the IF buffer, which has not been done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Wake time on a full RF and LO transient. A dead wake fails only on a
+       record longer than 20 us, which at 5 ps steps costs about an hour
+       per corner. vb1 must also recharge four 3.75 pF input capacitors
+       from a 25 uA replica, which takes 0.5 to 0.8 us, not the 25 ns
+       first assumed.
+     - high
+     - The wake bench runs 30 us with RF and LO off and reports when the
+       bias current and every bias node of the signal path stay within
+       1 % of final. A wake that never settles reads as the record length.
+       Three toggles with RF and LO running are a make target.
+     - ``wake_time`` at every corner, 2.0 us at worst (ss_cold);
+       ``make pd-toggle``, recorded in the design notes.
+   * - 26
+     - The IF buffer drawn in the style of the two stages. Magic does not
+       extract the kit's isolbox, and the sign-off command refuses a Magic
+       netlist of if_buffer without it.
+     - high
+     - Sign the buffer off on the project's own extracted netlist, with
+       the isolbox devices at drawn size and the marker and text that the
+       kit's LVS deck needs.
+     - Not covered yet, because the IF buffer is not drawn. Listed in
+       ``signoff/pending``.
+   * - 28
+     - Wire loads after the remaining blocks are drawn. Each group of the
+       top mixes in-cell wiring with routes between cells, so dropping a
+       whole group with its drawn block leaves no route, and the gain
+       reads 0.8 to 1 dB high.
+     - medium
+     - Split each group into an in-cell and a between-cell part, with the
+       between-cell estimates taken from extraction (stage-1 drain wiring
+       16 to 17 fF against 10 fF).
+     - Not covered yet, because no further block is drawn. Listed in
+       ``signoff/pending``.
+   * - 29
+     - LO-to-RF coupling in the drawn summing stage. Its gate tracks are
+       ordered by name, so x_p runs beside y_n with 3.2 fF and x_n has no
+       such neighbour. At tt this leaks 47 uV of LO to the RF pins and puts
+       0.18 mV of self-mixed DC on the IF.
+     - low
+     - Order the gate tracks so that each RF track has the same neighbours
+       on both polarities.
+     - Not covered yet. The tracks are reordered when the input ports are
+       drawn. Listed in ``signoff/pending``.
