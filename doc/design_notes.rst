@@ -685,8 +685,8 @@ RF-band noise (13.1 dB) and the thermal noise of R2 (5.8 nV) already reach
 18.0 dB, and the channel noise of the four quad devices (9.2 nV) alone would
 give 21 dB. A quad gate reaches the IF with a gain of 1.4 at 2 MHz (gm2 R2
 and the follower), while the RF reaches it only through the square law, 0.49
-from the EMF. The quad's flicker corner lies near 9 MHz (5 MHz with the 0.39
-um quad), and larger gates load the stage-1 drains at about 0.08 dB per fF.
+from the EMF. The quad's flicker corner lies near 9 MHz (5 MHz with the
+0.39 um quad), and larger gates load the stage-1 drains at about 0.08 dB per fF.
 The row would need 13 to 14 dB more gain ahead of the quad at the same
 noise, and A1 is held by the 4 mA supply row and the drain pole, the LO at
 the quad gates by the weak-inversion margin at ss_cold.
