@@ -347,8 +347,8 @@ the interstage, the bias and the IF buffer, which has not been done yet.
    * - 29
      - LO-to-RF coupling in the drawn summing stage. Its gate tracks are
        ordered by name, so x_p runs beside y_n with 3.2 fF and x_n has no
-       such neighbour. At tt this leaks 47 uV of LO to the RF pins and puts
-       0.18 mV of self-mixed DC on the IF.
+       such neighbour. A review run at tt gave 47 uV of LO at the RF pins
+       and 0.18 mV of self-mixed DC on the IF.
      - low
      - Order the gate tracks so that each RF track has the same neighbours
        on both polarities.
