@@ -609,8 +609,8 @@ def measure_toggle(columns, early=2e-6, late=3e-6, length=500e-9, if_freq=2e6, r
 
     Each fall of pd starts a wake that lasts until the next rise or the end
     of the record. Its gain is taken in two windows, early and late after the
-    fall, and its bias settle time within tolerance of the current just
-    before the wake ends. The standby current is the mean supply current over
+    fall, and its bias settle time within tolerance of the current over the
+    late window. The standby current is the mean supply current over
     the last whole LO periods before each fall that follows a rise.
     """
     time = column(columns, time_column, source)
@@ -636,7 +636,9 @@ def measure_toggle(columns, early=2e-6, late=3e-6, length=500e-9, if_freq=2e6, r
             figures[f"gain_{label}_{number}_db"] = gain
             gains.append(gain)
 
-        inside = (time >= fall) & (time <= end)
+        # The pull-downs conduct before pd reaches half its level, so the
+        # bias is judged only up to the end of the late window.
+        inside = (time >= fall) & (time <= fall + late + length)
         try:
             settle, final = band_settle_time(time[inside], bias[inside], fall, tolerance, length)
         except NotSettled as error:

@@ -771,7 +771,7 @@ def toggle_columns(if_amplitudes, rf_amplitude=0.01):
         edges += [fall, fall + 4e-6]
     edges = edges[:-1]
     time = grid(14.5e-6, 1e-9, breakpoints=edges)
-    pd = pd_trace(time, edges)
+    pd = pd_trace(time, edges, edge=20e-9)
     on = pd < 0.6
     rf = rf_amplitude * np.sin(2 * np.pi * TOGGLE_RF * time)
     gain = np.zeros_like(time)
@@ -781,7 +781,8 @@ def toggle_columns(if_amplitudes, rf_amplitude=0.01):
     return {
         "time": time, "pd": pd, "v(rf_p)": rf / 2, "v(rf_n)": -rf / 2,
         "v(if_p)": 0.6 + output / 2, "v(if_n)": 0.6 - output / 2,
-        "i(vdd)": -np.where(on, 3.5e-3, 2e-6), "ibias": np.where(on, 50e-6, 1e-12),
+        # the bias collapses once pd passes a third of its level, before the half-level edge
+        "i(vdd)": -np.where(on, 3.5e-3, 2e-6), "ibias": np.where(pd < 0.4, 50e-6, 1e-12),
     }
 
 
