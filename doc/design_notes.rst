@@ -1018,7 +1018,7 @@ follow the stage-1 gates. The quad gates settle before the stage-1 gates.
 with RF at -30 dBm and the LO running, on the extracted core at tt, ss_cold
 and ss_hot (``bench/pd_toggle.sp``, 14.5 us at 5 ps steps, about 30 minutes
 a corner on a loaded machine). Each wake's gain is taken over one IF period
-2 us and 3 us after pd falls. The records were made at commit 7bfc6e5. The
+2 us and 3 us after pd falls. The records were made at commit 290c306. The
 first measurement refused every wake, because it judged the bias current
 up to pd's rise through half its level, and the pull-downs already conduct
 below that. It now judges the bias up to the end of the late window, and the
