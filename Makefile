@@ -62,7 +62,7 @@ plots: $(LAYOUTS) layout/plot.py
 
 # LONG RUNS OUTSIDE CI
 # Their figures go into doc/design_notes.rst with the command that made them.
-.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle
+.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle gain-mismatch
 
 ramp: netlist layout extract
 	signoff sim signoff/sweeps/ramp.toml startup_slow --out build/signoff/ramp
@@ -72,6 +72,12 @@ offset-ss-cold: netlist layout extract
 
 pd-toggle: netlist layout extract
 	signoff sim signoff/sweeps/pd_toggle.toml pd_toggle --out build/signoff/pd_toggle
+
+# 60 conversion runs. JOBS caps the cores they take on a shared machine.
+JOBS ?= 3
+
+gain-mismatch: netlist layout extract
+	signoff sim signoff/sweeps/gain_mismatch.toml conversion -j $(JOBS) --out build/signoff/gain_mismatch
 
 # Gain against LO level and RF level, written to doc/data. The script also runs
 # after a failed simulation, so that it lists the voided levels.

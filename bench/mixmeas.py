@@ -658,6 +658,32 @@ def measure_toggle(columns, early=2e-6, late=3e-6, length=500e-9, if_freq=2e6, r
     figures["settle_us"] = max(figures[f"settle_{number}_us"] for number in range(1, len(falls) + 1))
     figures["wakes"] = len(falls)
     return figures
+def measure_bias(columns, tail=1e-6, tolerance=0.01, *, bias_column, bias_sign=1,
+                 time_column="time", source="data"):
+    """Bias reference current, the mean over the last `tail` seconds of a start.
+
+    The current must stay within tolerance of that mean over the whole tail.
+    It is not held to the bias window here, because the rows on this figure
+    are the window, and a sample outside it must fail its row, not void it.
+    """
+    time, current = _trace(column(columns, time_column, source),
+                           bias_sign * column(columns, bias_column, source))
+    if not (math.isfinite(tail) and 0 < tail <= (time[-1] - time[0]) / 2):
+        raise MeasurementError(
+            f"{source}: tail {tail:.6g} s is not positive or longer than half the "
+            f"{time[-1] - time[0]:.6g} s record")
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasurementError(f"tolerance {tolerance} is not positive")
+
+    start = float(time[-1]) - tail
+    final = window_mean(time, current, start, tail)
+    cut = window(time, current, start, tail)[1]
+    drift = float(np.max(np.abs(cut - final)))
+    if drift > tolerance * abs(final):
+        raise NotSettled(
+            f"{source}: bias current moves by {drift * 1e6:.4g} uA about its final "
+            f"{final * 1e6:.4g} uA over the last {tail:.6g} s")
+    return {"bias_ua": final * 1e6}
 
 
 def measure_headroom(columns, start, length=None, *, bias_column, bias_design,
@@ -812,6 +838,19 @@ def build_parser():
     toggle.add_argument("--late", type=finite_float, default=3e-6, help="late window after the fall in s (default: 3e-6)")
     toggle.add_argument("--length", type=finite_float, default=500e-9,
                         help="window length in s, whole periods of both tones (default: 500e-9)")
+    bias_only = commands.add_parser(
+        "bias", parents=[files],
+        help="bias reference current at the end of a start",
+        description="Mean bias reference current over the last TAIL s of a start from the "
+                    "zero-current state, which must stay within TOLERANCE of it.")
+    bias_only.add_argument("--bias-column", required=True, help="column of the bias reference current")
+    bias_only.add_argument("--bias-sign", type=int, choices=(1, -1), default=1,
+                           help="multiplies the bias column so that the current reads positive (default: 1)")
+    bias_only.add_argument("--file", default="bias.txt", help="wrdata file (default: bias.txt)")
+    bias_only.add_argument("--tail", type=finite_float, default=1e-6,
+                           help="final value is the mean over the last TAIL s (default: 1e-6)")
+    bias_only.add_argument("--tolerance", type=finite_float, default=0.01,
+                           help="band about the final value, as a fraction of it (default: 0.01)")
 
     headroom = commands.add_parser(
         "headroom", parents=[files, bias, window_start],
@@ -919,6 +958,10 @@ def run(arguments):
         return measure_toggle(columns, arguments.early, arguments.late, arguments.length,
                               time_column=arguments.time_column, pd_column=arguments.pd_column,
                               if_p=arguments.if_p_column, if_n=arguments.if_n_column, source=path, **bias)
+    if arguments.command == "bias":
+        columns, path = _load(arguments, arguments.file)
+        return measure_bias(columns, arguments.tail, arguments.tolerance, bias_column=arguments.bias_column,
+                            bias_sign=arguments.bias_sign, time_column=arguments.time_column, source=path)
 
     if arguments.command == "headroom":
         columns, path = _load(arguments, arguments.file)

@@ -57,16 +57,17 @@ C {devices/lab_pin.sym} 20 350 0 0 {name=l20 sig_type=std_logic lab=vss}
 N 20 300 40 300 {lab=vss}
 C {devices/lab_pin.sym} 40 300 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF
-w=6u
-l=0.13u
+w=10u
+l=0.35u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=2.04p ad=1.14p ps=13.36u pd=6.76u
+as=3.4p ad=1.9p ps=21.36u pd=10.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {reference, 50 uA,
-same density and length as M11} -60 380 0 0 0.25 0.25 {}
+T {reference, 50 uA at tt;
+3.5 um2 against threshold mismatch, short enough
+to keep the current's rise with temperature small} -60 380 0 0 0.25 0.25 {}
 N 280 270 280 250 {lab=pg}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l22 sig_type=std_logic lab=pg}
 N 240 300 220 300 {lab=n1}
@@ -76,28 +77,46 @@ C {devices/lab_pin.sym} 280 350 0 0 {name=l24 sig_type=std_logic lab=nrb}
 N 280 300 300 300 {lab=vss}
 C {devices/lab_pin.sym} 300 300 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 300 0 0 {name=MK
-w=24u
-l=0.13u
-ng=8
+w=80u
+l=0.35u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=5.46p ad=4.56p ps=33.64u pd=27.04u
+as=16.7p ad=15.2p ps=96.68u pd=86.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {K = 4} 200 380 0 0 0.25 0.25 {}
+T {K = 8, fingers as in MREF;
+K = 8 passes about half of the pMOS
+mirror's mismatch into the current, K = 4 all of it} 200 380 0 0 0.25 0.25 {}
 N 520 270 520 250 {lab=nrb}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l26 sig_type=std_logic lab=nrb}
-N 520 330 520 350 {lab=vss}
-C {devices/lab_pin.sym} 520 350 0 0 {name=l27 sig_type=std_logic lab=vss}
+N 520 330 520 350 {lab=nrs}
+C {devices/lab_pin.sym} 520 350 0 0 {name=l27 sig_type=std_logic lab=nrs}
 C {sg13g2_pr/rppd.sym} 520 300 0 0 {name=RB
 w=2u
-l=10u
+l=5.2u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-T {Rb, 1.4 kohm, gm of MREF near 1 / Rb} 460 380 0 0 0.25 0.25 {}
+T {Rb, 0.7 kohm of rppd in series
+with 1.2 kohm of rsil; 50 uA at tt} 460 380 0 0 0.25 0.25 {}
+N 640 270 640 250 {lab=nrs}
+C {devices/lab_pin.sym} 640 250 0 0 {name=l112 sig_type=std_logic lab=nrs}
+N 640 330 640 350 {lab=vss}
+C {devices/lab_pin.sym} 640 350 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 640 300 0 0 {name=RS
+w=0.5u
+l=90u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+T {+3100 ppm/K of rsil takes back most of the
+rise of the current from -40 C to 85 C, which
+the follower sinks cannot take at 1.08 V} 580 420 0 0 0.25 0.25 {}
 T {START-UP} 780 -160 0 0 0.4 0.4 {}
 N 820 -30 820 -50 {lab=vdd}
 C {devices/lab_pin.sym} 820 -50 0 0 {name=l28 sig_type=std_logic lab=vdd}
@@ -127,15 +146,19 @@ C {devices/lab_pin.sym} 820 350 0 0 {name=l34 sig_type=std_logic lab=vss}
 N 820 300 840 300 {lab=vss}
 C {devices/lab_pin.sym} 840 300 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MS3
-w=1u
-l=0.13u
+w=1.67u
+l=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.568p ad=0.568p ps=4.02u pd=4.02u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-T {pulls su low once MREF conducts} 740 380 0 0 0.25 0.25 {}
+T {pulls su low once MREF conducts;
+MREF's length and one sixth of its width, so that
+su falls at every corner. A shorter MS3 stays off
+at ss_cold, and MS1 then runs backwards from n1 to pg
+and holds the loop near 60 % of its current} 740 380 0 0 0.25 0.25 {}
 N 1080 270 1080 250 {lab=pg}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l36 sig_type=std_logic lab=pg}
 N 1040 300 1020 300 {lab=su}

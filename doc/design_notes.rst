@@ -497,8 +497,225 @@ Bias current below its window at ss_cold with mismatch
    48 um / 0.26 um, which halves their threshold mismatch. The nominal
    current at ss_cold fell to 18 uA, below the window, so both the
    conversion and the start-up runs there were refused (scratch-copy
-   ``signoff sim`` conversion and startup), and the change was not kept. The finding is listed in
-   ``signoff/pending``.
+   ``signoff sim`` conversion and startup), and the change was not kept.
+   The 18 uA came from the start-up circuit and not from the pair (see
+   "Bias over mismatch" below).
+
+Bias over mismatch
+------------------
+
+The reference pair is now MREF 10 um / 0.35 um (ng=2) and MK 80 um /
+0.35 um (ng=16), so K = 8, with Rb made of 2 um x 5.2 um of rppd in series
+with 0.5 um x 90 um of rsil (about 0.7 and 1.2 kohm, 1.94 kohm at tt). MS3
+of the start-up circuit follows MREF to 1.67 um / 0.35 um. The pair has 4.5
+and 9 times its former gate area. At ss_cold the loop drops 67 mV on Rb
+(46 mV before), and MREF runs at 63 mV above its threshold, in moderate
+inversion as before. The kept sizes give 49.9 uA at tt and 35.3 uA at
+ss_cold, with 3.96 % one sigma over 30 samples there.
+
+The bias bench (``bench/bias.sp``) runs the bias cell alone from the
+zero-current state for 5 us, with the capacitance that the top hangs on
+nbias (1.84 pF), vb1 (15.3 pF) and vb2 (3.9 pF), and takes the mean
+reference current over the last 1 us. Two rows at ss_cold judge it with
+30 samples: every sample inside 25 to 100 uA, and sigma over mean at most
+6 %. Its post script applies no window of its own, so that a sample outside
+the window fails the row and is not voided.
+
+Start-up latch at ss_cold
+   With the old MS3, pairs from 0.26 to 1 um long left some runs at
+   ss_cold near 60 % of their current. Cause: MS3 (1 um / 0.13 um) sees
+   MREF's gate-source voltage, which is lower for a longer MREF, and at
+   -40 C it stays below MS3's threshold. su then stays high, n1 sits above pg, and MS1 conducts
+   backwards from n1 to pg, taking about 2.5 uA from MREF and giving it to
+   MK. The trial at 12 um / 0.26 um above gave 19.6 uA at ss_cold this way,
+   and 28.7 uA with MS3 at 2 um / 0.26 um. With MREF at 4 um / 1 um and the
+   old MS3, 6 of 30 samples latched near 16 uA. Fix: MS3 at MREF's length
+   and one sixth of its width, so that it runs at MREF's current density and
+   su falls at every corner.
+
+The trials below are bias-bench runs on the schematic in a scratch
+worktree, each with Rb set for about 50 uA at tt and MS3 at MREF's length.
+The sink margin at ss_hot comes from ``signoff sim`` headroom, and the
+crossing ff_hot_low (ff, 1.08 V, 85 C, low-resistance passives) from the
+bias bench in a copy of ``signoff/margins.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MREF, K, Rb
+     - Current at ss_cold / ss_hot / ff_hot_low (uA)
+     - Sigma over mean at ss_cold
+     - Result
+   * - 6 um / 0.13 um, K = 4, rppd 2 x 10 um (landed)
+     - 30.4 / 37.3 / 58.8
+     - 11.6 %, 2 samples below 25 uA
+     - window and spread missed
+   * - 4 um / 1 um, K = 4, rppd 2 x 19.2 um
+     - 30.2 / 46.5 / not run
+     - 4.8 %
+     - MK below its saturation voltage by 42 mV at ss_hot
+   * - the same, MP1 and MP2 at 16 um / 2 um (trial only)
+     - 30.8 / 48.4 / not run
+     - 3.0 %
+     - the pMOS mirror's share is about 3.7 %
+   * - 8 um / 1 um, K = 4, rppd 2 x 15 um
+     - 30.3 / 47.8 / not run
+     - 4.4 %
+     - 
+   * - 8 um / 1 um, K = 8, rppd 2 x 20.3 um
+     - 31.1 / 48.8 / not run
+     - 3.6 %
+     - 
+   * - 8 um / 0.8 um, K = 8, rppd 2 x 19 um
+     - 31.1 / 48.2 / 67.4
+     - 3.6 %
+     - gain spread 2.6 dB; a 10 um / 0.39 um pair at 45.9 uA left 134 mV
+       of sink margin at ss_hot
+   * - 12 um / 0.26 um, K = 8, rppd 2 x 13.5 um
+     - 30.9 / 43.8 / 63.2
+     - 4.5 %
+     - sink margin at ss_hot about 160 mV (8 um / 0.26 um)
+   * - 10 um / 0.35 um, K = 8, rppd 2 x 14.6 um
+     - 31.2 / 45.4 / 64.6
+     - 4.1 %
+     - 
+   * - 10 um / 0.35 um, K = 8, rppd 2 x 7.2 um and rsil 0.5 x 70 um
+     - 34.5 / 40.7 / 60.5
+     - 4.0 %
+     - sink margin 196 mV at ss_hot, 147 mV at ff_hot_low
+   * - 10 um / 0.35 um, K = 8, rppd 2 x 5.2 um and rsil 0.5 x 90 um (kept)
+     - 35.3 / 39.4 / 59.2
+     - 4.0 %
+     - sink margin 160 mV at ff_hot_low
+
+With K = 4 the pMOS mirror's own mismatch reaches the current one to one,
+and it alone is about 3.7 %, so K = 4 cannot reach 4 % with MP1 and MP2 as
+they are. K = 8 passes about half of it. A long pair in strong inversion
+makes the loop a true constant-gm reference, whose current rises about
+1.55 times from ss_cold to ss_hot (1.23 times with the 0.13 um pair, whose
+short-channel effects flattened it). The follower sinks lose about 11 mV of
+margin for each uA at ss_hot, and about 6 mV for each uA at the crossing
+ff_hot_low. The pair was therefore kept at 0.35 um, and about two thirds of
+Rb in rsil take back most of the rest of the rise with their +3100 ppm/K.
+The current also moves less with the supply. At ss_hot it goes from 39.4 to
+46.4 uA between 1.08 and 1.32 V (37.3 to 50.1 uA with the 0.13 um pair).
+
+The kept sizes were run on the extracted core with ``signoff sim`` at the
+five corners (conversion, headroom, startup, wake, standby), offset with 30
+samples at tt, the bias rows with 30 samples at ss_cold, ``signoff sim
+signoff/crossings.toml conversion headroom``, ``signoff sim
+signoff/margins.toml margins`` and ``make gain-mismatch``. The landed
+figures of the conversion gain at tt and ss_hot, the bias current and the
+mismatch runs were taken again at commit 9b65464. The others come from
+"Results over the corners".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, landed / kept
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Bias reference current (uA)
+     - 50.3 / 49.9
+     - 30.4 / 35.3
+     - 37.3 / 39.4
+     - 64.4 / 63.1
+     - 74.8 / 68.0
+   * - Conversion gain (dB)
+     - -0.44 / -0.59
+     - -2.96 / -1.26
+     - -4.19 / -3.80
+     - 2.54 / 2.27
+     - -2.30 / -1.82
+   * - Supply current (mA)
+     - 3.59 / 3.53
+     - 2.00 / 2.30
+     - 2.57 / 2.68
+     - 4.73 / 4.59
+     - 5.58 / 5.03
+   * - Sink margin (mV)
+     - 340 / 348
+     - 410 / 372
+     - 232 / 212
+     - 507 / 520
+     - 224 / 294
+   * - vdd less vb1 (mV)
+     - 398 / 403
+     - 317 / 287
+     - 330 / 320
+     - 474 / 484
+     - 474 / 514
+   * - Start-up settle time (us)
+     - 9.30 / 8.80
+     - 9.47 / 9.04
+     - 9.40 / 8.93
+     - 9.15 / 8.65
+     - 9.12 / 8.57
+   * - Wake time (us)
+     - not run / 1.42
+     - not run / 1.87
+     - not run / 1.75
+     - not run / 1.11
+     - not run / 1.08
+   * - Standby current (uA)
+     - not run / 0.059
+     - not run / 0.0001
+     - not run / 0.138
+     - not run / 0.009
+     - not run / 2.75
+
+The gain spread over the corners falls from 6.7 to 6.1 dB, and over the
+crossings from 10.7 to 8.5 dB (-5.13 dB at ss_hot_lowr, 3.33 dB at
+ff_cold_highr). The smallest sink margin of the crossings is 160 mV at
+ff_hot_low (157 mV before). The gain at tt is 0.15 dB lower. About 0.1 dB
+of that is the pMOS mirror: n1 now sits at 0.38 V instead of 0.52 V, so
+MP1 has more drain-source voltage than MP3, and the nbias diode carries
+0.3 % less than MREF where it carried 0.7 % more. The rest is the tt current
+of 49.9 uA, which was left below 50 uA to keep the margin at ff_hot_low.
+
+The output offset at tt is -18.3 to 13.6 mV at 3 sigma (sigma 5.3 mV). The
+device margins of ``signoff/margins.toml`` keep 19.2 mV on the tails
+(ss_hot_lowr, 13.6 mV before), 83.8 mV on the pairs (ff_hot_low) and
+13.8 mV of quad overdrive (ss_cold_high).
+
+``make gain-mismatch`` gives the conversion gain and the bias current of
+30 mismatch samples of the whole top. Before the resize, three samples at
+ss_cold (8, 17 and 19, at 21.5, 22.5 and 24.6 uA) were voided by the bias
+window, and the gain figures at ss_cold are those of the other 27. Read
+from their records with the window set aside, the three gave -7.40, -6.99
+and -5.66 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples
+     - Landed, min to max
+     - Landed, mean and sigma
+     - Kept, min to max
+     - Kept, mean and sigma
+   * - Gain at ss_cold (dB)
+     - -5.31 to -0.33 (27)
+     - -2.87, 1.17 (27)
+     - -2.56 to -0.03
+     - -1.23, 0.62
+   * - Bias current at ss_cold (uA)
+     - 21.5 to 37.8
+     - 29.8, 3.64 (12.2 %)
+     - 32.4 to 37.7
+     - 35.2, 1.50 (4.3 %)
+   * - Gain at ss_hot (dB)
+     - -6.56 to -2.98
+     - -4.33, 0.84
+     - -4.38 to -3.19
+     - -3.76, 0.29
+   * - Bias current at ss_hot (uA)
+     - 29.5 to 43.3
+     - 36.7, 3.11 (8.5 %)
+     - 37.3 to 41.1
+     - 39.3, 1.12 (2.9 %)
 
 Noise attempts
 --------------

@@ -810,3 +810,65 @@ def test_toggle_refuses_a_dead_wake_and_a_short_one():
     with pytest.raises(MeasurementError, match="shorter than its late window"):
         mixmeas.measure_toggle(toggle_columns((0.01, 0.01, 0.01)), late=3.6e-6, rf_freq=TOGGLE_RF,
                                if_freq=TOGGLE_IF, lo_freq=490e6, bias_column="ibias", bias_design=50e-6)
+# BIAS CELL ALONE
+
+def bias_start(final=30e-6, constant=0.2e-6, stop=5e-6, ripple=0.0):
+    time = grid(stop, 5e-9, breakpoints=[4e-6, 5e-6])
+    current = final * (1 - np.exp(-time / constant)) + ripple * np.sin(2 * np.pi * 3e6 * time)
+    return {"time": time, "ibias": current}
+
+
+def test_bias_current_is_the_mean_of_the_tail():
+    figures = mixmeas.measure_bias(bias_start(ripple=0.1e-6), bias_column="ibias")
+    assert figures == {"bias_ua": pytest.approx(30.0, abs=0.02)}
+
+
+def test_bias_current_outside_the_window_is_still_a_figure():
+    # The rows on this figure hold the window, so a low sample must fail there
+    assert mixmeas.measure_bias(bias_start(final=18e-6), bias_column="ibias")["bias_ua"] == pytest.approx(18.0,
+                                                                                                          abs=1e-3)
+
+
+def test_bias_current_sign():
+    columns = bias_start()
+    columns["ibias"] = -columns["ibias"]
+    assert mixmeas.measure_bias(columns, bias_column="ibias", bias_sign=-1)["bias_ua"] == pytest.approx(30.0,
+                                                                                                        abs=1e-3)
+
+
+@pytest.mark.parametrize("columns, options, message", [
+    (bias_start(constant=2e-6), {}, "moves by"),
+    (bias_start(ripple=1e-6), {}, "moves by"),
+    (bias_start(), {"tail": 3e-6}, "half"),
+    (bias_start(), {"tail": 0.0}, "not positive"),
+    (bias_start(), {"tolerance": -0.01}, "tolerance"),
+])
+def test_bias_current_refuses_an_unsettled_or_short_record(columns, options, message):
+    with pytest.raises(MeasurementError, match=message):
+        mixmeas.measure_bias(columns, bias_column="ibias", **options)
+
+
+def test_bias_cli_reads_columns_in_either_order(tmp_path):
+    columns = bias_start()
+    for order in (["time", "ibias"], ["ibias", "time"]):
+        write_wrdata(tmp_path / "bias.txt", {name: columns[name] for name in order})
+        result = run_cli("bias", "--bias-column", "ibias", cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+        assert figures_from(result.stdout) == pytest.approx({"bias_ua": 30.0}, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_column", "backwards", "empty"])
+def test_bias_cli_failures(tmp_path, damage):
+    columns = bias_start()
+    if damage == "backwards":
+        columns = {name: values[::-1] for name, values in columns.items()}
+    if damage == "no_column":
+        columns = {"time": columns["time"], "v(n1)": columns["ibias"]}
+    write_wrdata(tmp_path / "bias.txt", columns)
+    if damage == "missing":
+        (tmp_path / "bias.txt").unlink()
+    if damage == "garbled":
+        (tmp_path / "bias.txt").write_text(" time ibias\n 0 0\n 1e-6 3e-5\n 2e-6 3.0e-5x\n")
+    if damage == "empty":
+        (tmp_path / "bias.txt").write_text("")
+    assert_failed(run_cli("bias", "--bias-column", "ibias", cwd=tmp_path))

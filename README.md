@@ -94,14 +94,15 @@ Two commands do everything on a fresh machine with the tools below:
 `make signoff` runs every configuration, `make layout`, `make extract` and
 `make rules` draw, extract and check the two stages, and `.ci/run` is what
 CI runs. `make model-test` runs the known-answer testbench of the model.
-Four longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
+Five longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
 ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
-ss_cold), `make levels` (gain against LO level and against RF level up to
-compression at tt, ss_cold and ss_hot) and `make model-im3` (the model's
-two-tone products against level at the same corners). The first two are
-recorded in the design notes, and the last two write their curves to
-`doc/data`, from which `python3 doc/plots.py` draws the datasheet's plots
-(it needs matplotlib, which CI does not install).
+ss_cold), `make gain-mismatch` (the conversion gain of 30 mismatch samples
+at ss_cold and ss_hot), `make levels` (gain against LO level and against RF
+level up to compression at tt, ss_cold and ss_hot) and `make model-im3`
+(the model's two-tone products against level at the same corners). The
+first three are recorded in the design notes, and the last two write their
+curves to `doc/data`, from which `python3 doc/plots.py` draws the
+datasheet's plots (it needs matplotlib, which CI does not install).
 
 Required tools: ngspice, xschem, Icarus Verilog (iverilog and vvp), KLayout's
 Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy
@@ -124,11 +125,13 @@ section 2.1. We changed it as follows.
   whose sheet resistance moves by about 10 % over process and 170 ppm/K
   with temperature. The quad's loads R2 are silicided poly (rsil), whose
   +3100 ppm/K cancels most of the quad's mobility drift over temperature,
-  which the bias does not track. Their sizes were set from the simulated
-  operating point.
-- Bias. A constant-gm beta multiplier with a start-up circuit was added.
-  It holds gm1 R1 nearly constant over process and temperature, and its
-  vb1 and vb2 replicas set the gate levels of both stages.
+  which the bias does not track. About two thirds of the bias resistor Rb
+  is rsil too. Their sizes were set from the simulated operating point.
+- Bias. A beta multiplier with a start-up circuit was added, and its vb1
+  and vb2 replicas set the gate levels of both stages. Its reference pair
+  (K = 8, 0.35 um long) is sized for mismatch, and the rsil part of Rb
+  holds the rise of its current from -40 C to 85 C near that of the
+  first cut, whose 0.13 um pair was flattened by short-channel effects.
 - Interstage coupling. Sum and dif reach the quad through cap_cmim, and the
   quad's gates sit on vb2. At 1.08 V the stage-1 drops move too much over
   temperature for DC coupling, and the coupling also blocks the DC
