@@ -82,6 +82,7 @@ the findings still open and the parts that are not built yet are listed in
 | rf_p, rf_n | input | RF, 100 ohm differential termination, AC coupled |
 | lo_p, lo_n | input | LO, 100 ohm differential termination, AC coupled |
 | if_p, if_n | output | IF from the source followers, DC coupled, for 10 kohm in parallel with 2 pF |
+| pd | input | power-down, 1.2 V CMOS level, high is off |
 
 ## Use
 
@@ -94,15 +95,17 @@ Two commands do everything on a fresh machine with the tools below:
 `make signoff` runs every configuration, `make layout`, `make extract` and
 `make rules` draw, extract and check the two stages, and `.ci/run` is what
 CI runs. `make model-test` runs the known-answer testbench of the model.
-Five longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
+Six longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
 ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
-ss_cold), `make gain-mismatch` (the conversion gain of 30 mismatch samples
-at ss_cold and ss_hot), `make levels` (gain against LO level and against RF
-level up to compression at tt, ss_cold and ss_hot) and `make model-im3`
-(the model's two-tone products against level at the same corners). The
-first three are recorded in the design notes, and the last two write their
-curves to `doc/data`, from which `python3 doc/plots.py` draws the
-datasheet's plots (it needs matplotlib, which CI does not install).
+ss_cold), `make pd-toggle` (pd switched three times with RF and LO
+running, at tt, ss_cold and ss_hot), `make gain-mismatch` (the conversion
+gain of 30 mismatch samples at ss_cold and ss_hot), `make levels` (gain
+against LO level and against RF level up to compression at tt, ss_cold and
+ss_hot) and `make model-im3` (the model's two-tone products against level
+at the same corners). The first four are recorded in the design notes, and
+the last two write their curves to `doc/data`, from which
+`python3 doc/plots.py` draws the datasheet's plots (it needs matplotlib,
+which CI does not install).
 
 Required tools: ngspice, xschem, Icarus Verilog (iverilog and vvp), KLayout's
 Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy
@@ -142,6 +145,9 @@ section 2.1. We changed it as follows.
 - Buffer. An IF buffer of two nMOS source followers in the kit's isolated
   p-well, with the bulk on the source and nMOS sinks, drives the 10 kohm
   and 2 pF load.
+- Power-down. The input pd was added. It acts in the bias cell only, where
+  one inverter and six switches hold the mirror's gate line at vdd and the
+  tail, replica and loop nodes at vss, so every branch is off.
 
 ## Layout of the repository
 
