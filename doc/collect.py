@@ -11,8 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DATA = os.path.join(ROOT, "doc", "data")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 CORNER_ROWS = ("conversion_gain", "supply_current", "sink_headroom_all_corners", "bias_startup",
-               "model_iip3", "model_gain_agreement", "iip3_transistor", "noise_figure")
-MODEL_FIGURES = ("gain_per_volt", "c3_per_volt2", "offset_mv", "pole_mhz", "lo_pins", "source_rf",
+               "model_iip3", "model_gain_agreement", "iip3_transistor", "noise_figure",
+               "standby_current", "wake_time")
+MODEL_FIGURES = ("gain_per_volt", "c3_per_volt2", "offset_mv", "pole_mhz", "wake_us", "lo_pins", "source_rf",
                  "model_gain_db", "transistor_gain_db", "iip3_dbm")
 
 

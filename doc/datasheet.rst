@@ -29,9 +29,12 @@ Function
   dif gate cancels at the IF.
 - The squaring stage (drawn) is the quad on one tail, with silicided-poly
   loads whose temperature coefficient offsets the quad's mobility drift.
-- The bias is a constant-gm beta multiplier with a start-up circuit. It
-  holds gm1 R1 over process and temperature and sets vb1 and vb2 from
-  replicas of one device of each stage.
+- The bias is a beta multiplier with a start-up circuit. Its reference
+  pair (K = 8, 0.35 um long) is sized for mismatch, and part of its source
+  resistor is silicided poly, which trims the rise of the current with
+  temperature. It holds the stage-1 gain within about 1.3 dB from -40 C to
+  85 C at each process corner, and sets vb1 and vb2 from replicas of one
+  device of each stage.
 - The IF buffer is a pair of nMOS source followers in isolated p-wells,
   with the bulk on the source, on nMOS sinks.
 - The power-down input pd acts in the bias cell only. While it is high the
@@ -93,13 +96,13 @@ Operating conditions
    * - IF load
      - 10 kohm in parallel with 2 pF, differential
    * - Bias reference current
-     - 50 uA at tt, 30 to 75 uA over the corners
+     - 50 uA at tt, 35 to 68 uA over the corners
 
 Performance
 -----------
 
 The figures come from one ``signoff run signoff/quevix.toml`` at commit
-1a1b9dc (SIGNOFF PASS). "Extracted core" means the summing and squaring
+dbfd187 (SIGNOFF PASS). "Extracted core" means the summing and squaring
 stages from their layouts (capacitance only) with the input ports,
 interstage, bias and IF buffer as schematics with estimated wire loads.
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
@@ -123,15 +126,15 @@ corners and best-case at the fast ones.
      - Source
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
-     - -0.44
-     - -2.96
-     - -4.19
-     - 2.54
-     - -2.30
+     - -0.59
+     - -1.26
+     - -3.80
+     - 2.27
+     - -1.82
      - extracted core
    * - Gain spread over the corners (dB)
      - at most 11
-     - 6.73
+     - 6.07
      -
      -
      -
@@ -139,19 +142,19 @@ corners and best-case at the fast ones.
      - extracted core
    * - IIP3 (dBm)
      - at least -10
-     - -2.40
-     - -4.91
-     - -2.36
-     - -3.13
-     - -3.11
+     - -2.39
+     - -4.74
+     - -2.32
+     - -3.14
+     - -1.31
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
      - 0.08
-     - 0.14
+     - 0.12
      - 0.07
      - 0.08
-     - 0.05
+     - 0.07
      - model and extracted core
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
@@ -163,31 +166,55 @@ corners and best-case at the fast ones.
      - extracted core with mismatch
    * - Supply current (mA)
      - at most 4 at tt
-     - 3.59
-     - 2.00
-     - 2.57
-     - 4.73
-     - 5.58
+     - 3.53
+     - 2.30
+     - 2.68
+     - 4.59
+     - 5.03
      - extracted core
    * - Follower sink margin (mV)
      - at least 150 at ss_cold
-     - 340
-     - 410
-     - 232
-     - 507
-     - 224
+     - 348
+     - 372
+     - 212
+     - 520
+     - 294
      - extracted core
    * - Bias start-up (us)
      - at most 20
-     - 9.30
-     - 9.47
-     - 9.40
-     - 9.15
-     - 9.12
+     - 8.80
+     - 9.04
+     - 8.93
+     - 8.65
+     - 8.57
      - extracted core
+   * - Standby current, pd high (uA)
+     - at most 1 at tt, 10 at every corner
+     - 0.059
+     - 0.0001
+     - 0.14
+     - 0.009
+     - 2.75
+     - extracted core
+   * - Wake time from pd falling (us)
+     - at most 20
+     - 1.42
+     - 1.87
+     - 1.75
+     - 1.11
+     - 1.08
+     - extracted core
+   * - Bias reference current over 30 mismatch samples, sigma over mean
+     - at most 6 %, every sample in 25 to 100 uA, at ss_cold
+     -
+     - 3.96 %, 32.7 to 38.3 uA
+     -
+     -
+     -
+     - bias schematic with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -1.64
+     - -1.63
      -
      -
      -
@@ -195,7 +222,7 @@ corners and best-case at the fast ones.
      - extracted core
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
-     - 30.6, not met
+     - 30.7, not met
      -
      -
      -
@@ -203,20 +230,45 @@ corners and best-case at the fast ones.
      - extracted core, .noise estimate
 
 The specification limits the supply current at typical only. Both fast
-corners draw more than 4 mA, because the constant-gm bias raises every
-current there. The offset row is judged as the mean plus and minus three
-sigma of the 30 samples (-18.3 mV and 13.5 mV). The noise figure is an
+corners draw more than 4 mA, because the bias raises every current there.
+The offset row is judged as the mean plus and minus three sigma of the 30
+samples (-18.3 mV and 13.6 mV). The standby and wake rows and the bias rows
+are the project's own. The standby current is the mean supply current with
+pd high, the LO running and RF off. The wake time runs from pd falling until
+the bias current and every bias node of the signal path stay within 1 % of
+their final values, with RF and LO off. The noise figure is an
 estimate from ngspice ``.noise`` runs with the LO frozen at its peak and at
 its zero crossing in both stages, averaged, since ngspice has no periodic
-noise analysis. It misses the stretch row. With the interstage and stage 1
-taken as noiseless, the rest, mostly the quad's own flicker noise, still
-sets a floor near 27.8 dB at this gain (design notes, "Noise attempts").
+noise analysis. It misses the stretch row after three attempts, and the
+analysis in the design notes ("Noise attempts") puts the row out of reach
+for this architecture at a 2 MHz IF. The thermal noise of the quad's loads
+and the noise that arrives in the RF band alone reach 18 dB at this gain.
 
 CI also runs five crossings of the ranges on the extracted core
 (``signoff/crossings.toml``), such as slow devices with low-resistance
 passives at 1.08 V and 85 C and fast devices with high-resistance passives
 at 1.32 V and -40 C, and the device margins inside the drawn cells on their
 schematics (``signoff/margins.toml``).
+
+Power-down
+----------
+
+pd is driven by the chip's control logic at the supply's CMOS levels. While
+it is high, the mirror's gate line is held at vdd and nbias, vb1, vb2, the
+loop node and the start-up node at vss, so no tail, sink or replica carries
+current, and the start-up's weak pull-up is cut. The switches sit on bias
+nodes only. Their cost to the conversion gain at tt was below 0.0001 dB
+(design notes).
+
+After pd falls, the start-up circuit restarts the loop within about 25 ns,
+and vb1 then recharges the input capacitors. The stage-1 tails settle last.
+The wake time in the table above is the time until every bias node of the
+signal path stays within 1 % of its final value, at most 1.87 us (ss_cold).
+``make pd-toggle`` switched pd off for 1 us and on for 4 us three times with
+RF and LO running, at tt, ss_cold and ss_hot, on the records of commit
+290c306 (before the bias pair was re-sized). The gains of the three wakes,
+2 us and 3 us after each fall, agreed within 0.006 dB, and matched the
+conversion bench at each corner.
 
 Curves
 ------
@@ -274,7 +326,7 @@ then rises from zero through the pole. The module updates every STEP_PS
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(18.45), .C3(10.88), .OFFSET(0.0), .POLE_HZ(88.5e6), .T_WAKE_NS(1406.5)
+        .GAIN(18.13), .C3(10.85), .OFFSET(0.0), .POLE_HZ(88.0e6), .T_WAKE_NS(1417)
     ) mixer (
         .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
@@ -283,7 +335,8 @@ The fit (``model/fit.py``, the ``model`` bench of ``signoff/quevix.toml``)
 takes the parameters at each corner from DC and AC block sweeps: the
 stage-1 transfer over the LO swing, the quad's conversion and third-order
 term at each LO level, the follower's gain, the input network and stage-1
-pole, and the output pole with its load. It writes them to
+pole, and the output pole with its load. T_WAKE_NS is the wake time that
+the fit measures on the transistors at the same corner. It writes them to
 ``quevix_mixer.params`` in the run folder. The values of the run above:
 
 .. list-table::
@@ -293,36 +346,42 @@ pole, and the output pole with its load. It writes them to
      - GAIN (1/V)
      - C3 (1/V^2)
      - POLE_HZ (MHz)
+     - T_WAKE_NS
      - LO at the pins (V peak)
      - Pins over EMF, RF
    * - tt
-     - 18.45
-     - 10.88
-     - 88.5
+     - 18.13
+     - 10.85
+     - 88.0
+     - 1417
      - 0.102
      - 0.512
    * - ss_cold
-     - 13.20
-     - 17.73
-     - 85.0
+     - 16.10
+     - 17.08
+     - 89.2
+     - 1865
      - 0.106
-     - 0.532
+     - 0.531
    * - ss_hot
-     - 11.53
-     - 9.97
-     - 63.5
+     - 12.06
+     - 9.89
+     - 64.4
+     - 1751
      - 0.106
      - 0.532
    * - ff_cold
-     - 27.14
-     - 13.99
-     - 126.6
+     - 26.30
+     - 14.01
+     - 125.4
+     - 1112
      - 0.098
      - 0.490
    * - ff_hot
-     - 15.59
-     - 13.93
-     - 93.6
+     - 16.45
+     - 9.25
+     - 89.4
+     - 1083
      - 0.098
      - 0.490
 
@@ -385,11 +444,11 @@ above, the crossings, the device margins and the two drawn stages (DRC, LVS
 and a block row each). It also runs the project's check of the kit's LU.b
 and wide-metal spacing rules on both layouts, the model's testbench and the
 tests of the project's measurement, fit and layout code. The longer sweeps
-(``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``)
-stay outside CI, with their results recorded here and in the design notes.
+(``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
+``make pd-toggle``, ``make gain-mismatch``) stay outside CI, with their
+results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
-Besides the noise figure, one finding stays open there. With mismatch at
-ss_cold the bias current spreads by 12.2 % (one sigma), and three of 30
-samples of ``make offset-ss-cold`` at commit e0e603e fell below the 25 uA
-edge of the benches' bias window (lowest 21.5 uA), so those samples were
-voided. The other 27 give -13.5 to 9.6 mV at 3 sigma.
+Besides the noise figure, three review findings stay open there, because
+they belong to the drawing of the input ports, the interstage and the IF
+buffer: the split of the top's wire loads, the order of the summing stage's
+gate tracks, and the extraction of the IF buffer's isolated p-wells.

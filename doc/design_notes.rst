@@ -1279,3 +1279,99 @@ Start-up pull-up left uncut
    operation, not the "under 1 uA" that the schematic said, and its comment
    was corrected. This slip is kept as the fault
    ``tests/faults/standby_pullup_uncut.patch``.
+
+Results with power-down and the re-sized bias
+---------------------------------------------
+
+From the whole ``signoff run signoff/quevix.toml`` at commit dbfd187
+(SIGNOFF PASS), on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Conversion gain (dB)
+     - -0.59
+     - -1.26
+     - -3.80
+     - 2.27
+     - -1.82
+   * - Model IIP3 (dBm)
+     - -2.39
+     - -4.74
+     - -2.32
+     - -3.14
+     - -1.31
+   * - Model gain less transistor gain (dB)
+     - 0.08
+     - 0.12
+     - 0.07
+     - 0.08
+     - 0.07
+   * - Supply current (mA)
+     - 3.53
+     - 2.30
+     - 2.68
+     - 4.59
+     - 5.03
+   * - Bias reference current (uA)
+     - 49.9
+     - 35.3
+     - 39.4
+     - 63.1
+     - 68.0
+   * - Stage-1 DC gain of the RF pair (dB)
+     - 6.24
+     - 6.19
+     - 5.25
+     - 7.64
+     - 6.34
+   * - Sink margin (mV)
+     - 348
+     - 372
+     - 212
+     - 520
+     - 294
+   * - vdd less vb1 (mV)
+     - 403
+     - 287
+     - 320
+     - 484
+     - 514
+   * - Start-up settle time (us)
+     - 8.80
+     - 9.04
+     - 8.93
+     - 8.65
+     - 8.57
+   * - Standby current (uA)
+     - 0.059
+     - 0.0001
+     - 0.138
+     - 0.009
+     - 2.75
+   * - Wake time (us)
+     - 1.42
+     - 1.87
+     - 1.75
+     - 1.11
+     - 1.08
+
+The gain spread over the corners is 6.07 dB. The output offset is -18.3 to
+13.6 mV at 3 sigma of 30 samples at tt (mean -2.3 mV, sigma 5.3 mV), the
+two-tone IIP3 at tt is -1.63 dBm, and the DSB noise figure estimate at tt is
+30.7 dB. The bias rows at ss_cold give 32.7 to 38.3 uA over 30 samples, with
+sigma over mean of 3.96 %.
+
+The stage-1 DC gain is the fit's figure for the RF pair (``model`` bench).
+It shows how well the bias still holds gm1 R1. From ss_cold to ss_hot it
+moves by 0.94 dB, and from ff_cold to ff_hot by 1.30 dB. In a whole run at
+commit b654f62, with the 0.13 um pair, these were 0.46 dB and 1.24 dB
+(5.57 and 5.10 dB at the slow corners, 7.74 and 6.50 dB at the fast ones).
+Over all five corners it spans 2.39 dB, against 2.64 dB before, and the
+conversion gain spread fell from 6.73 to 6.07 dB.

@@ -222,10 +222,11 @@ landed revision at the crossings of the ranges.
        and its run is voided. With the bridged quad-gate bias the draws
        change and three samples are voided (lowest 21.5 uA, 12.2 %).
      - medium
-     - Not fixed. A longer MREF and MK at the same W/L halve their
-       threshold mismatch, but the current at ss_cold fell to 18 uA.
-     - ``make offset-ss-cold``, recorded in the design notes; listed in
-       ``signoff/pending``.
+     - Fixed later by the re-sized reference pair of row 27. A longer
+       MREF and MK at the same W/L first fell to 18 uA at ss_cold, because
+       the start-up device MS3 then latched the loop at part of its current.
+     - ``make offset-ss-cold``, recorded in the design notes; the bias rows
+       of row 27.
 
 Model and noise stage
 ---------------------
@@ -333,6 +334,19 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        kit's LVS deck needs.
      - Not covered yet, because the IF buffer is not drawn. Listed in
        ``signoff/pending``.
+   * - 27
+     - The bias drawn as it stands. At ss_cold the reference current is
+       30 uA, 20 % above the 25 uA window edge, and spreads 12 % (one
+       sigma) with the mismatch of MREF against MK over a 46 mV drop on
+       Rb. Common-centroid drawing removes gradients, not this random part.
+     - high
+     - MREF and MK at 0.35 um with 4.5 and 9 times their gate area, K = 8
+       so that the pMOS mirror's own mismatch passes only in part, and Rb
+       partly rsil, which holds the current's rise with temperature near
+       the first cut's. MS3 of the start-up at MREF's length, because the
+       old one latched the longer pair at ss_cold.
+     - Own rows ``bias_current_mismatch`` and ``bias_current_spread``,
+       30 samples at ss_cold on the bias bench, run by CI.
    * - 28
      - Wire loads after the remaining blocks are drawn. Each group of the
        top mixes in-cell wiring with routes between cells, so dropping a
@@ -354,3 +368,13 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        on both polarities.
      - Not covered yet. The tracks are reordered when the input ports are
        drawn. Listed in ``signoff/pending``.
+   * - 30
+     - Gain over mismatch at the slow corners. It follows the bias
+       reference current as about its 1.44th power, so the reference
+       pair's mismatch sets most of the gain's spread (1.84 dB one sigma at
+       ss_cold in a review run).
+     - high
+     - The re-sized reference pair of row 27.
+     - The bias rows at ss_cold, and ``make gain-mismatch``, recorded in the
+       design notes (gain sigma at ss_cold from 1.17 to 0.62 dB, at ss_hot
+       from 0.84 to 0.29 dB).

@@ -26,24 +26,28 @@ the IF buffer are schematics, with the estimated wire loads of the top.
 The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
 its curves and the use of the real-number model. The table below matches
 its performance table. The figures come from one `signoff run
-signoff/quevix.toml` at commit 1a1b9dc (SIGNOFF PASS). "Extracted core"
+signoff/quevix.toml` at commit dbfd187 (SIGNOFF PASS). "Extracted core"
 means the summing and squaring stages from their layouts (capacitance only,
 fingers joined into one transistor each by `layout/merge_fingers.py`) with
 the other cells as schematics. "Model" means the real-number SystemVerilog
 model, fitted at the same corner from block sweeps of the extracted core.
+The standby, wake and bias rows are the project's own.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.44 | -2.96 | -4.19 | 2.54 | -2.30 | extracted core | met |
-| Gain spread, dB | at most 11 | 6.73 over the corners | | | | | extracted core | met |
-| IIP3, dBm | at least -10 | -2.40 | -4.91 | -2.36 | -3.13 | -3.11 | model | met |
-| Model gain less transistor gain, dB | at most 1 | 0.08 | 0.14 | 0.07 | 0.08 | 0.05 | model and extracted core | met |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.59 | -1.26 | -3.80 | 2.27 | -1.82 | extracted core | met |
+| Gain spread, dB | at most 11 | 6.07 over the corners | | | | | extracted core | met |
+| IIP3, dBm | at least -10 | -2.39 | -4.74 | -2.32 | -3.14 | -1.31 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.08 | 0.12 | 0.07 | 0.08 | 0.07 | model and extracted core | met |
 | Output offset, 3 sigma of 30 samples, mV | at most 40 | 18.3 | | | | | extracted core with mismatch | met |
-| Supply current, mA | at most 4 at tt | 3.59 | 2.00 | 2.57 | 4.73 | 5.58 | extracted core | met |
-| Sink margin, mV | at least 150 at ss_cold | 340 | 410 | 232 | 507 | 224 | extracted core | met |
-| Bias start-up, us | at most 20 | 9.30 | 9.47 | 9.40 | 9.15 | 9.12 | extracted core | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.64 | | | | | extracted core | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 30.6 | | | | | extracted core | not met |
+| Supply current, mA | at most 4 at tt | 3.53 | 2.30 | 2.68 | 4.59 | 5.03 | extracted core | met |
+| Sink margin, mV | at least 150 at ss_cold | 348 | 372 | 212 | 520 | 294 | extracted core | met |
+| Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted core | met |
+| Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0001 | 0.14 | 0.009 | 2.75 | extracted core | met |
+| Wake time from pd falling, us | at most 20 | 1.42 | 1.87 | 1.75 | 1.11 | 1.08 | extracted core | met |
+| Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.96 %, 32.7 to 38.3 uA | | | | bias schematic with mismatch | met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.63 | | | | | extracted core | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 30.7 | | | | | extracted core | not met |
 
 The drawn stages carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
@@ -67,8 +71,11 @@ layouts (`make rules`).
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
 ngspice has no periodic noise analysis. Two attempts on the interstage
-cell took it from 35.0 to 30.6 dB, and the quad's own noise sets a floor
-near 27.8 dB, so the stretch row stays listed. The rows that are not met,
+cell took it from 35.0 to 30.6 dB. A third, a larger quad, gave 29.9 dB but
+took the gain spread over the crossings past the project's 11 dB and was not
+kept. The analysis in the design notes shows that the loads' thermal noise
+and the noise in the RF band alone reach 18 dB at this gain, so the stretch
+row stays listed as not met. The rows that are not met,
 the findings still open and the parts that are not built yet are listed in
 `signoff/pending` with their reasons. The design notes in
 `doc/design_notes.rst` keep every change and failure, and
