@@ -958,6 +958,7 @@ def run(arguments):
         return measure_toggle(columns, arguments.early, arguments.late, arguments.length,
                               time_column=arguments.time_column, pd_column=arguments.pd_column,
                               if_p=arguments.if_p_column, if_n=arguments.if_n_column, source=path, **bias)
+
     if arguments.command == "bias":
         columns, path = _load(arguments, arguments.file)
         return measure_bias(columns, arguments.tail, arguments.tolerance, bias_column=arguments.bias_column,
