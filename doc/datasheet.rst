@@ -424,11 +424,10 @@ its row fails at some corner.
    * - ``tests/faults/termination_open.patch``
      - termination resistor's lower end on a wrong label, so both ports
        lose their 100 ohm
-     - model IIP3, -11.2 dBm at ff_hot and below -10 dBm at two more
-       corners
+     - model IIP3, -10.78 dBm at ss_cold
    * - ``tests/faults/standby_pullup_uncut.patch``
      - the start-up's weak pull-up left on vss, so power-down does not cut it
-     - standby current at tt, 1.71 uA
+     - standby current at tt, 1.74 uA
    * - ``tests/faults/layout_row2_drains.patch`` (in
        ``signoff/summing_stage.toml``)
      - drain stubs of the lower pair row drawn to the tracks of the row

@@ -1375,3 +1375,10 @@ commit b654f62, with the 0.13 um pair, these were 0.46 dB and 1.24 dB
 (5.57 and 5.10 dB at the slow corners, 7.74 and 6.50 dB at the fast ones).
 Over all five corners it spans 2.39 dB, against 2.64 dB before, and the
 conversion gain spread fell from 6.73 to 6.07 dB.
+
+Faults with the re-sized bias
+   The same run caught all four planted faults. The standby fault gave
+   1.74 uA at tt. The termination fault, which the first bias let the model
+   IIP3 row catch at three corners, is now caught at ss_cold alone, at
+   -10.78 dBm against -10 dBm, because the re-sized bias raised the model
+   IIP3 at ff_hot from -3.1 to -1.3 dBm.

@@ -272,8 +272,9 @@ review, and are kept here with the findings that they cover.
      - The kept fault opens the termination of both ports, which raises
        the gain at the pins and lowers the model IIP3 against the source's
        available power.
-     - ``termination_open`` fault, caught by ``model_iip3`` at three
-       corners.
+     - ``termination_open`` fault, caught by ``model_iip3`` (at three
+       corners with the first bias, at ss_cold alone with the re-sized
+       one, -10.78 dBm).
    * - 23
      - Quad-gate bias noise. The four 20 kohm gate resistors gave 80 % of
        the IF noise at the zero crossing (35.0 dB DSB).
