@@ -1378,7 +1378,9 @@ conversion gain spread fell from 6.73 to 6.07 dB.
 
 Faults with the re-sized bias
    The same run caught all four planted faults. The standby fault gave
-   1.74 uA at tt. The termination fault, which the first bias let the model
-   IIP3 row catch at three corners, is now caught at ss_cold alone, at
-   -10.78 dBm against -10 dBm, because the re-sized bias raised the model
-   IIP3 at ff_hot from -3.1 to -1.3 dBm.
+   1.74 uA at tt. The termination fault, which the model IIP3 row caught at
+   three corners with the first bias (-11.24 dBm at ff_hot), is now caught
+   at ss_cold alone, at -10.78 dBm against -10 dBm. Under the fault the
+   model IIP3 reads -8.62, -8.07, -9.99 and -9.10 dBm at tt, ss_hot,
+   ff_cold and ff_hot. Without it, the re-sized bias raised the model IIP3
+   at ff_hot from -3.11 to -1.31 dBm.
