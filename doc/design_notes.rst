@@ -1384,3 +1384,12 @@ Faults with the re-sized bias
    model IIP3 reads -8.62, -8.07, -9.99 and -9.10 dBm at tt, ss_hot,
    ff_cold and ff_hot. Without it, the re-sized bias raised the model IIP3
    at ff_hot from -3.11 to -1.31 dBm.
+
+The crossings (``signoff run signoff/crossings.toml`` at the same commit,
+extracted core) give a gain of -5.13 dB at ss_hot_lowr to 3.33 dB at
+ff_cold_highr, a span of 8.46 dB against the project's 11 dB, and a
+smallest sink margin of 160 mV at ff_hot_low. The device margins
+(``signoff run signoff/margins.toml``, schematics) keep 19.2 mV on the
+stage-1 tails at ss_hot_lowr, 83.8 mV on the pairs at ff_hot_low, and
+13.8 mV of quad overdrive at ss_cold_high, the smallest of each over the
+five corners and five crossings.

@@ -62,8 +62,8 @@ block with its real load. These figures and the crossings below come from
 Each block floor spends half of the conversion gain's margin on the
 extracted core, so a block that meets its own row cannot pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core: gain -6.27 to 4.40 dB, a span of 10.7 dB against the
-project's 11 dB, and a smallest sink margin of 157 mV) and the device
+extracted core at commit dbfd187: gain -5.13 to 3.33 dB, a span of 8.5 dB
+against the project's 11 dB, and a smallest sink margin of 160 mV) and the device
 margins inside the multiplier cells (`margins.toml`, schematics), and the
 project's own check of the kit's LU.b and wide-metal spacing rules on both
 layouts (`make rules`).
