@@ -52,12 +52,12 @@ The standby, wake and bias rows are the project's own.
 The drawn stages carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
 block with its real load. These figures and the crossings below come from
-`.ci/run` on a fresh clone of commit e0e603e.
+`signoff run` of each configuration at commit dbfd187.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.83 | 2.15 | 5.53 | extracted summing stage, `summing_stage.toml` |
-| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.72 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.76 | 2.34 | 5.40 | extracted summing stage, `summing_stage.toml` |
+| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.71 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
 
 Each block floor spends half of the conversion gain's margin on the
 extracted core, so a block that meets its own row cannot pull the gain at tt
