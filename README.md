@@ -142,6 +142,8 @@ section 2.1. We changed it as follows.
   (K = 8, 0.35 um long) is sized for mismatch, and the rsil part of Rb
   holds the rise of its current from -40 C to 85 C near that of the
   first cut, whose 0.13 um pair was flattened by short-channel effects.
+  It holds gm1 R1, and so the stage-1 gain, within 1.3 dB from -40 C to
+  85 C at each process corner.
 - Interstage coupling. Sum and dif reach the quad through cap_cmim, and the
   quad's gates sit on vb2. At 1.08 V the stage-1 drops move too much over
   temperature for DC coupling, and the coupling also blocks the DC
