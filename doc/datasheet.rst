@@ -273,20 +273,20 @@ conversion bench at each corner.
 Curves
 ------
 
-Gain against LO level, ``make levels`` at commit 1a1b9dc (extracted core,
-RF at -30 dBm). The gain still rises at 800 mVpp, so a stronger LO buys
+Gain against LO level, ``make levels`` at commit d89836d, whose circuit is
+that of the run above (extracted core, RF at -30 dBm). The gain still rises at 800 mVpp, so a stronger LO buys
 gain at the cost of LO power.
 
 .. image:: gain_vs_lo.png
 
 Gain against RF level up to compression, from the same run, with the LO at
 400 mVpp. The input 1 dB compression point is -11.2 dBm at tt,
--13.7 dBm at ss_cold and -11.3 dBm at ss_hot.
+-13.7 dBm at ss_cold and -11.2 dBm at ss_hot.
 
 .. image:: compression.png
 
 Model two-tone output against the level per tone, ``make model-im3`` at
-commit 1a1b9dc (model fitted at each corner). The products rise at 3 dB per
+commit e82eea6, with the same circuit (model fitted at each corner). The products rise at 3 dB per
 dB until the RF reaches the limit of the cubic, above about -10 dBm per
 tone, where the model saturates.
 

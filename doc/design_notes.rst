@@ -1006,16 +1006,26 @@ Model-moving fault
 Level sweeps
 ------------
 
-``make levels`` and ``make model-im3`` at commit 1a1b9dc, on the extracted
-core at tt, ss_cold and ss_hot, wrote ``doc/data/gain_vs_lo.csv``,
-``doc/data/compression.csv`` and ``doc/data/model_im3.csv``. No level was
-voided. The gain at the nominal point matches the main run at every corner.
+``make levels`` and ``make model-im3``, on the extracted core at tt,
+ss_cold and ss_hot, wrote ``doc/data/gain_vs_lo.csv``,
+``doc/data/compression.csv`` and ``doc/data/model_im3.csv``. The first runs
+at commit 1a1b9dc gave the figures below, and no level was voided.
 
 - Gain against LO level rises from -11.9 dB at 100 mVpp to 3.95 dB at
   800 mVpp at tt (-14.0 to 0.32 dB at ss_cold, -15.6 to 0.07 dB at ss_hot),
   and is still rising at 800 mVpp.
 - The input 1 dB compression point is -11.2 dBm at tt, -13.7 dBm at ss_cold
   and -11.3 dBm at ss_hot.
+
+Both were run again with the re-sized bias (``make levels`` at commit
+d89836d, ``make model-im3`` at e82eea6, the circuit of dbfd187), and the
+tables in ``doc/data`` now hold those runs. No level was voided, and the
+gain at the nominal point matches the main run at every corner.
+
+- Gain against LO level rises from -12.0 dB at 100 mVpp to 3.79 dB at
+  800 mVpp at tt (-12.3 to 2.14 dB at ss_cold, -15.3 to 0.50 dB at ss_hot).
+- The input 1 dB compression point is -11.2 dBm at tt, -13.7 dBm at ss_cold
+  and -11.2 dBm at ss_hot.
 - The model's products rise at 3 dB per dB up to -20 dBm per tone, and the
   model saturates above about -10 dBm per tone.
 
