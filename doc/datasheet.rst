@@ -265,10 +265,10 @@ and vb1 then recharges the input capacitors. The stage-1 tails settle last.
 The wake time in the table above is the time until every bias node of the
 signal path stays within 1 % of its final value, at most 1.87 us (ss_cold).
 ``make pd-toggle`` switched pd off for 1 us and on for 4 us three times with
-RF and LO running, at tt, ss_cold and ss_hot, on the records of commit
-290c306 (before the bias pair was re-sized). The gains of the three wakes,
-2 us and 3 us after each fall, agreed within 0.006 dB, and matched the
-conversion bench at each corner.
+RF and LO running, at tt, ss_cold and ss_hot, at commit a7a5849 (the
+circuit of the run above). The gains of the three wakes, 2 us and 3 us after
+each fall, agreed within 0.003 dB and matched the conversion bench at each
+corner, and the bias current was back within 1 % 21 ns after each fall.
 
 Curves
 ------

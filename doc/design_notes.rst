@@ -1279,6 +1279,34 @@ The three wakes agree with each other to the last digit shown, and their
 gain matches the conversion bench at the same corner, so every wake settles
 and no state is carried from one power-down to the next.
 
+The run was made again with the re-sized bias (``make pd-toggle`` at commit
+a7a5849, the circuit of dbfd187), and both rows of ``signoff/sweeps/pd_toggle.toml``
+were met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+   * - Gain of each wake, 2 us and 3 us after the fall (dB)
+     - -0.591, -0.591
+     - -1.262, -1.259
+     - -3.804, -3.803
+   * - Largest change between any two wake windows (dB)
+     - 0.0001
+     - 0.003
+     - 0.001
+   * - Bias current within 1 % after the fall (us)
+     - 0.013
+     - 0.020
+     - 0.019
+   * - Standby between toggles, LO and RF running (uA)
+     - 0.050
+     - 0.002
+     - 0.129
+
 Start-up pull-up left uncut
    The first candidate for the planted fault kept MS2's gate on vss, so that
    power-down does not cut it. MD5 still holds su low, so MS1 stays off and
