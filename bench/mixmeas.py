@@ -658,6 +658,8 @@ def measure_toggle(columns, early=2e-6, late=3e-6, length=500e-9, if_freq=2e6, r
     figures["settle_us"] = max(figures[f"settle_{number}_us"] for number in range(1, len(falls) + 1))
     figures["wakes"] = len(falls)
     return figures
+
+
 def measure_bias(columns, tail=1e-6, tolerance=0.01, *, bias_column, bias_sign=1,
                  time_column="time", source="data"):
     """Bias reference current, the mean over the last `tail` seconds of a start.
@@ -838,6 +840,7 @@ def build_parser():
     toggle.add_argument("--late", type=finite_float, default=3e-6, help="late window after the fall in s (default: 3e-6)")
     toggle.add_argument("--length", type=finite_float, default=500e-9,
                         help="window length in s, whole periods of both tones (default: 500e-9)")
+
     bias_only = commands.add_parser(
         "bias", parents=[files],
         help="bias reference current at the end of a start",
