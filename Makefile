@@ -41,14 +41,15 @@ build/gds/%.gds: build/netlist/%.spice layout/draw.py
 	python3 layout/draw.py $*
 
 # Magic's netlist holds one transistor a finger; the kit's model wants one
-# transistor with ng fingers, as in the schematic.
+# transistor with ng fingers, as in the schematic. Each joined transistor takes
+# the name of its schematic device, so that benches can probe it.
 extract: $(EXTRACTED)
 
-build/extracted/%.merged.spice: build/gds/%.gds layout/merge_fingers.py signoff/%.toml
+build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
 	mkdir -p build/extracted
 	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*.magic.toml
 	signoff extract build/extracted/$*.magic.toml $*
-	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+	python3 layout/merge_fingers.py --schematic build/netlist/$*.spice build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacing rules, measured again by the project's own
 # script, because the kit's deck reports LU.b only for an N+ area wholly out of

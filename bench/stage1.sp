@@ -39,6 +39,8 @@ Cload if_p if_n 2p
 op
 let ibias = @n.xdut.xbias.xmref.nsg13_lv_nmos[ids] * 1e6
 set bias_ua = $&ibias
+let tail_a_ua = @n.xdut.xsum.xmta.nsg13_lv_nmos[ids] * 1e6
+print tail_a_ua
 
 alter vrf ac = 1
 ac lin 1 2.45g 2.45g

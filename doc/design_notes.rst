@@ -446,6 +446,14 @@ joins the fingers of each device into one transistor with ng fingers, as
 the schematic and the kit's model have them, sums their junctions and keeps
 every extracted capacitor, and every configuration simulates that netlist.
 
+Each joined transistor takes the name of the schematic device with the same
+model, length, gate, bulk and other two nets (``build/netlist/CELL.spice``),
+and its drain, so benches probe the extracted core as they probe the
+schematic (``@n.xdut.xsum.xmta.nsg13_lv_nmos[ids]`` in the ``stage1``
+bench). The script stops when two schematic devices have the same terminals,
+or when a transistor on either side has no partner. Resistors keep Magic's
+names.
+
 The extracted wiring on the stage-1 drains is 16.4 to 17.2 fF a net, against
 the 10 fF that the top had estimated inside the cell, and 12 to 16 fF on the
 gate nets against 15 fF. Half of each drain's wiring couples to the tail

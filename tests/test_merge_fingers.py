@@ -88,3 +88,78 @@ def test_cli_writes_the_merged_netlist_and_fails_on_a_missing_file(tmp_path):
                               str(tmp_path / "out.spice")], capture_output=True, text=True, timeout=60)
     assert missing.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+# NAMES FROM THE SCHEMATIC
+
+SCHEMATIC = """** sch_path: pair.sch
+.subckt pair a b g t vss
+*.PININFO a:B b:B g:I t:B vss:B
+XRL vdd a vss rppd w=2u l=5u m=1 b=0
+XMB t g b vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.5p ad=1p ps=3u pd=6u
+XMA a g t vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1p ad=0.5p ps=6u pd=3u
+.ends
+"""
+
+
+def named(lines):
+    return {line.split()[0]: line.split() for line in lines if line.startswith("XM")}
+
+
+def test_transistors_take_the_schematic_names():
+    lines, count, _ = merge_fingers.merge(EXTRACTED.splitlines(), schematic=SCHEMATIC.splitlines())
+    devices = named(lines)
+    assert count == 2 and sorted(devices) == ["XMA", "XMB"]
+    assert devices["XMA"][1:5] == ["a", "g", "t", "vss"] and "ng=2" in devices["XMA"]
+    assert "ad=0.75p" in devices["XMA"] and "as=1.5p" in devices["XMA"]
+
+
+def test_a_device_drawn_the_other_way_round_keeps_the_schematic_drain():
+    lines, _, _ = merge_fingers.merge(EXTRACTED.splitlines(), schematic=SCHEMATIC.splitlines())
+    # X2 runs from b to t, XMB from t to b, so its junctions swap too
+    assert named(lines)["XMB"][1:] == ["t", "g", "b", "vss", "sg13_lv_nmos", "w=2u", "l=0.13u", "ng=1",
+                                       "ad=1p", "as=0.5p", "pd=6u", "ps=3u", "pre_layout=0"]
+
+
+def test_two_schematic_devices_with_the_same_terminals_fail():
+    twin = SCHEMATIC.replace("XMB t g b", "XMB t g a")
+    with pytest.raises(MergeError, match="XMB and XMA cannot be told apart"):
+        merge_fingers.merge(EXTRACTED.splitlines(), schematic=twin.splitlines())
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("XMB t g b", "XMB t g a vss sg13_lv_nmos w=2u l=0.26u\nXMC t g b"),
+     "XMB .* has no extracted transistor"),
+    (lambda text: text.replace("XMB t g b vss sg13_lv_nmos w=2u l=0.13u", "XMB t g b vss sg13_lv_nmos w=2u l=0.5u"),
+     "extracted X2 .* has no device in"),
+    (lambda text: text.replace("XMA a g t vss", "XMA a g vss"), "XMA does not read as"),
+    (lambda text: text.replace(" l=0.13u ng=2", " ng=2"), "XMA has no l"),
+    (lambda text: text.replace(".subckt pair", ".subckt other"), "no complete .subckt pair"),
+])
+def test_schematic_that_does_not_fit_fails(damage, message):
+    with pytest.raises(MergeError, match=message):
+        merge_fingers.merge(EXTRACTED.splitlines(), schematic=damage(SCHEMATIC).splitlines())
+
+
+def test_cli_names_after_the_schematic_and_fails_without_it(tmp_path):
+    source = tmp_path / "pair.spice"
+    source.write_text(EXTRACTED)
+    schematic = tmp_path / "pair.sch.spice"
+    schematic.write_text(SCHEMATIC)
+    target = tmp_path / "pair.merged.spice"
+    command = [sys.executable, str(LAYOUT / "merge_fingers.py"), "--schematic"]
+    result = subprocess.run(command + [str(schematic), str(source), str(target)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert sorted(named(target.read_text().splitlines())) == ["XMA", "XMB"]
+
+    missing = subprocess.run(command + [str(tmp_path / "none.spice"), str(source), str(tmp_path / "out.spice")],
+                             capture_output=True, text=True, timeout=60)
+    assert missing.returncode != 0 and "none.spice" in missing.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+    schematic.write_text(SCHEMATIC.replace("XMB t g b", "XMB t g a"))
+    ambiguous = subprocess.run(command + [str(schematic), str(source), str(tmp_path / "out.spice")],
+                               capture_output=True, text=True, timeout=60)
+    assert ambiguous.returncode != 0 and "XMB and XMA" in ambiguous.stderr
+    assert not (tmp_path / "out.spice").exists()
