@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 all: netlist
 
 deps:
-	python3 -m pip install -q --disable-pip-version-check pytest numpy klayout
+	python3 -m pip install -q --disable-pip-version-check pytest numpy scipy klayout
 
 netlist: $(NETLISTS)
 
@@ -53,10 +53,14 @@ build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/mer
 
 # LU.b and the wide-metal spacing rules, measured again by the project's own
 # script, because the kit's deck reports LU.b only for an N+ area wholly out of
-# reach and misses two wide lines too close to each other.
-rules: $(LAYOUTS)
-	python3 layout/kit_rules.py build/gds/summing_stage.gds
-	python3 layout/kit_rules.py build/gds/squaring_stage.gds
+# reach and misses two wide lines too close to each other. The same script
+# checks the current density and drop of every strap net, from the currents
+# at ff_hot in layout/currents.toml, which the kit's deck does not check.
+# Both layouts are checked even when the first one fails.
+rules: $(LAYOUTS) layout/currents.toml
+	status=0; \
+	for gds in $(LAYOUTS); do python3 layout/kit_rules.py $$gds || status=1; done; \
+	exit $$status
 
 plots: $(LAYOUTS) layout/plot.py
 	python3 layout/plot.py

@@ -441,7 +441,8 @@ Verification
 runs ``signoff run`` on every configuration in ``signoff/``: the main rows
 above, the crossings, the device margins and the two drawn stages (DRC, LVS
 and a block row each). It also runs the project's check of the kit's LU.b
-and wide-metal spacing rules on both layouts, the model's testbench and the
+and wide-metal spacing rules and of the strap currents against the kit's
+current-density limits on both layouts, the model's testbench and the
 tests of the project's measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
 ``make pd-toggle``, ``make gain-mismatch``) stay outside CI, with their

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,23 +12,35 @@ LAYOUT = Path(__file__).resolve().parents[1] / "layout"
 sys.path.insert(0, str(LAYOUT))
 
 import kit_rules  # noqa: E402
-from kit_rules import (ACTIV, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,  # noqa: E402
-                       TOPMETAL2)
+from kit_rules import (ACTIV, CONT, GATPOLY, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL,  # noqa: E402
+                       POLYRES, PSD, TOPMETAL2, VIA1, Strap)
 
-RULE_NAMES = ["lu_b"] + [rule.name for rule in kit_rules.WIDE_RULES]
+RULE_NAMES = ["lu_b"] + [rule.name for rule in kit_rules.WIDE_RULES] + kit_rules.CURRENT_RULES
 METALS = {2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+NO_STRAPS = {"block": {}}
 
 
 # HELPERS
 
 def write_gds(path, shapes, cell="block", extra_cells=()):
+    """Boxes, or polygons, and texts as (layer, (text, x, y)), in every named cell."""
     layout = db.Layout()
     layout.dbu = 0.001
     for name in (cell, *extra_cells):
         top = layout.create_cell(name)
-        for layer, box in shapes:
-            top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        for layer, shape in shapes:
+            if isinstance(shape, db.DPolygon):
+                top.shapes(layout.layer(*layer)).insert(shape)
+            elif isinstance(shape[0], str):
+                top.shapes(layout.layer(*layer)).insert(db.DText(shape[0], shape[1], shape[2]))
+            else:
+                top.shapes(layout.layer(*layer)).insert(db.DBox(*shape))
     layout.write(str(path))
+    return path
+
+
+def write_table(path, text="[block]\n"):
+    path.write_text(text)
     return path
 
 
@@ -47,13 +60,17 @@ PAD = [(METAL1, (0.2, 0.2, 0.8, 0.8))]
 BASE = TIE + n_active(21.0) + PAD
 
 
-def counts(path, cell=None):
-    violations = kit_rules.measure(*kit_rules.load(path, cell))
+def counts(path, cell=None, table=NO_STRAPS):
+    violations, _ = kit_rules.measure(*kit_rules.load(path, cell), table)
     return {name: len(found) for name, found in violations.items()}
 
 
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(LAYOUT / "kit_rules.py"), *map(str, arguments)],
+def run_cli(*arguments, table=None):
+    """The script on a layout, with a table of currents that holds no strap of cell block unless one is given."""
+    if table is None:
+        table = write_table(Path(arguments[0]).with_name("currents.toml"))
+    return subprocess.run([sys.executable, str(LAYOUT / "kit_rules.py"), *map(str, arguments),
+                           "--currents", str(table)],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -158,6 +175,222 @@ def test_block_without_a_required_layer_fails(tmp_path, layer):
     assert_failed(run_cli(write_gds(tmp_path / "block.gds", shapes)))
 
 
+# STRAP CURRENTS
+
+M1_PIN, M1_TEXT = kit_rules.METALS[0].pin, kit_rules.METALS[0].text
+M2_PIN, M2_TEXT = kit_rules.METALS[1].pin, kit_rules.METALS[1].text
+CONTACT = 0.16
+
+
+def transistor(x, y):
+    """nMOS with a 0.4 um gate across a 2 um square of Activ and one source contact centred at (x + 0.4, y + 1)."""
+    return [(ACTIV, (x, y, x + 2, y + 2)), (GATPOLY, (x + 0.9, y - 0.3, x + 1.3, y + 2.3)),
+            (CONT, (x + 0.32, y + 0.92, x + 0.48, y + 1.08))]
+
+
+def strap(name, y, width, length=40.0, via=False, width_2=None):
+    """A transistor's source on a Metal1 strap to a labelled pin at its far end, optionally through one Via1
+    onto a Metal2 strap of its own width."""
+    shapes = transistor(0, y - 1)
+    end = 0.2 + length
+    if not via:
+        return shapes + [(METAL1, (0.2, y - width / 2, end, y + width / 2)),
+                         (M1_PIN, (end - 1, y - width / 2, end, y + width / 2)), (M1_TEXT, (name, end - 0.5, y))]
+    # Metal1 to a via at x = 10, Metal2 on to the pin
+    width_2 = width_2 or width
+    return shapes + [(METAL1, (0.2, y - width / 2, 10.2, y + width / 2)), (VIA1, (9.905, y - 0.095, 10.095, y + 0.095)),
+                     (METAL2, (9.8, y - width_2 / 2, end, y + width_2 / 2)),
+                     (M2_PIN, (end - 1, y - width_2 / 2, end, y + width_2 / 2)), (M2_TEXT, (name, end - 0.5, y))]
+
+
+def resistor(x, y, length=4.0):
+    """A 1 um wide poly resistor body, its two heads with a contact and a Metal1 pad each: bottom then top."""
+    shapes = [(POLYRES, (x, y, x + 1, y + length))]
+    for low, high in ((y - 0.4, y), (y + length, y + length + 0.4)):
+        shapes += [(GATPOLY, (x, low, x + 1, high)), (CONT, (x + 0.2, low + 0.12, x + 0.8, low + 0.28)),
+                   (METAL1, (x + 0.1, low + 0.05, x + 0.9, high - 0.05))]
+    return shapes
+
+
+def measure_straps(path, straps):
+    violations, figures = kit_rules.measure(*kit_rules.load(path), {"block": straps})
+    return {name: violations[name] for name in kit_rules.CURRENT_RULES}, {f.title: f for f in figures}
+
+
+def worst(figures):
+    return max(figures.metals, key=kit_rules.ratio)
+
+
+def test_strap_of_known_size_gives_its_density_and_drop(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.4))
+    found, figures = measure_straps(path, {"n": Strap(0.15, "pin", 2.0)})
+    assert found == dict.fromkeys(kit_rules.CURRENT_RULES, [])
+    metal = worst(figures["n"])
+    assert metal.name == "Metal1"
+    assert metal.value == pytest.approx(0.15 / 0.4, rel=0.01)
+    # 0.135 ohm/sq from the contact's centre at x = 0.4 to the pin's edge at x = 39.2
+    assert figures["n"].drop == pytest.approx(0.135 * (39.2 - 0.4) / 0.4 * 0.15, rel=0.03)
+    assert figures["n"].cuts == []
+
+
+def test_strap_through_a_via_gives_its_density_drop_and_cut_current(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.25, length=60.0, via=True))
+    found, figures = measure_straps(path, {"n": Strap(0.15, "pin", None)})
+    assert found["current_nets"] == found["strap_drop"] == []
+    # 0.6 mA/um with the margin is over the limit of Metal1 and under that of Metal2, and the cut is under its own
+    assert [message.split(":")[1] for message in found["current_density"]] == [" n on Metal1"]
+    metals = {metal.name: metal.value for metal in figures["n"].metals}
+    assert metals == pytest.approx({"Metal1": 0.15 / 0.25, "Metal2": 0.15 / 0.25}, rel=0.01)
+    assert [(cut.name, cut.value) for cut in figures["n"].cuts] == [("Via1", pytest.approx(0.15, rel=0.01))]
+    # Metal1 from the contact to the via, 20 ohm, Metal2 from the via to the pin
+    hand = 0.15 * (0.135 * (10.0 - 0.4) / 0.25 + 20 + 0.103 * (59.2 - 10.0) / 0.25)
+    assert figures["n"].drop == pytest.approx(hand, rel=0.03)
+
+
+def test_shorted_dummy_transistor_carries_no_current(tmp_path):
+    # source and drain of a second transistor both under the strap
+    dummy = transistor(5, 0) + [(CONT, (6.52, 0.92, 6.68, 1.08))]
+    straps = {"n": Strap(0.15, "pin", None)}
+    _, alone = measure_straps(write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.4)), straps)
+    _, beside = measure_straps(write_gds(tmp_path / "dummy.gds", strap("n", 1.0, 0.4) + dummy), straps)
+    assert beside["n"].drop == pytest.approx(alone["n"].drop, rel=1e-3)
+
+
+@pytest.mark.parametrize("narrow_first", [True, False])
+def test_narrower_of_two_nets_is_the_one_over_the_limit(tmp_path, narrow_first):
+    widths = (0.3, 0.6) if narrow_first else (0.6, 0.3)
+    path = write_gds(tmp_path / "block.gds", strap("a", 1.0, widths[0]) + strap("b", 5.0, widths[1]))
+    found, figures = measure_straps(path, {"a": Strap(0.2, "pin", None), "b": Strap(0.2, "pin", None)})
+    narrow = "a" if narrow_first else "b"
+    assert len(found["current_density"]) == 1
+    assert found["current_density"][0].startswith(f"current_density: {narrow} on Metal1: 0.667 mA/um")
+    assert worst(figures[narrow]).value == pytest.approx(0.2 / 0.3, rel=0.01)
+
+
+@pytest.mark.parametrize("width_2, layer", [(0.5, "Metal1"), (0.1, "Metal2")])
+def test_worst_layer_of_a_net_is_found_whichever_comes_first(tmp_path, width_2, layer):
+    # ratios with the margin: Metal1 2 x 0.1 / 0.4 of 1, Metal2 2 x 0.1 / width_2 of 2
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.4, via=True, width_2=width_2))
+    _, figures = measure_straps(path, {"n": Strap(0.1, "pin", None)})
+    assert worst(figures["n"]).name == layer
+    assert kit_rules.describe(figures["n"]).startswith(f"current: n 0.100 mA, {layer} ")
+
+
+def test_drop_over_its_limit_is_a_violation(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.4))
+    found, _ = measure_straps(path, {"n": Strap(0.15, "pin", 1.5)})
+    # 1.96 mV by hand, from the contact to the pin
+    assert len(found["strap_drop"]) == 1
+    assert re.fullmatch(r"strap_drop: n: 1\.9\d\d mV from the contact at \(0\.320, 0\.920; 0\.480, 1\.080\) um "
+                        r"to its pin, limit 1\.5 mV", found["strap_drop"][0])
+
+
+def test_net_missing_from_the_table_fails(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("a", 1.0, 0.6) + strap("b", 5.0, 0.6))
+    found, figures = measure_straps(path, {"a": Strap(0.2, "pin", None)})
+    assert len(found["current_nets"]) == 1
+    assert found["current_nets"][0].startswith("current_nets: b has 1 current-carrying contact at")
+    assert list(figures) == ["a"]
+
+
+def test_unlabelled_net_with_current_fails(tmp_path):
+    shapes = [(layer, box) for layer, box in strap("n", 1.0, 0.6) if layer != M1_TEXT]
+    found, _ = measure_straps(write_gds(tmp_path / "block.gds", shapes), {})
+    assert len(found["current_nets"]) == 1
+    assert found["current_nets"][0].startswith("current_nets: unlabelled net with 1 current-carrying contact at")
+
+
+def test_table_net_missing_from_the_layout_fails(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.6))
+    found, _ = measure_straps(path, {"n": Strap(0.2, "pin", None), "ghost": Strap(0.2, "pin", None)})
+    assert [message.split(" of ")[0] for message in found["current_nets"]] == ["current_nets: ghost"]
+
+
+def test_sink_group_without_terminals_fails(tmp_path):
+    path = write_gds(tmp_path / "block.gds", strap("n", 1.0, 0.6))
+    found, _ = measure_straps(path, {"n": Strap(0.2, "res", None)})
+    assert found["current_nets"] == ["current_nets: n has no terminals in its sink group res"]
+
+
+def test_contact_without_a_metal_path_to_the_pin_fails(tmp_path):
+    # a second source contact on its own Metal1 island, joined to the strap by diffusion only
+    shapes = strap("n", 1.0, 0.4) + [(CONT, (0.32, 1.52, 0.48, 1.68)), (METAL1, (0.25, 1.45, 0.55, 1.75))]
+    found, figures = measure_straps(write_gds(tmp_path / "block.gds", shapes), {"n": Strap(0.15, "pin", None)})
+    assert len(found["strap_drop"]) == 1
+    assert "1 current-carrying contact without a metal path to its pin, at (0.320, 1.520; 0.480, 1.680) um" in \
+        found["strap_drop"][0]
+    assert figures["n"].drop is None
+
+
+def test_resistor_bridge_takes_the_current_of_its_resistor(tmp_path):
+    # vdd pin - body at x = 0 - unlabelled bridge on the top heads - body at x = 3 - out, on a transistor's source
+    shapes = resistor(0, 0) + resistor(3, 0) + transistor(3, -8)
+    shapes += [(METAL1, (0.1, 4.05, 3.9, 4.35)),                       # bridge, 0.3 um wide
+               (METAL1, (0.1, -10, 0.9, -0.35)), (M1_PIN, (0.1, -10, 0.9, -9)), (M1_TEXT, ("vdd", 0.5, -9.5)),
+               (METAL1, (3.2, -7.3, 3.8, -0.35)), (M1_TEXT, ("out", 3.5, -3))]
+    straps = {"vdd": Strap(0.1, "pin", None), "out": Strap(0.1, "res", None)}
+    found, figures = measure_straps(write_gds(tmp_path / "block.gds", shapes), straps)
+    assert found["current_nets"] == []
+    bridge = next(f for title, f in figures.items() if title.startswith("resistor bridge between out and vdd"))
+    assert bridge.current == pytest.approx(0.1)
+    assert worst(bridge).value == pytest.approx(0.1 / 0.3, rel=0.01)
+    assert sorted(figures) == sorted(["out", "vdd", bridge.title])
+
+    # a dummy with both heads on out, its contacts no sink of out's current
+    dummy = resistor(6, 0) + [(METAL1, (6.1, -0.35, 6.9, 4.35)), (METAL1, (3.8, -0.35, 6.9, -0.05))]
+    found, with_dummy = measure_straps(write_gds(tmp_path / "dummy.gds", shapes + dummy), straps)
+    assert found["current_nets"] == []
+    assert with_dummy["out"].drop == pytest.approx(figures["out"].drop, rel=1e-3)
+
+
+def test_figures_of_a_cell_print_beside_the_counts(tmp_path):
+    path = write_gds(tmp_path / "block.gds", BASE + strap("n", -5.0, 0.4))
+    table = write_table(tmp_path / "currents.toml",
+                        '[block]\nn = {current_ma = 0.15, sink = "pin", drop_mv = 2}\n')
+    result = run_cli(path, table=table)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"{name} = 0" for name in RULE_NAMES] + ["violations = 0"]
+    assert result.stderr.startswith("current: n 0.150 mA, Metal1 0.375 mA/um x 2 = 0.750 of 1 mA/um (ratio 0.75), "
+                                    "no vias, drop 1.9")
+    assert result.stderr.rstrip().endswith("(at most 2)")
+
+
+TABLE_FAULTS = {
+    "unknown key": '[block]\nn = {current_ma = 0.1, sink = "pin", limit = 2}\n',
+    "no sink": "[block]\nn = {current_ma = 0.1}\n",
+    "bad sink": '[block]\nn = {current_ma = 0.1, sink = "drain"}\n',
+    "negative current": '[block]\nn = {current_ma = -0.1, sink = "pin"}\n',
+    "not toml": "[block\n",
+}
+
+
+@pytest.mark.parametrize("case", TABLE_FAULTS)
+def test_faulty_table_fails(tmp_path, case):
+    with pytest.raises(kit_rules.KitRuleError):
+        kit_rules.load_currents(write_table(tmp_path / "currents.toml", TABLE_FAULTS[case]))
+
+
+def test_cell_without_a_table_fails(tmp_path):
+    path = write_gds(tmp_path / "block.gds", BASE)
+    assert_failed(run_cli(path, table=write_table(tmp_path / "currents.toml", "[other]\n")))
+    assert_failed(run_cli(path, table=tmp_path / "absent.toml"))
+
+
+def test_garbled_strap_fails(tmp_path):
+    # a Metal1 strap at 45 degrees, which the resistance grid cannot hold
+    diagonal = db.DPolygon([db.DPoint(0.2, 0.8), db.DPoint(0.6, 0.8), db.DPoint(20.6, 20.8), db.DPoint(20.2, 20.8)])
+    shapes = transistor(0, 0) + [(METAL1, diagonal), (M1_PIN, (19.6, 19.8, 20.4, 20.6)), (M1_TEXT, ("n", 20, 20.2))]
+    with pytest.raises(kit_rules.KitRuleError, match="Metal1 at .* is not Manhattan"):
+        measure_straps(write_gds(tmp_path / "block.gds", shapes), {"n": Strap(0.1, "pin", None)})
+
+
+def test_project_table_holds_both_drawn_stages():
+    table = kit_rules.load_currents(kit_rules.CURRENTS)
+    assert set(table) == {"summing_stage", "squaring_stage"}
+    assert table["summing_stage"]["vss"] == Strap(3.66, "pin", 2.0)
+    assert table["squaring_stage"]["tq"] == Strap(0.533, "gate:nbias", None)
+
+
 # KIT VALUES
 
 def test_rule_values_match_the_kit_deck():
@@ -167,3 +400,34 @@ def test_rule_values_match_the_kit_deck():
     for rule in kit_rules.WIDE_RULES:
         assert (rules[rule.kit_key], rules[f"{rule.kit_key}_w"], rules[f"{rule.kit_key}_cr"]) == \
             (rule.space, rule.width, rule.run), rule.name
+
+
+def test_current_figures_match_the_kit_lef():
+    lef = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read_text()
+    layers = {}
+    for name, body in re.findall(r"^LAYER (\S+)\n(.*?)^END \1", lef, re.M | re.S):
+        figures = {}
+        for key, value in re.findall(r"^\s*(RESISTANCE RPERSQ|RESISTANCE|DCCURRENTDENSITY AVERAGE)\s+([\d.]+)",
+                                     body, re.M):
+            figures[key] = float(value)
+        layers[name] = figures
+    for metal in kit_rules.METALS:
+        assert (layers[metal.name]["RESISTANCE RPERSQ"], layers[metal.name]["DCCURRENTDENSITY AVERAGE"]) == \
+            (metal.sheet, metal.limit), metal.name
+    for cut in kit_rules.CUTS:
+        assert (layers[cut.name]["RESISTANCE"], layers[cut.name]["DCCURRENTDENSITY AVERAGE"]) == \
+            (cut.resistance, cut.limit), cut.name
+
+
+def test_layer_numbers_match_the_kit_layer_map():
+    lyp = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp").read_text()
+    kit = {name: tuple(map(int, source.split("@")[0].split("/")))
+           for name, source in re.findall(r"<name>(\S+)</name>\s*<source>([^<]+)</source>", lyp)}
+    ours = {"Activ.drawing": ACTIV, "GatPoly.drawing": GATPOLY, "Cont.drawing": CONT, "pSD.drawing": PSD,
+            "PolyRes.drawing": POLYRES}
+    for metal in kit_rules.METALS:
+        ours.update({f"{metal.name}.drawing": metal.layer, f"{metal.name}.pin": metal.pin,
+                     f"{metal.name}.text": metal.text})
+    for cut in kit_rules.CUTS:
+        ours[f"{cut.name}.drawing"] = cut.layer
+    assert {name: kit[name] for name in ours} == ours

@@ -65,8 +65,9 @@ below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
 extracted core at commit dbfd187: gain -5.13 to 3.33 dB, a span of 8.5 dB
 against the project's 11 dB, and a smallest sink margin of 160 mV) and the device
 margins inside the multiplier cells (`margins.toml`, schematics), and the
-project's own check of the kit's LU.b and wide-metal spacing rules on both
-layouts (`make rules`).
+project's own check of the kit's LU.b and wide-metal spacing rules and of
+the strap currents at ff_hot against the kit's current-density limits on
+both layouts (`make rules`, currents in `layout/currents.toml`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
@@ -115,8 +116,8 @@ the last two write their curves to `doc/data`, from which
 which CI does not install).
 
 Required tools: ngspice, xschem, Icarus Verilog (iverilog and vvp), KLayout's
-Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy
-and pytest, and `signoff`, the
+Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy,
+SciPy and pytest, and `signoff`, the
 sign-off command installed on the machine. The last line of `signoff run`
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
