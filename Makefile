@@ -67,7 +67,7 @@ plots: $(LAYOUTS) layout/plot.py
 
 # LONG RUNS OUTSIDE CI
 # Their figures go into doc/design_notes.rst with the command that made them.
-.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle gain-mismatch
+.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle gain-mismatch lo-leakage rc-stages
 
 ramp: netlist layout extract
 	signoff sim signoff/sweeps/ramp.toml startup_slow --out build/signoff/ramp
@@ -83,6 +83,19 @@ JOBS ?= 3
 
 gain-mismatch: netlist layout extract
 	signoff sim signoff/sweeps/gain_mismatch.toml conversion -j $(JOBS) --out build/signoff/gain_mismatch
+
+lo-leakage: netlist layout extract
+	signoff sim signoff/sweeps/lo_leakage.toml lo_leakage --out build/signoff/lo_leakage
+
+# Both drawn stages at tt on Magic's netlists, one transistor a finger, with
+# capacitance only and with resistance too. The merged netlist is left out
+# because joining the fingers alone moves the stage-1 gain by about 0.4 dB.
+# The runs go to scratch roots under build/rc, so that the extracted netlists
+# of CI are never overwritten. The script exits 1 where a figure misses its
+# bar (1 % of supply current, 0.1 dB of a stage row) and 2 where a run fails
+# or a figure is missing.
+rc-stages: netlist layout
+	python3 layout/rc_stages.py
 
 # Gain against LO level and RF level, written to doc/data. The script also runs
 # after a failed simulation, so that it lists the voided levels.

@@ -12,6 +12,7 @@ NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 NOT_A_NUMBER = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 SOURCE_OHMS = 100.0     # differential RF source
+PIN_OHMS = 50.0         # each RF pin's half of the source
 BOLTZMANN = 1.380649e-23
 POINTS_PER_PERIOD = 10  # coarsest time step accepted for a tone
 PERIOD_TOLERANCE = 1e-6
@@ -247,6 +248,13 @@ def available_power_dbm(amplitude, resistance=SOURCE_OHMS):
     return 10.0 * math.log10(amplitude**2 / (8.0 * resistance) / 1e-3)
 
 
+def delivered_power_dbm(amplitude, resistance):
+    """Power in dBm of a tone of peak amplitude (V) across a resistance."""
+    if not (amplitude > 0 and resistance > 0):
+        raise MeasurementError(f"cannot take the power of {amplitude:.3g} V across {resistance:.3g} ohm")
+    return 10.0 * math.log10(amplitude**2 / (2.0 * resistance) / 1e-3)
+
+
 def settle_time(time, current, tail=1e-6, t0=0.0, fraction=0.9):
     """Settle time of a bias start, returned with the final current.
 
@@ -453,6 +461,34 @@ def measure_offset(columns, start, length, lo_freq=2.448e9, *, bias_column, bias
     check_bias(window_mean(time, bias_sign * column(columns, bias_column, source), start, length),
                bias_design)
     return {"offset_mv": window_mean(time, output, start, length) * 1e3}
+
+
+def measure_leakage(columns, start, length, lo_freq=2.448e9, *, bias_column, bias_design,
+                    bias_sign=1, time_column="time", rf_p="rf_p", rf_n="rf_n", if_p="if_p",
+                    if_n="if_n", source="data"):
+    """LO tone at the RF pins and mean differential IF output, RF off.
+
+    The differential tone is given in dBm into the 100 ohm source, and each
+    pin's tone in dBm into its own 50 ohm.
+    """
+    check_whole_periods(lo_freq, length)
+    time = column(columns, time_column, source)
+    pin_p = column(columns, rf_p, source)
+    pin_n = column(columns, rf_n, source)
+    output = column(columns, if_p, source) - column(columns, if_n, source)
+    check_bias(window_mean(time, bias_sign * column(columns, bias_column, source), start, length),
+               bias_design)
+
+    differential = tone_amplitude(time, pin_p - pin_n, lo_freq, start, length)
+    figures = {"lo_rf_uv": differential * 1e6,
+               "lo_rf_dbm": delivered_power_dbm(differential, SOURCE_OHMS)}
+    for label, values in (("p", pin_p), ("n", pin_n)):
+        amplitude = tone_amplitude(time, values, lo_freq, start, length)
+        figures[f"lo_rf_{label}_uv"] = amplitude * 1e6
+        figures[f"lo_rf_{label}_dbm"] = delivered_power_dbm(amplitude, PIN_OHMS)
+    figures["lo_rf_cm_uv"] = tone_amplitude(time, (pin_p + pin_n) / 2.0, lo_freq, start, length) * 1e6
+    figures["if_dc_mv"] = window_mean(time, output, start, length) * 1e3
+    return figures
 
 
 def measure_startup(ramp, zero, bias_design, tail=1e-6, t0=0.0, notes=None):
@@ -802,6 +838,19 @@ def build_parser():
                         help="window length in s, a whole number of LO periods")
     offset.add_argument("--lo-freq", type=finite_float, default=2.448e9, help="LO in Hz (default: 2.448e9)")
 
+    leakage = commands.add_parser(
+        "leakage", parents=[files, bias, window_start, differential],
+        help="LO tone at the RF pins and mean IF output, RF off",
+        description="LO amplitude at the RF pins by correlation, differential and at each pin, in uV "
+                    "and in dBm (into 100 ohm differential, 50 ohm at a pin), and the mean differential "
+                    "IF output in mV, all over whole LO periods.")
+    leakage.add_argument("--file", default="lo_leakage.txt", help="wrdata file (default: lo_leakage.txt)")
+    leakage.add_argument("--length", type=finite_float, required=True,
+                         help="window length in s, a whole number of LO periods")
+    leakage.add_argument("--lo-freq", type=finite_float, default=2.448e9, help="LO in Hz (default: 2.448e9)")
+    leakage.add_argument("--rf-p-column", default="rf_p", help="RF positive input (default: rf_p)")
+    leakage.add_argument("--rf-n-column", default="rf_n", help="RF negative input (default: rf_n)")
+
     standby = commands.add_parser(
         "standby", parents=[files, window_start],
         help="mean supply current with pd high",
@@ -938,6 +987,13 @@ def run(arguments):
         return measure_offset(columns, arguments.start, arguments.length, arguments.lo_freq,
                               time_column=arguments.time_column, if_p=arguments.if_p_column,
                               if_n=arguments.if_n_column, source=path, **bias)
+
+    if arguments.command == "leakage":
+        columns, path = _load(arguments, arguments.file)
+        return measure_leakage(columns, arguments.start, arguments.length, arguments.lo_freq,
+                               time_column=arguments.time_column, rf_p=arguments.rf_p_column,
+                               rf_n=arguments.rf_n_column, if_p=arguments.if_p_column,
+                               if_n=arguments.if_n_column, source=path, **bias)
 
     if arguments.command == "standby":
         columns, path = _load(arguments, arguments.file)

@@ -632,6 +632,68 @@ def test_offset_cli(tmp_path):
                           "i(vbias)", "--bias-design", "20e-6", cwd=tmp_path))
 
 
+# LO LEAKAGE
+
+LO_WINDOW = 98 / 2.448e9
+
+
+def leakage_columns(pin_p=80e-6, pin_n=30e-6, if_dc=0.2e-3):
+    """RF pins with in-phase LO tones of known amplitude over a second harmonic, and an IF offset."""
+    time = grid(85e-9, 5e-12)
+    phase = 2 * np.pi * 2.448e9 * time
+    return {
+        "time": time,
+        "v(rf_p)": 0.4 + pin_p * np.sin(phase) + 1e-3 * np.cos(2 * phase),
+        "v(rf_n)": 0.4 + pin_n * np.sin(phase) + 1e-3 * np.cos(2 * phase),
+        "v(if_p)": 0.6 + if_dc / 2 + 0.02 * np.sin(phase),
+        "v(if_n)": 0.6 - if_dc / 2 + 0.01 * np.sin(phase),
+        "ibias": np.full_like(time, 50e-6),
+    }
+
+
+def test_leakage_known_tones():
+    figures = mixmeas.measure_leakage(leakage_columns(), 40e-9, LO_WINDOW, bias_column="ibias",
+                                      bias_design=50e-6)
+    assert figures["lo_rf_uv"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["lo_rf_p_uv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["lo_rf_n_uv"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["lo_rf_cm_uv"] == pytest.approx(55.0, rel=1e-3)
+    assert figures["if_dc_mv"] == pytest.approx(0.2, abs=1e-3)
+
+    # 50 uV peak across 100 ohm, 80 uV across 50 ohm
+    assert figures["lo_rf_dbm"] == pytest.approx(-79.03, abs=0.01)
+    assert figures["lo_rf_p_dbm"] == pytest.approx(-71.94, abs=0.01)
+
+
+def test_leakage_refuses_a_partial_period_and_a_dead_bias():
+    with pytest.raises(MeasurementError, match="whole number"):
+        mixmeas.measure_leakage(leakage_columns(), 40e-9, 97.5 / 2.448e9, bias_column="ibias",
+                                bias_design=50e-6)
+    columns = leakage_columns()
+    columns["ibias"] = columns["ibias"] / 3
+    with pytest.raises(mixmeas.BiasOutOfRange):
+        mixmeas.measure_leakage(columns, 40e-9, LO_WINDOW, bias_column="ibias", bias_design=50e-6)
+
+
+def test_leakage_cli(tmp_path):
+    arguments = ["leakage", "--bias-column", "ibias", "--bias-design", "50e-6", "--start", "40e-9",
+                 "--length", str(LO_WINDOW)]
+    write_wrdata(tmp_path / "lo_leakage.txt", leakage_columns())
+    good = run_cli(*arguments, cwd=tmp_path)
+    assert good.returncode == 0, good.stderr
+    assert figures_from(good.stdout)["lo_rf_uv"] == pytest.approx(50.0, rel=1e-3)
+
+    columns = leakage_columns()
+    del columns["v(rf_n)"]
+    write_wrdata(tmp_path / "lo_leakage.txt", columns)
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+    (tmp_path / "lo_leakage.txt").write_text(
+        " time v(rf_p) v(rf_n) v(if_p) v(if_n) ibias\n 0 0 0 0 0 5e-5\n 1e-9 0 0 nan 0 5e-5\n")
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+    (tmp_path / "lo_leakage.txt").unlink()
+    assert_failed(run_cli(*arguments, cwd=tmp_path))
+
+
 # STANDBY
 
 def standby_columns(current, ripple=1e-3):
