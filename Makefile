@@ -67,7 +67,7 @@ plots: $(LAYOUTS) layout/plot.py
 
 # LONG RUNS OUTSIDE CI
 # Their figures go into doc/design_notes.rst with the command that made them.
-.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle gain-mismatch lo-leakage rc-stages
+.PHONY: ramp offset-ss-cold levels model-im3 pd-toggle gain-mismatch lo-leakage rc-stages track-orders
 
 ramp: netlist layout extract
 	signoff sim signoff/sweeps/ramp.toml startup_slow --out build/signoff/ramp
@@ -96,6 +96,12 @@ lo-leakage: netlist layout extract
 # or a figure is missing.
 rc-stages: netlist layout
 	python3 layout/rc_stages.py
+
+# Every order of the summing stage's gate tracks, one row at a time, extracted
+# in a scratch root under build/track_orders, against LO coupling into the RF
+# pair; the drawn orders are SUMMING_TRACKS in layout/draw.py.
+track-orders: netlist
+	python3 layout/track_orders.py
 
 # Gain against LO level and RF level, written to doc/data. The script also runs
 # after a failed simulation, so that it lists the voided levels.

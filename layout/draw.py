@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import sys
@@ -15,27 +16,70 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+PIN = {"Metal2": (10, 2), "Metal3": (30, 2)}
 
 # RULE VALUES (um)
 GRID = 0.005
 TIE = 0.70        # tie strip width, always holds one column of contacts
 TIE_GAP = 0.60    # tie to device diffusion
 SLOT_GAP = 0.40   # diffusion to diffusion within a row
-PITCH = 0.60      # track pitch where coupling is harmless
-GATE_PITCH = 1.00
-DRAIN_PITCH = 1.20
-GATE_TRACK = 0.30
-THIN_TRACK = 0.20
+GATE_PITCH = 1.40
+GATE_TRACK = 0.40    # Metal2; the gate nets carry no DC, but their series resistance with
+GATE_VERTICAL = 0.60 # the gate capacitance costs gain at 2.45 GHz, so no cut stands alone
+PORT_TRACK = 0.40    # Metal2 from the last load to a drain port, for the same reason
+PAD = (1.12, 1.26)   # a pad that holds three by three cuts
+JOG_START = 1.5      # from the last load's landing to the first drain jog
+JOG_PAD = (0.70, 0.80)  # two by two, where a drain track jogs east of the loads
+JOG_PITCH = JOG_PAD[0] + 0.4
+STUB = 0.70          # Metal1 from a gate bar to its track
 VIA = 0.19
+VIA_PITCH = (0.41, 0.48)  # 0.22 apart, and 0.29 in one direction of a large array
+ENCLOSURE = 0.05
 STRAP = 0.21      # Metal1 under a Via1, or a line with vias, at its narrow side
+WIDE_SPACE = 0.30
 RES_GAP = 1.00    # resistor body to body, and resistor to tie
 SEGMENT_GAP = 2.0
+RAIL = 1.00       # supply rails on Metal2 and Metal3 along the north and south edges
+COLUMN_VERTICAL = 1.60  # Metal4 over a pair column; wider than its current needs, because the
+                        # pair's signal current crosses it and any resistance there degenerates the pair
+
+CHANNEL_SPACE = 1.20
+
+# CURRENT RULE
+# Technology LEF figures, applied to each strap's current at ff_hot times MARGIN.
+MARGIN = 2.0
+DENSITY = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0}  # mA per um of width
+CUT_MA = 0.4
 
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def snap_up(value):
+    """Above value to the next 10 nm, so that a centred shape keeps its edges on the grid."""
+    return round(math.floor(value / (2 * GRID) + 1e-6) * 2 * GRID + 2 * GRID, 3)
+
+
+def strap_width(layer, ma, minimum=STRAP):
+    """Width of a strap on layer for ma at ff_hot."""
+    return max(minimum, snap_up(MARGIN * ma / DENSITY[layer]))
+
+
+def cuts_for(ma):
+    return max(1, math.ceil(MARGIN * ma / CUT_MA - 1e-9))
+
+
+def field_span(count, axis, enclosure=ENCLOSURE):
+    """Metal side that holds count cuts in a line along an axis."""
+    return snap_up(VIA + (count - 1) * VIA_PITCH[axis] + 2 * enclosure)
+
+
+def field_count(length, axis, enclosure=ENCLOSURE):
+    return max(0, math.floor((length - VIA - 2 * enclosure) / VIA_PITCH[axis] + 1e-6) + 1)
 
 
 # NETLIST
@@ -91,6 +135,28 @@ class Sheet:
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.texts[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def pin(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def via_field(self, layer, x1, y1, x2, y2, need=1, enclosure=(ENCLOSURE, ENCLOSURE)):
+        """Fill the overlap of two metals with cuts; fewer than need is a drawing error."""
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = field_count(x2 - x1, 0, enclosure[0])
+        rows = field_count(y2 - y1, 1, enclosure[1])
+        if columns * rows < need:
+            raise SystemExit(f"draw.py: {layer} field of {x2 - x1:.3f} x {y2 - y1:.3f} um at ({x1:.2f}, {y1:.2f}) "
+                             f"holds {columns * rows} cuts, {need} needed")
+        x0 = snap((x1 + x2) / 2 - (columns - 1) * VIA_PITCH[0] / 2)
+        y0 = snap((y1 + y2) / 2 - (rows - 1) * VIA_PITCH[1] / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * VIA_PITCH[0], y0 + j * VIA_PITCH[1]
+                self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        return columns * rows
 
     def via1(self, x, y):
         self.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -195,9 +261,10 @@ class Slot:
         self.drains = self.strips[1::2]
         self.sources = self.strips[0::2]
         self.centre = x + self.width / 2
+        self.bar_outer = None
 
     def gate_edge(self):
-        return self.top_y + 0.44 if self.gate_up else self.y - 0.44
+        return self.top_y + 0.78 if self.gate_up else self.y - 0.78
 
     def gate_mid(self):
         return self.top_y + 0.34 if self.gate_up else self.y - 0.34
@@ -205,44 +272,81 @@ class Slot:
     def drain_mid(self):
         return self.y - 0.355 if self.gate_up else self.top_y + 0.355
 
-    def drain_edge(self):
-        return self.top_y + 0.46 if not self.gate_up else self.y - 0.46
-
     def gate_bar(self):
         sheet, sign = self.sheet, 1 if self.gate_up else -1
         edge = self.top_y if self.gate_up else self.y
         first = self.x + 0.34
         last = self.x + self.width - 0.34
-        sheet.box("GatPoly", first, edge + sign * 0.14, last, edge + sign * 0.50)
+        # two rows of contacts between the fingers: a finger's gate reaches the
+        # bar through the contacts beside it, and at 2.45 GHz that resistance
+        # in series with the gate costs gain
+        sheet.box("GatPoly", first, edge + sign * 0.14, last, edge + sign * 0.84)
         for xc in self.strips[1:-1]:
-            sheet.box("Cont", xc - 0.08, edge + sign * 0.26, xc + 0.08, edge + sign * 0.42)
-        sheet.box("Metal1", first, edge + sign * 0.24, last, edge + sign * 0.44)
+            for low in (0.26, 0.60):
+                sheet.box("Cont", xc - 0.08, edge + sign * low, xc + 0.08, edge + sign * (low + 0.16))
+        sheet.box("Metal1", first, edge + sign * 0.24, last, edge + sign * 0.78)
         return first, last
 
-    def drain_bar(self, strips, reach=()):
+    def drain_bar(self, strips, reach=(), height=STRAP, strip=0.16):
+        """Drain strips joined by a bar beyond the diffusion; strip is the width that each drain
+        strip needs for its share of the current, drawn over the finger as well."""
         sheet, sign = self.sheet, -1 if self.gate_up else 1
         edge = self.y if self.gate_up else self.top_y
+        outer = edge + sign * (0.25 + height)
         for xc in strips:
-            sheet.box("Metal1", xc - 0.08, edge, xc + 0.08, edge + sign * 0.46)
+            if strip > 0.16:
+                sheet.box("Metal1", xc - strip / 2, self.y, xc + strip / 2, self.top_y)
+            sheet.box("Metal1", xc - strip / 2, edge, xc + strip / 2, outer)
         xs = list(strips) + list(reach)
-        sheet.box("Metal1", min(xs) - 0.105, edge + sign * 0.25, max(xs) + 0.105, edge + sign * 0.46)
+        sheet.box("Metal1", min(xs) - 0.105, edge + sign * 0.25, max(xs) + 0.105, outer)
+        self.bar_outer = outer
 
-    def source_vias(self, level):
+    def source_columns(self):
+        """A column of Via1 cuts the height of the finger on every source strip."""
         for xc in self.sources:
-            self.sheet.box("Metal1", xc - 0.105, level - 0.145, xc + 0.105, level + 0.145)
-            self.sheet.via1(xc, level)
+            self.sheet.box("Metal1", xc - 0.105, self.y, xc + 0.105, self.top_y)
+            self.sheet.via_field("Via1", xc - 0.105, self.y, xc + 0.105, self.top_y, enclosure=(0.01, ENCLOSURE))
 
 
-def stub(sheet, x, y_from, y_to):
-    """Metal1 from a bar at y_from to a Metal2 track at y_to."""
+def stub(sheet, x, y_from, y_to, cuts=6):
+    """Metal1 from a gate bar at y_from to a Metal2 gate track at y_to, with cuts side by side."""
+    width = field_span(cuts, 0)
     low, high = sorted((y_from, y_to))
-    sheet.box("Metal1", x - STRAP / 2, low - (0.145 if y_to < y_from else 0), x + STRAP / 2,
-              high + (0.145 if y_to > y_from else 0))
-    sheet.via1(x, y_to)
+    sheet.box("Metal1", x - STUB / 2, low, x + STUB / 2, high)
+    box = (x - width / 2, y_to - GATE_TRACK / 2, x + width / 2, y_to + GATE_TRACK / 2)
+    for layer in ("Metal1", "Metal2"):
+        sheet.box(layer, *box)
+    sheet.via_field("Via1", *box, cuts)
+
+
+def pad2(sheet, x, y, pad=PAD):
+    """Metal2 and Metal3 pad full of Via2 cuts, where a track meets a vertical."""
+    box = (x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+    for layer in ("Metal2", "Metal3"):
+        sheet.box(layer, *box)
+    sheet.via_field("Via2", *box, field_count(pad[0], 0) * field_count(pad[1], 1))
 
 
 def track(sheet, layer, x1, x2, y, width):
     sheet.box(layer, x1 - 0.15, y - width / 2, x2 + 0.15, y + width / 2)
+
+
+def landing(sheet, x, width, y_from, track_y, track_height, ma):
+    """Metal1 from a bar or head at y_from onto a Metal2 track, as wide as its current needs and
+    widened to width where it meets the track, with the cuts for ma there."""
+    stem = min(width, strap_width("Metal1", ma))
+    y1, y2 = track_y - track_height / 2, track_y + track_height / 2
+    sheet.box("Metal1", x - stem / 2, min(y_from, y1), x + stem / 2, max(y_from, y2))
+    for layer in ("Metal1", "Metal2"):
+        sheet.box(layer, x - width / 2, y1, x + width / 2, y2)
+    sheet.via_field("Via1", x - width / 2, y1, x + width / 2, y2, cuts_for(ma))
+
+
+def landing_width(ma, track_height, minimum=STRAP):
+    """Metal1 width of a landing that carries ma onto a track of track_height."""
+    rows = field_count(track_height, 1)
+    columns = math.ceil(cuts_for(ma) / rows)
+    return max(minimum, strap_width("Metal1", ma), field_span(columns, 0))
 
 
 # ROWS
@@ -287,27 +391,86 @@ def row_width(devices, order, count):
     return total
 
 
+def channel_pieces(points):
+    """Pieces (x1, x2, mA) of a track between the points (x, mA fed in) where current enters or leaves it."""
+    points = sorted(points)
+    pieces = []
+    flow = 0.0
+    for (x1, fed), (x2, _) in zip(points, points[1:]):
+        flow += fed
+        pieces.append((x1, x2, abs(flow)))
+    return pieces
+
+
+def drain_port_levels(channel, channel_order, drain_ports):
+    """Port levels on the east edge: the first pair from the top track down, the last from the bottom up."""
+    levels = sorted(channel.values(), reverse=True)
+    step = (levels[0] - levels[1]) / 2 if len(levels) > 1 else 0.0
+    if drain_ports == channel_order:
+        return dict(channel)
+    if len(drain_ports) != 4:
+        raise SystemExit("draw.py: drain ports other than the track order need two pairs")
+    top, bottom = levels[0], levels[-1]
+    return {drain_ports[0]: top, drain_ports[1]: snap(top - step),
+            drain_ports[2]: snap(bottom + step), drain_ports[3]: bottom}
+
+
+def jog_order(channel, ports):
+    """Nets in an order in which each jog lands on a level that no track still holds."""
+    left = list(channel)
+    order = []
+    while left:
+        for net in left:
+            taken = [channel[other] for other in left if other != net]
+            if all(abs(ports[net] - level) > 0.5 for level in taken):
+                order.append(net)
+                left.remove(net)
+                break
+        else:
+            raise SystemExit("draw.py: the drain jogs cannot be ordered")
+    return order
+
+
 # STAGE
 
-def draw_stage(cell, rows, tails, loads, drain_order):
-    """Pair array in two rows over a shared drain channel, loads to its right, tails below."""
+def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order, port_order, stage_ma,
+               track_orders=None, group_gap=0.0):
+    """Pair array in two rows over a drain channel that runs to the east edge, loads east of the
+    array above the channel, two tail rows below, gate ports on the west edge, supply rails north
+    and south.
+
+    stage_ma is the stage's supply current at ff_hot, from which every strap is sized. The drain
+    tracks run in channel_order, north to south, and reach the east edge in drain_ports order.
+    """
     devices = read_netlist(cell)
     sheet = Sheet(cell)
     row_1, row_2 = rows
+    tail_1, tail_2 = tails
 
     def pins(name):
         drain, gate, source, _ = devices[name]["nets"]
         return drain, gate, source
 
-    # gate tracks by name, so that the halves of one input pair lie side by side
-    gates_1 = sorted({pins(n)[1] for n in row_1})
-    gates_2 = sorted({pins(n)[1] for n in row_2})
-    both = [net for net in gates_1 if net in gates_2]
+    gate_nets = {pins(n)[1] for n in row_1 + row_2}
+    if gate_nets != set(gate_order) or set(port_order) != gate_nets:
+        raise SystemExit(f"draw.py: gate and port orders must hold the gate nets {sorted(gate_nets)}")
+    # gate tracks of each row, nearest the row first
+    if track_orders is None:
+        track_orders = (gate_order, gate_order[::-1])
+    gates_1 = [net for net in track_orders[0] if net in {pins(n)[1] for n in row_1}]
+    gates_2 = [net for net in track_orders[1] if net in {pins(n)[1] for n in row_2}]
+    if set(gates_1) != {pins(n)[1] for n in row_1} or set(gates_2) != {pins(n)[1] for n in row_2}:
+        raise SystemExit("draw.py: each row's track order must hold every gate net of the row")
     tail_nets = list(dict.fromkeys(pins(n)[2] for n in row_1))
+
+    # CURRENTS AT FF_HOT
+    pair_slot_ma = stage_ma / len(row_1 + row_2)
+    tail_slot_ma = stage_ma / len(tail_1 + tail_2)
+    load_ma = stage_ma / len(loads)
 
     # HORIZONTAL PLAN
     count = {name: (row_1 + row_2).count(name) for name in row_1 + row_2}
-    count.update({name: tails.count(name) for name in tails})
+    count.update({name: (tail_1 + tail_2).count(name) for name in tail_1 + tail_2})
     for name, slots in count.items():
         ng = devices[name]["ng"]
         if ng % slots:
@@ -316,36 +479,62 @@ def draw_stage(cell, rows, tails, loads, drain_order):
             print(f"draw.py: warning: {name} gets {ng // slots} fingers a slot, "
                   "so one outer strip of each slot is a drain", file=sys.stderr)
     array_w = row_width(devices, row_1, count)
-    tail_w = row_width(devices, tails, count)
+    tail_w = max(row_width(devices, tail_1, count), row_width(devices, tail_2, count))
     res_params, res_body, res_low, res_high = resistor_outline(load_device(devices, loads[0]))
-    res_w = res_body.width()
-    res_pitch = res_w + RES_GAP
+    res_pitch = res_body.width() + RES_GAP
     load_w = 2 * RES_GAP + (len(loads) + 2) * res_pitch - RES_GAP
-    gate_x = [-(0.6 + k * GATE_PITCH) for k in range(len(both))]
+
+    # gate verticals west of the array, the first nearest; ports on the west edge
     pair_left = 0.0
+    # group_gap widens the space between the first and the second half of the verticals
+    gate_x = {net: -(0.8 + k * GATE_PITCH + (group_gap if k >= len(gate_order) // 2 else 0.0))
+              for k, net in enumerate(gate_order)}
+    west = min(gate_x.values()) - 0.6
     array_x = pair_left + TIE + TIE_GAP
     strip_x = array_x + array_w + TIE_GAP
     res_x = strip_x + TIE + RES_GAP
     pair_right = res_x + load_w - RES_GAP + TIE
+    # room east of the last load for the drain jogs, at most one a port but the first
+    jogs = 0 if drain_ports == channel_order else len(drain_ports) - 1
+    last_load_x = res_x + len(loads) * res_pitch - res_body.left + res_low.center().x
+    pair_right = max(pair_right, snap(last_load_x + JOG_START + jogs * JOG_PITCH + TIE))
     centre = array_x + array_w / 2
-    tail_x = centre - tail_w / 2
-    tail_left = tail_x - TIE_GAP - TIE
+    tail_left = west
+    tail_x = tail_left + TIE + TIE_GAP
     tail_right = tail_x + tail_w + TIE_GAP + TIE
+    if tail_right > pair_right:
+        raise SystemExit(f"draw.py: the tail rows ({tail_right - tail_left:.1f} um) are wider than the pair array "
+                         f"and loads, so the drain ports would not lie on the east edge")
+    east = pair_right
 
     # VERTICAL PLAN, BOTTOM UP
-    tail_wf = devices[tails[0]]["w"] / devices[tails[0]]["ng"]
+    tail_wf = devices[tail_1[0]]["w"] / devices[tail_1[0]]["ng"]
     wf = devices[row_1[0]]["w"] / devices[row_1[0]]["ng"]
+    tail_bar_h = strap_width("Metal1", tail_slot_ma)                      # one tail slot's drain
+    tail_track_h = max(strap_width("Metal3", stage_ma / len(tail_nets)), field_span(2, 1))  # a whole tail
+    drain_bar_h = strap_width("Metal1", pair_slot_ma)                     # one pair slot's drain
+    channel_h = strap_width("Metal2", load_ma, 0.30)                     # a load's whole current
+
     bottom = 0.0
-    tail_y = bottom + TIE + 0.6 + 0.5
-    tail_tracks = [snap(tail_y + tail_wf + 0.91 + k * PITCH) for k in range(len(tail_nets))]
-    middle = tail_tracks[-1] + 0.5
-    gate_tracks_2 = [snap(middle + TIE + 0.45 + (len(gates_2) - 1 - k) * GATE_PITCH) for k in range(len(gates_2))]
-    row_2_y = gate_tracks_2[0] + 0.89
-    channel = [snap(row_2_y + wf + 0.91 + k * DRAIN_PITCH) for k in range(len(drain_order))]
-    row_1_y = channel[-1] + 0.91
-    gate_tracks_1 = [snap(row_1_y + wf + 0.89 + k * GATE_PITCH) for k in range(len(gates_1))]
-    res_y = channel[-1] + 0.5 - res_low.bottom
-    top = max(gate_tracks_1[-1] + 0.45, res_y + res_high.top + 0.60 + RES_GAP)
+    tail_2_y = bottom + TIE + 0.6 + 0.5
+    first_track = tail_2_y + tail_wf + 0.25 + tail_bar_h + WIDE_SPACE + tail_track_h / 2
+    tail_tracks = [snap(first_track + k * (tail_track_h + WIDE_SPACE)) for k in range(len(tail_nets))]
+    tail_1_y = snap(tail_tracks[-1] + tail_track_h / 2 + WIDE_SPACE + tail_bar_h + 0.25)
+    middle = snap(tail_1_y + tail_wf + 0.5 + 0.6)
+    gate_tracks_2 = [snap(middle + TIE + 0.6 + (len(gates_2) - 1 - k) * GATE_PITCH) for k in range(len(gates_2))]
+    row_2_y = gate_tracks_2[0] + 1.3
+    channel_bottom = snap(row_2_y + wf + 0.25 + drain_bar_h + 0.40)
+    channel = {}
+    level = channel_bottom + channel_h / 2
+    for k, net in enumerate(reversed(channel_order)):
+        channel[net] = snap(level)
+        level += channel_h + CHANNEL_SPACE
+    channel_top = snap(max(channel.values()) + channel_h / 2)
+    row_1_y = snap(channel_top + 0.40 + drain_bar_h + 0.25)
+    gate_tracks_1 = [snap(row_1_y + wf + 1.3 + k * GATE_PITCH) for k in range(len(gates_1))]
+    res_y = snap(channel_top + 0.6 - res_low.bottom)
+    head_pad = field_span(2, 1)
+    top = snap(max(gate_tracks_1[-1] + 0.6, res_y + res_high.bottom + head_pad + 0.6))
 
     # SUBSTRATE TIES
     # ring around the tails, ring around the pairs and loads, a strip between pairs and loads
@@ -356,28 +545,41 @@ def draw_stage(cell, rows, tails, loads, drain_order):
         sheet.tie(x, bottom, x + TIE, middle + TIE)
     for x in (pair_left, strip_x, pair_right - TIE):
         sheet.tie(x, middle, x + TIE, top + TIE)
-    sheet.label("Metal1", "vss", pair_left + TIE / 2, top + TIE / 2)
+
+    # SUPPLY RAILS
+    # Metal2 and Metal3 over the outer ties. The vdd rail keeps clear of the
+    # outer gate track, which would otherwise load one gate alone.
+    rails = {"vss": (bottom, bottom + RAIL), "vdd": (top + TIE - 0.2, top + TIE - 0.2 + RAIL)}
+    for net, (y1, y2) in rails.items():
+        for layer in ("Metal2", "Metal3"):
+            sheet.box(layer, west, y1, east, y2)
+        sheet.via_field("Via2", west, y1, east, y2)
+    sheet.via_field("Via1", tail_left, bottom, tail_right, bottom + TIE)
 
     # PAIR ARRAY
     # matching: mirrored rows, every device split over both rows, centroids on the array centre
     slots_1, _ = draw_row(sheet, devices, row_1, count, array_x, row_1_y, True, pair_left + TIE / 2, strip_x + TIE / 2)
     slots_2, _ = draw_row(sheet, devices, row_2, count, array_x, row_2_y, False, pair_left + TIE / 2, strip_x + TIE / 2)
 
-    # drains: row 1 leaves from its left drain strip, row 2 from its right one,
-    # so that the stubs of a column never meet in the channel
-    reach = {}
+    # drains: one slot's current, row 1 leaves from its left drain strip and
+    # row 2 from its right one, so that the landings of a column never meet
+    landing_w = landing_width(pair_slot_ma, 0.30)
+    stem = strap_width("Metal1", pair_slot_ma)
+    feeds = {net: [] for net in channel_order}
+    drain_spots = []
     for slots, upper in ((slots_1, True), (slots_2, False)):
         for slot in slots:
             drain = pins(slot.name)[0]
             spot = slot.drains[0] if upper else slot.drains[-1]
             if len(slot.drains) == 1:
                 spot += -0.25 if upper else 0.25
-            slot.drain_bar(slot.drains, [spot])
-            level = channel[drain_order.index(drain)]
-            stub(sheet, spot, slot.drain_edge(), level)
-            reach.setdefault(drain, []).append(spot)
+            strip = strap_width("Metal1", pair_slot_ma / len(slot.drains), 0.16)
+            slot.drain_bar(slot.drains, [spot - stem / 2 + 0.105, spot + stem / 2 - 0.105], drain_bar_h, strip)
+            feeds[drain].append((spot, -pair_slot_ma))
+            drain_spots.append((drain, spot, slot.bar_outer))
 
-    # gates: one Metal2 track per net and row, Metal3 joins the rows at the left
+    # gates: one Metal2 track per net and row, Metal3 verticals join the rows and
+    # reach the port stubs; no current flows here
     for slots, nets, tracks in ((slots_1, gates_1, gate_tracks_1), (slots_2, gates_2, gate_tracks_2)):
         for slot in slots:
             slot.gate_bar()
@@ -385,43 +587,59 @@ def draw_stage(cell, rows, tails, loads, drain_order):
             stub(sheet, slot.centre, slot.gate_edge(), tracks[nets.index(gate)])
         for net, level in zip(nets, tracks):
             xs = [s.centre for s in slots if pins(s.name)[1] == net]
-            west = gate_x[both.index(net)] if net in both else pair_left + TIE / 2
-            track(sheet, "Metal2", west, max(xs), level, GATE_TRACK)
-    for net, x in zip(both, gate_x):
-        high, low = gate_tracks_1[gates_1.index(net)], gate_tracks_2[gates_2.index(net)]
-        sheet.box("Metal3", x - 0.1, low - 0.15, x + 0.1, high + 0.15)
-        sheet.via2(x, high)
-        sheet.via2(x, low)
-    for net, level in zip(gates_1, gate_tracks_1):
-        x = gate_x[both.index(net)] if net in both else pair_left + TIE / 2
-        sheet.label("Metal2", net, x, level)
-    for net, level in zip(gates_2, gate_tracks_2):
-        if net not in both:
-            sheet.label("Metal2", net, pair_left + TIE / 2, level)
+            track(sheet, "Metal2", gate_x[net], max(xs), level, GATE_TRACK)
+            pad2(sheet, gate_x[net], level)
 
-    # sources: one Metal2 strap per tail net inside each row
-    levels = {net: k for k, net in enumerate(tail_nets)}
-    verticals = {net: snap(centre + (k - (len(tail_nets) - 1) / 2) * PITCH) for k, net in enumerate(tail_nets)}
-    for slots, base in ((slots_1, row_1_y), (slots_2, row_2_y)):
-        for net in tail_nets:
-            mine = [s for s in slots if pins(s.name)[2] == net]
-            level = snap(base + wf * (levels[net] + 1) / (len(tail_nets) + 1))
-            for slot in mine:
-                slot.source_vias(level)
-            west = min([verticals[net]] + [s.sources[0] for s in mine])
-            east = max([verticals[net]] + [s.sources[-1] for s in mine])
-            sheet.box("Metal2", west - 0.15, level - STRAP / 2, east + 0.15, level + STRAP / 2)
-            sheet.via2(verticals[net], level)
+    # ports: each pair's halves side by side, the pairs apart, centred on the channel
+    middle_y = (row_2_y + row_1_y + wf) / 2
+    offsets = [k + k // 2 for k in range(len(port_order))]
+    for net, offset in zip(port_order, offsets):
+        level = snap(middle_y + (offsets[-1] / 2 - offset) * GATE_PITCH)
+        track(sheet, "Metal2", west + 0.15, gate_x[net], level, GATE_TRACK)
+        pad2(sheet, gate_x[net], level)
+        ys = [level] + [tracks[nets.index(net)] for nets, tracks in ((gates_1, gate_tracks_1), (gates_2, gate_tracks_2))
+                        if net in nets]
+        sheet.box("Metal3", gate_x[net] - GATE_VERTICAL / 2, min(ys), gate_x[net] + GATE_VERTICAL / 2, max(ys))
+        sheet.label("Metal2", net, west + 0.1, level)
+
+    # sources: the two slots of a column share a tail, so that the signal
+    # current of a pair closes inside the column, never along a row. Every
+    # source strip carries a stack of Metal1 to Metal3 strips with a column of
+    # cuts at each level, up to a Metal4 plate over the slot; the strips keep
+    # Metal2 and Metal3 off the drain strips, which a whole plate would load
+    # with about 1.4 fF each. A Metal4 vertical over the column joins both
+    # plates and runs down to the tail's track. It carries two slots' current.
+    columns = []
+    for upper, lower in zip(slots_1, slots_2):
+        net = pins(upper.name)[2]
+        if pins(lower.name)[2] != net:
+            raise SystemExit(f"draw.py: {upper.name} and {lower.name} share a column but not a tail")
+        plates = []
+        for slot in (upper, lower):
+            slot.source_columns()
+            for xc in slot.sources:
+                strip = (xc - 0.15, slot.y, xc + 0.15, slot.top_y)
+                for layer in ("Metal2", "Metal3"):
+                    sheet.box(layer, *strip)
+                for via in ("Via2", "Via3"):
+                    sheet.via_field(via, *strip)
+            plate = (slot.sources[0] - 0.15, slot.y, slot.sources[-1] + 0.15, slot.top_y)
+            sheet.box("Metal4", *plate)
+            plates.append(plate)
+        columns.append((net, upper.centre, plates))
+    column_ma = 2 * pair_slot_ma
+    vertical_w = max(strap_width("Metal4", column_ma), COLUMN_VERTICAL)
 
     # LOADS
     # matching: loads side by side in one row, a shorted dummy at each end
     spots = [res_x + k * res_pitch for k in range(len(loads) + 2)]
-    # a folded resistor keeps its ends at the bottom and the top, on different legs
     low = (res_y + res_low.bottom, res_y + res_low.top)
     high = (res_y + res_high.bottom, res_y + res_high.top)
     shift = -res_body.left
+    head_w = res_low.width()
+    heads = []
     for k, x in enumerate(spots):
-        sheet.pcell(load_device(devices, loads[0])["model"], res_params, x + shift, res_y)
+        drawn = sheet.pcell(load_device(devices, loads[0])["model"], res_params, x + shift, res_y)
         low_x = x + shift + res_low.center().x
         high_x = x + shift + res_high.center().x
         if k in (0, len(spots) - 1):
@@ -430,54 +648,157 @@ def draw_stage(cell, rows, tails, loads, drain_order):
                 sheet.box("Metal1", toward, y1, head_x, y2)
             continue
         terminals = load_device(devices, loads[k - 1])["nets"][:2]
-        drain = next(net for net in terminals if net in drain_order)
-        level = channel[drain_order.index(drain)]
-        stub(sheet, low_x, low[0], level)
-        reach[drain].append(low_x)
-    # vdd bar above the heads, so that it never touches a bridge between segments
-    bar = (high[1] + 0.30, high[1] + 0.60)
-    highs = [x + shift + res_high.center().x for x in spots[1:-1]]
-    for head_x in highs:
-        sheet.box("Metal1", head_x - STRAP / 2, high[0], head_x + STRAP / 2, bar[1])
-    sheet.box("Metal1", highs[0] - STRAP / 2, bar[0], highs[-1] + STRAP / 2, bar[1])
-    sheet.label("Metal1", "vdd", highs[0], (bar[0] + bar[1]) / 2)
+        drain = next(net for net in terminals if net in channel_order)
+        feeds[drain].append((low_x, load_ma))
+        heads.append((drain, low_x, high_x))
 
-    # drain channel: minimum width, nothing wide beside it, ports at the load end
-    for net in drain_order:
-        level = channel[drain_order.index(net)]
-        track(sheet, "Metal2", min(reach[net]), max(reach[net]), level, THIN_TRACK)
-        sheet.label("Metal2", net, max(reach[net]), level)
+        # a folded load's bridges carry its whole current: thicken them away from the body
+        bridge_h = strap_width("Metal1", load_ma)
+        for shape in drawn.shapes(sheet.layers["Metal1"]).each():
+            box = shape.dbbox()
+            if box.width() > head_w + 0.01:
+                x1, x2 = x + shift + box.left, x + shift + box.right
+                if box.center().y > res_body.center().y:
+                    sheet.box("Metal1", x1, res_y + box.bottom, x2, res_y + box.bottom + bridge_h)
+                else:
+                    sheet.box("Metal1", x1, res_y + box.top - bridge_h, x2, res_y + box.top)
+
+    # DRAIN CHANNEL
+    # each piece as wide as the current it carries; a piece that carries no
+    # DC current, between two landings of one side, keeps the port track's width
+    for net in channel_order:
+        level = channel[net]
+        pieces = channel_pieces(feeds[net])
+        for x1, x2, ma in pieces:
+            width = strap_width("Metal2", ma, 0.30) if ma > 1e-9 else PORT_TRACK
+            sheet.box("Metal2", x1, level - width / 2, x2, level + width / 2)
+
+        # the wider of two pieces runs on across the cuts of the landing between them
+        for x, _ in feeds[net]:
+            width = max(strap_width("Metal2", ma, 0.30) for x1, x2, ma in pieces if x in (x1, x2))
+            half = landing_w / 2 if (x, -pair_slot_ma) in feeds[net] else 1.0
+            sheet.box("Metal2", x - half, level - width / 2, x + half, level + width / 2)
+
+    # Inside the array each pair encloses the other, so no track runs beside
+    # the other half of its own pair; past the loads the tracks jog on Metal3
+    # into the port order, each pair's halves side by side.
+    ports = drain_port_levels(channel, channel_order, drain_ports)
+    jog_x = max(x for net in channel_order for x, _ in feeds[net]) + JOG_START
+    for net in jog_order(channel, ports):
+        level, port = channel[net], ports[net]
+        last = max(x for x, _ in feeds[net])
+        if abs(port - level) < 1e-6:
+            sheet.box("Metal2", last, level - PORT_TRACK / 2, east, level + PORT_TRACK / 2)
+        else:
+            sheet.box("Metal2", last, level - PORT_TRACK / 2, jog_x, level + PORT_TRACK / 2)
+            sheet.box("Metal3", jog_x - JOG_PAD[0] / 2, min(level, port), jog_x + JOG_PAD[0] / 2, max(level, port))
+            pad2(sheet, jog_x, level, JOG_PAD)
+            pad2(sheet, jog_x, port, JOG_PAD)
+            sheet.box("Metal2", jog_x, port - PORT_TRACK / 2, east, port + PORT_TRACK / 2)
+            jog_x += JOG_PITCH
+        sheet.label("Metal2", net, east - 0.1, port)
+    if jog_x > east - TIE + 1e-6:
+        raise SystemExit(f"draw.py: no room east of the loads for the drain jogs ({jog_x:.2f} against {east - TIE:.2f})")
+    for drain, spot, outer in drain_spots:
+        landing(sheet, spot, landing_w, outer, channel[drain], 0.30, pair_slot_ma)
+    for drain, low_x, _ in heads:
+        width = landing_width(load_ma, channel_h, head_w)
+        landing(sheet, low_x, width, low[1], channel[drain], channel_h, load_ma)
+
+    # vdd: a Metal1 pad over each high head, cuts to a Metal2 plate that runs up
+    # into the rail; the heads carry the whole stage current
+    pad_w = max(head_w, strap_width("Metal1", load_ma), field_span(math.ceil(cuts_for(load_ma) / 2), 0))
+    for _, _, high_x in heads:
+        sheet.box("Metal1", high_x - pad_w / 2, high[0], high_x + pad_w / 2, high[0] + head_pad)
+        sheet.via_field("Via1", high_x - pad_w / 2, high[0], high_x + pad_w / 2, high[0] + head_pad,
+                        cuts_for(load_ma))
+    plate_x = [high_x for _, _, high_x in heads]
+    sheet.box("Metal2", min(plate_x) - pad_w / 2, high[0], max(plate_x) + pad_w / 2, rails["vdd"][0] + 0.01)
 
     # TAILS
-    # matching: tails interdigitated in one row, each split around the centre
-    slots_t, _ = draw_row(sheet, devices, tails, count, tail_x, tail_y, False, tail_left + TIE / 2, tail_right - TIE / 2)
-    bars = [slot.gate_bar() for slot in slots_t]
-    first_poly, last_poly = bars[0][0], bars[-1][1]
-    gate_y = slots_t[0].gate_mid()
-    sheet.box("Metal1", first_poly, gate_y - 0.1, last_poly, gate_y + 0.1)
-    sheet.label("Metal1", "nbias", first_poly + 0.1, gate_y)
+    # matching: two rows mirrored about their drain tracks, every tail in both
+    # rows, centroids on the rows' centre; the upper row's gates face up, the
+    # lower row's down
+    slots_t1, _ = draw_row(sheet, devices, tail_1, count, tail_x, tail_1_y, True, tail_left + TIE / 2,
+                           tail_right - TIE / 2)
+    slots_t2, _ = draw_row(sheet, devices, tail_2, count, tail_x, tail_2_y, False, tail_left + TIE / 2,
+                           tail_right - TIE / 2)
+    gate_lines = []
+    for slots in (slots_t1, slots_t2):
+        bars = [slot.gate_bar() for slot in slots]
+        gate_y = slots[0].gate_mid()
+        sheet.box("Metal1", bars[0][0], gate_y - 0.1, bars[-1][1], gate_y + 0.1)
+        gate_lines.append(gate_y)
+    sheet.label("Metal1", "nbias", slots_t2[0].x + 0.44, gate_lines[1])
 
-    tail_reach = {net: [verticals[net]] for net in tail_nets}
-    for slot in slots_t:
+    # nbias joins both gate lines on Metal4, between two source combs of the first slot
+    x = slots_t1[0].drains[0]
+    for y in gate_lines:
+        for metal in ("Metal1", "Metal2", "Metal3"):
+            sheet.box(metal, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        for via in ("Via1", "Via2", "Via3"):
+            sheet.via_field(via, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+    sheet.box("Metal4", x - 0.25, gate_lines[1] - 0.15, x + 0.25, gate_lines[0] + 0.15)
+
+    # tail drains: one slot's current down or up a landing to its Metal3 track;
+    # the track runs under every column of its tail
+    tail_landing_w = landing_width(tail_slot_ma, tail_track_h)
+    tail_reach = {net: [] for net in tail_nets}
+    for slot, upper in [(s, True) for s in slots_t1] + [(s, False) for s in slots_t2]:
         drain = devices[slot.name]["nets"][0]
-        spot = min(slot.drains, key=lambda xc: abs(xc - slot.centre))
-        slot.drain_bar(slot.drains)
-        stub(sheet, spot, slot.drain_edge(), tail_tracks[tail_nets.index(drain)])
+        middle_drain = len(slot.drains) // 2
+        spot = slot.drains[middle_drain - 1] if upper else slot.drains[middle_drain + len(slot.drains) % 2]
+        strip = strap_width("Metal1", tail_slot_ma / len(slot.drains), 0.16)
+        slot.drain_bar(slot.drains, [spot - tail_landing_w / 2 + 0.105, spot + tail_landing_w / 2 - 0.105],
+                       tail_bar_h, strip)
+        level = tail_tracks[tail_nets.index(drain)]
+        y1, y2 = level - tail_track_h / 2, level + tail_track_h / 2
+        sheet.box("Metal1", spot - tail_landing_w / 2, min(slot.bar_outer, y1), spot + tail_landing_w / 2,
+                  max(slot.bar_outer, y2))
+        sheet.box("Metal2", spot - tail_landing_w / 2, y1, spot + tail_landing_w / 2, y2)
+        for via in ("Via1", "Via2"):
+            sheet.via_field(via, spot - tail_landing_w / 2, y1, spot + tail_landing_w / 2, y2, cuts_for(tail_slot_ma))
         tail_reach[drain].append(spot)
-    for net, level in zip(tail_nets, tail_tracks):
-        track(sheet, "Metal2", min(tail_reach[net]), max(tail_reach[net]), level, THIN_TRACK)
-        sheet.via2(verticals[net], level)
-        row_1_level = snap(row_1_y + wf * (levels[net] + 1) / (len(tail_nets) + 1))
-        sheet.box("Metal3", verticals[net] - 0.1, level - 0.15, verticals[net] + 0.1, row_1_level + 0.15)
 
-    # tail sources to vss on both side ties
-    source_level = snap(tail_y + tail_wf / 2)
-    for slot in slots_t:
-        slot.source_vias(source_level)
-    for x in (tail_left + TIE / 2, tail_right - TIE / 2):
-        sheet.via1(x, source_level)
-    sheet.box("Metal2", tail_left + TIE / 2 - 0.15, source_level - STRAP / 2,
-              tail_right - TIE / 2 + 0.15, source_level + STRAP / 2)
+    # column verticals: Metal4 from the tail's track up to the upper plate
+    for net, x, plates in columns:
+        level = tail_tracks[tail_nets.index(net)]
+        y1, y2 = level - tail_track_h / 2, level + tail_track_h / 2
+        sheet.box("Metal4", x - vertical_w / 2, y1, x + vertical_w / 2, plates[0][3])
+        sheet.via_field("Via3", x - vertical_w / 2, y1, x + vertical_w / 2, y2, cuts_for(column_ma))
+        tail_reach[net].append(x)
+    for net, level in zip(tail_nets, tail_tracks):
+        xs = tail_reach[net]
+        reach = max(tail_landing_w, vertical_w) / 2
+        sheet.box("Metal3", min(xs) - reach, level - tail_track_h / 2, max(xs) + reach, level + tail_track_h / 2)
+        sheet.label("Metal3", net, min(xs), level)
+
+    # tail sources: a column of cuts on every source strip and a Metal2 comb
+    # straight down into the vss rail, so that no strap carries more than two
+    # fingers; the upper row's combs run on through the lower row's
+    for slot in slots_t1 + slots_t2:
+        slot.source_columns()
+        for xc in slot.sources:
+            sheet.box("Metal2", xc - 0.15, rails["vss"][0], xc + 0.15, slot.top_y)
+
+    # A Metal2 and Metal3 plate over the lower row joins the combs, so that
+    # the rail and the plate share the sideways run to the pin.
+    plate = (slots_t2[0].x, tail_2_y + 0.1, slots_t2[-1].x + slots_t2[-1].width, tail_2_y + tail_wf)
+    for layer in ("Metal2", "Metal3"):
+        sheet.box(layer, *plate)
+    sheet.via_field("Via2", *plate)
+
+    # PINS
+    # Each supply enters from above over the plate that gathers its current,
+    # as a strap of the level above will tap it with a field of cuts; the
+    # rails only join neighbouring blocks. The label at the plate's centre is
+    # the port that extraction sees.
+    vdd_plate = (min(plate_x) - pad_w / 2, high[0] + head_pad + 0.3, max(plate_x) + pad_w / 2, rails["vdd"][0])
+    sheet.box("Metal3", *vdd_plate)
+    sheet.via_field("Via2", *vdd_plate[:3], vdd_plate[3] - 0.4)  # clear of the rail's own field
+    for net, (x1, y1, x2, y2) in (("vss", plate), ("vdd", vdd_plate)):
+        sheet.pin("Metal3", x1, y1, x2, y2)
+        sheet.label("Metal3", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
     path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
     sheet.write(path)
@@ -486,21 +807,44 @@ def draw_stage(cell, rows, tails, loads, drain_order):
 
 
 # CELLS
+# Supply current of each stage at ff_hot, on its own supply (bench/stage_dc.sp):
+# every strap is drawn from it.
+SUMMING_MA = 3.66
+SQUARING_MA = 0.533
+
+# Gate tracks of the summing stage's upper and lower rows, nearest the row
+# first. Of all 576 pairs of orders, extracted one row at a time by
+# layout/track_orders.py, this pair puts as much y_p as y_n beside each RF
+# track (D = C(x_p,y_p) - C(x_p,y_n) - C(x_n,y_p) + C(x_n,y_n) = 0.03 fF)
+# with the least RF-to-LO coupling in all (4.8 fF), so that the LO reaches
+# the RF pins in common mode. The RF tracks lie nearest the upper row and
+# farthest from the lower one.
+SUMMING_TRACKS = (["x_n", "x_p", "y_n", "y_p"], ["y_n", "y_p", "x_n", "x_p"])
+
 
 def summing_stage():
     # matching: A B C D halves mirrored between the rows; C1 D2 and D1 C2 share drains
     row_1 = ["M11", "M13", "M15", "M18", "M17", "M16", "M14", "M12"]
-    # matching: tails A B C D then mirrored, one row
-    tails = ["MTA", "MTB", "MTC", "MTD", "MTD", "MTC", "MTB", "MTA"]
+    # matching: tails A B C D over D C B A
+    tails = (["MTA", "MTB", "MTC", "MTD"], ["MTD", "MTC", "MTB", "MTA"])
     # matching: pair loads adjacent, stage-1 sum pair nearest the array
     loads = ["R1A", "R1B", "R1C", "R1D"]
-    draw_stage("summing_stage", (row_1, row_1[::-1]), tails, loads, ["s1_p", "d1_p", "d1_n", "s1_n"])
+    # LO against RF: the verticals and ports keep the RF pair and the LO pair
+    # apart, with one more pitch between them; the rows' track orders are
+    # SUMMING_TRACKS.
+    draw_stage("summing_stage", (row_1, row_1[::-1]), tails, loads,
+               channel_order=["s1_p", "d1_p", "d1_n", "s1_n"], drain_ports=["s1_p", "s1_n", "d1_p", "d1_n"],
+               gate_order=["x_p", "x_n", "y_n", "y_p"], track_orders=SUMMING_TRACKS, group_gap=GATE_PITCH,
+               port_order=["x_p", "x_n", "y_n", "y_p"], stage_ma=SUMMING_MA)
 
 
 def squaring_stage():
     # matching: cross-coupled quad, M21 and M22 on one diagonal, M23 and M24 on the other
     rows = (["M21", "M23"], ["M24", "M22"])
-    draw_stage("squaring_stage", rows, ["MT2"], ["R2P", "R2N"], ["out_p", "out_n"])
+    draw_stage("squaring_stage", rows, (["MT2"], ["MT2"]), ["R2P", "R2N"],
+               channel_order=["out_p", "out_n"], drain_ports=["out_p", "out_n"],
+               gate_order=["sum_p", "dif_p", "dif_n", "sum_n"],
+               port_order=["sum_p", "sum_n", "dif_p", "dif_n"], stage_ma=SQUARING_MA)
 
 
 STAGES = {"summing_stage": summing_stage, "squaring_stage": squaring_stage}

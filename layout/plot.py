@@ -9,7 +9,7 @@ STYLE = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout
 HIDDEN = {(51, 0), (52, 0), (63, 0), (40, 0), (128, 0)}
 
 
-def plot(cell, width=1200):
+def plot(cell, longest=900):
     gds = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
     png = os.path.join(ROOT, "doc", f"{cell}.png")
     view = lay.LayoutView()
@@ -27,7 +27,9 @@ def plot(cell, width=1200):
     view.max_hier()
 
     box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
-    height = round(width * box.height() / box.width())
+    # the longer side of the picture is longest pixels, which keeps it small
+    scale = longest / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
     print(f"{cell} -> {os.path.relpath(png, ROOT)}  {os.path.getsize(png) // 1024} kB")
 
