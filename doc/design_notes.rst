@@ -1439,3 +1439,176 @@ smallest sink margin of 160 mV at ff_hot_low. The device margins
 stage-1 tails at ss_hot_lowr, 83.8 mV on the pairs at ff_hot_low, and
 13.8 mV of quad overdrive at ss_cold_high, the smallest of each over the
 five corners and five crossings.
+
+Drawn stages: straps, ports and gate tracks
+-------------------------------------------
+
+The drawn stages were mended as layout. Every strap that carries a DC
+current is drawn for its current at ff_hot with a factor of two (the kit's
+technology LEF: 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal4,
+0.4 mA a cut), from each stage's supply current on its own supplies
+(``bench/stage_dc.sp``: 3.66 mA for the summing stage and 0.533 mA for the
+quad at ff_hot, 2.54 and 0.372 mA at tt). The ports moved to the facing
+edges, the summing stage's gate tracks were reordered, and each extracted
+transistor now carries its schematic name.
+
+Current rule
+   ``make rules`` now checks, from the drawn geometry and the currents of
+   ``layout/currents.toml``, the worst current density of every strap net
+   and the drop from its farthest contact to its sink. On the kept layouts
+   the vss nets drop 0.47 mV (summing) and 0.36 mV (quad) from the farthest
+   tail source to the pin, against 2 mV; the worst density of any net is
+   0.99 of its limit with the factor of two, on the Metal1 strips and stems
+   that are sized to it exactly. The tail nets drop 7.5 to 8.0 mV from the
+   tail drains to the pair sources and the drain nets 8.2 to 9.3 mV; neither
+   has a limit, because a current source and a resistor load sit at their
+   ends. The planted ``tail_return_thin`` fault (one 0.21 um strap and one
+   cut from the tail combs to the pin) reads 18.3 times the cut's limit.
+
+Supply pins
+   The first current-sized layout fed each supply from a pin at the west end
+   of its 1 um rail. With resistance extracted, the summing stage's supply
+   fell by 8.25 % and its stage-1 gain by 0.70 dB, because Magic attaches a
+   port at one point and the whole stage current ran along the rail, about
+   6 mV of vss shift. A 2 um pin on the rail at the current's centre still
+   crowded the stage current into the 1 um rail, which the current rule read
+   at 1.6 times its limit. Each supply now enters over the plate that
+   gathers its current
+   (vss over the lower tail row, vdd over the load heads), as a strap of the
+   level above will tap it, and the rails only join neighbouring blocks.
+
+Resistance extraction
+   ``make rc-stages`` runs each stage's operating point and own bench at tt
+   on Magic's netlists, finger by finger, with capacitance only and with
+   wiring resistance (``parasitics = "rc"`` in scratch copies of the
+   configurations). CI extracts capacitance only. The attempts, each a run
+   of ``make rc-stages`` on the layout of that step:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout
+        - Summing supply
+        - Quad supply
+        - Stage-1 gain
+        - Quad slope
+      * - Landed (7da1093)
+        - -22.6 %
+        - -3.9 %
+        - -1.44 dB
+        - -0.21 dB
+      * - Straps for their currents, pins at the rails' west ends
+        - -8.25 %
+        - -1.55 %
+        - -0.70 dB
+        - -0.10 dB
+      * - Pins over the plates that gather each supply
+        - -0.97 %
+        - -0.50 %
+        - -0.32 dB
+        - -0.10 dB
+      * - Each pair column on a Metal4 vertical of its own; four cuts at
+          every gate via
+        - -0.80 %
+        - -0.41 %
+        - -0.15 dB
+        - +0.04 dB
+      * - Six cuts on each gate stub, two rows of poly contacts, nine cuts
+          on the gate verticals
+        - -0.80 %
+        - -0.42 %
+        - -0.11 dB
+        - +0.04 dB
+      * - Kept: source strips in place of plates, 0.4 um gate tracks, the
+          searched track orders
+        - -0.80 %
+        - -0.42 %
+        - -0.125 dB
+        - +0.03 dB
+
+   Each pair's two halves in a column share a tail, so each column's
+   sources now rise on a Metal4 vertical of their own and the pair's signal
+   current closes inside the column; before, it ran along a 0.46 um strap
+   across half the array and degenerated the pair. Source plates over the
+   slots gave the least resistance but put 1.4 fF more on each drain, so
+   the kept sources are strips over the source fingers only. In the kept
+   layout, shorting one group's wiring resistance at a time in the
+   resistance netlist gives back 0.039 dB on the gate nets (0.027 dB of it
+   between the port and the rows), 0.042 dB on the tails, 0.031 dB on vss,
+   0.020 dB on the drains, and -0.015 dB on vdd. Tried and not kept: a
+   Metal2 strap over the middle tie into the tail combs (0.002 dB), a tie
+   strip beside each pair row on its gate side (no change), a Metal3
+   second layer on the gate tracks (no change), 2.6 um column verticals
+   (0.005 dB, and 0.007 dB less with capacitance only), and thin drain jogs
+   (0.017 dB more with capacitance only, 0.013 dB less with resistance).
+   The stage-1 gain stays 0.025 dB outside its 0.1 dB bar and is listed in
+   ``signoff/pending``; the supplies and the quad are within theirs.
+
+Ports on the facing edges
+   The summing stage's gate ports lie on its west edge, x_p and x_n side by
+   side, one pitch apart from y_n and y_p, and its drain ports on its east
+   edge in the order s1_p, s1_n, d1_p, d1_n. Inside the array the drain
+   tracks keep the order s1_p, d1_p, d1_n, s1_n, so that each track runs
+   beside the same polarity of the other pair, and they jog on Metal3 east
+   of the loads into the port order. The quad's gate ports lie on its west
+   edge (sum_p, sum_n, dif_p, dif_n) and its outputs on its east edge. The
+   jogs are not equal: s1_n, the longest, carries 24.4 fF of wiring against
+   21.8 fF on s1_p.
+
+Gain at tt
+   ``signoff sim signoff/quevix.toml conversion --corner tt`` on the
+   extracted stages: -0.591 dB on the landed layout, -1.112 dB on the kept
+   one, with the supply at 3.53 mA in both. The stage-1 row fell from
+   3.755 to 3.578 dB (``signoff run signoff/summing_stage.toml``, SIGNOFF
+   PASS) and the quad slope stayed at 10.304 per volt. The stage-1 drains
+   now carry 21.8 to 24.4 fF of wiring against 16.4 to 17.2 fF: the
+   current-sized drain channel and bars, the column verticals across the
+   channel and the jogs to the edge ports. The gate nets carry 17.9 to
+   20.7 fF against 12 to 16 fF. The routes that the edge ports shorten are
+   still the top's estimates, which count their whole length until the
+   wire-load groups are split into in-cell and between-cell parts.
+
+Gate-track order
+   The first reorder followed the review's example, x_p, y_p, y_n, x_n,
+   with the lower row mirrored. It put y_p beside x_p and y_n beside x_n
+   in both rows, 7.9 fF each with the wider tracks of that step, and the
+   LO leakage at the RF pins rose from 48.3 uV (-79.3 dBm) to 284 uV
+   (-63.9 dBm), with 0.34 mV of IF DC (``make lo-leakage``). A differential
+   LO reaches the RF pair differentially in proportion to
+   D = C(x_p,y_p) - C(x_p,y_n) - C(x_n,y_p) + C(x_n,y_n), and each row
+   adds its own part, so ``make track-orders`` extracts every order of one
+   row while the other keeps its own, 48 extractions in about 80 s, and
+   adds the parts. The kept orders, nearest the row first, are x_n, x_p,
+   y_n, y_p in the upper row and y_n, y_p, x_n, x_p in the lower one
+   (D = 0.03 fF, 4.8 fF of RF-to-LO coupling in all). ``make lo-leakage``
+   on the kept layout gives 7.24 uV (-95.8 dBm) at the RF pins, 1.0 uV of
+   it in common mode, and 0.173 mV of IF DC with RF off, against 48.3 uV
+   and 0.183 mV on the landed layout with the same deck.
+
+Device names through extraction
+   ``signoff sim signoff/summing_stage.toml stage1 --corner tt`` reads the
+   tail MTA of the extracted summing stage by its schematic name,
+   ``@n.xdut.xsum.xmta.nsg13_lv_nmos[ids]``: 633.88 uA.
+
+Tail fingers
+   A first current-sized tail row used 7 um fingers to hold fewer, wider
+   source straps. The tail current rose by 20 %, because the bias diode
+   keeps 3 um fingers and the mirror no longer matched it finger for
+   finger. Every nMOS mirror keeps 3 um fingers.
+
+Off-grid half widths
+   Straps sized from a current came out at widths such as 0.915 um, whose
+   centred halves fall off the 5 nm grid, and DRC failed the contact-bar
+   rules (CntB) there. ``snap_up`` rounds every sized width up to the next
+   10 nm.
+
+Landing stems
+   The first current-sized drain bars met the landing stems at a corner,
+   and the current rule read the junction over its limit. Each bar now
+   runs on across its stem.
+
+A drawing loop that swallowed the gate tracks
+   While a tie strip beside each pair row was tried, its loop was inserted
+   between the stubs and the tracks of the gate loop, and the track loop
+   fell inside it, so the upper row's gate tracks were never drawn. LVS
+   caught it (20 transistors against 12). The strip was not kept.

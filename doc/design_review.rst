@@ -201,8 +201,9 @@ landed revision at the crossings of the ranges.
      - medium
      - Device margins inside the drawn cells are judged on their
        schematics, in a configuration of their own. DC margins do not
-       depend on wiring capacitance.
-     - ``signoff/margins.toml``.
+       depend on wiring capacitance. Since row 31, the merged extracted
+       netlists also carry the schematic's device names.
+     - ``signoff/margins.toml``; row 31.
    * - 18
      - Finger-by-finger simulation. Magic extracts one transistor per
        finger, and the kit's model divides its outer fringe capacitance by
@@ -300,7 +301,7 @@ Power-down and remaining-blocks stage
 The signed-off design was reviewed again before the power-down mode was added
 and the remaining blocks were drawn, by reading the netlists, benches and
 extracted capacitances, by hand calculation, and by mismatch runs of the
-extracted core. Rows 26, 28 and 29 belong to the drawing of the input ports,
+extracted core. Rows 26 and 28 belong to the drawing of the input ports,
 the interstage, the bias and the IF buffer, which has not been done yet.
 
 .. list-table::
@@ -365,10 +366,14 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        such neighbour. A review run at tt gave 47 uV of LO at the RF pins
        and 0.18 mV of self-mixed DC on the IF.
      - low
-     - Order the gate tracks so that each RF track has the same neighbours
-       on both polarities.
-     - Not covered yet. The tracks are reordered when the input ports are
-       drawn. Listed in ``signoff/pending``.
+     - Order the gate tracks so that each RF track has as much y_p as y_n
+       beside it. The review's example order, mirrored between the rows,
+       put y_p beside x_p and y_n beside x_n in both rows and raised the
+       leakage to 284 uV; the kept orders were chosen from all 576 pairs by
+       extraction.
+     - ``make track-orders`` (the search) and ``make lo-leakage``, recorded
+       in the design notes: 48.3 uV before, 7.2 uV after, and 0.18 and
+       0.17 mV of IF DC.
    * - 30
      - Gain over mismatch at the slow corners. It follows the bias
        reference current as about its 1.44th power, so the reference
@@ -379,3 +384,82 @@ the interstage, the bias and the IF buffer, which has not been done yet.
      - The bias rows at ss_cold, and ``make gain-mismatch``, recorded in the
        design notes (gain sigma at ss_cold from 1.17 to 0.62 dB, at ss_hot
        from 0.84 to 0.29 dB).
+
+Drawn-stage review
+------------------
+
+The two drawn stages were reviewed again as layout before any further block
+is drawn, by reading the layout script and the extracted netlists and by a
+resistance extraction of each stage. Rows 34 and 35 belong to the macro and
+the I/Q pair, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Probes after the bias is drawn. Every bench reads the reference
+       current as ``@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]``, and extraction
+       renumbered the devices, so with the bias drawn every bench would
+       lose its bias probe and the dead-bias guard of row 4.
+     - high
+     - The merged extracted netlist names each transistor after the
+       schematic device with the same model, length and terminals, and
+       stops where two schematic devices cannot be told apart.
+     - ``tests/test_merge_fingers.py``; the ``stage1`` bench reads a tail of
+       the extracted summing stage by its schematic name (``tail_a_ua``,
+       633.88 uA at tt). The conversion run with the bias extracted waits
+       for the drawn bias.
+   * - 32
+     - Straps that carry DC current. The four stage-1 tails returned to vss
+       through one 0.21 um Metal2 strap with one cut at each end, about
+       three times over the kit's current rule, and the R1 heads and the
+       vdd bar were over it too. With resistance extracted the supply fell
+       by 22.6 % and the stage-1 gain by 1.44 dB; capacitance-only
+       extraction sees none of it.
+     - high
+     - Every strap that carries DC current drawn for its current at ff_hot
+       with a factor of two, with the cuts for it at every change of layer;
+       each supply fed over the plate that gathers its current; each pair
+       column's sources on a Metal4 vertical of its own.
+     - ``make rules`` (current density and drop of every strap net) on both
+       layouts in CI, with the planted ``tail_return_thin`` fault in
+       ``signoff/summing_stage.toml``; ``make rc-stages``, recorded: supplies
+       within 1 %, the quad slope within 0.1 dB, the stage-1 gain 0.125 dB
+       low against 0.1 dB (listed in ``signoff/pending``).
+   * - 33
+     - Ports inside the drawn stages. The gate ports lay 34 to 37 um inside
+       the summing stage's west edge and the drain ports 24 to 33 um inside
+       its east edge, each pair enclosing the other; the quad's outputs lay
+       11.5 and 17 um inside its edge.
+     - medium
+     - Gate ports on the west edges and drain ports on the east edges, each
+       pair's halves side by side: x_p, x_n, y_n, y_p and s1_p, s1_n, d1_p,
+       d1_n on the summing stage, sum_p, sum_n, dif_p, dif_n and out_p, out_n
+       on the quad.
+     - The gain at tt before and after, recorded in the design notes. The
+       routes that this shortens are still the top's estimates until its
+       wire-load groups are split (``signoff/pending``); the macro's LVS and
+       extracted gain wait for the macro.
+   * - 34
+     - An I/Q pair from two copies of the macro: two 100 ohm terminations in
+       parallel, no bias pins, and pd that would stop a shared bias. A bias
+       in each mixer leaves 0.88 dB of gain mismatch at ss_cold.
+     - medium
+     - The pair is a macro of its own, with one terminated RF port, one
+       shared bias and an image-rejection budget that counts the stages'
+       mismatch.
+     - Not covered. Left to the I/Q pair's own review and its mismatch run.
+   * - 35
+     - vb1 and the LO path. vb1 from the bias in the south must cross the LO
+       path that runs from the west pins into the summing stage.
+     - low
+     - Bias lines cross a signal pair at right angles on a shielded metal,
+       crossing both halves.
+     - Not covered. Left to the macro, whose extraction will give the LO
+       leakage at the RF pins.
