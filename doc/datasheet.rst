@@ -42,7 +42,11 @@ Function
   nodes at vss, so no branch carries current.
 
 The layouts of both multiplier stages are drawn by ``layout/draw.py`` in
-common-centroid form with dummies and tie rings.
+common-centroid form with dummies and tie rings. Every strap that carries a
+DC current is drawn for its current at ff_hot with a factor of two, each
+supply enters over the plate that gathers its current, and the gate ports
+lie on the west edges and the drain ports on the east edges, each pair's
+halves side by side.
 
 .. image:: summing_stage.png
    :width: 100%
@@ -102,7 +106,11 @@ Performance
 -----------
 
 The figures come from one ``signoff run signoff/quevix.toml`` at commit
-dbfd187 (SIGNOFF PASS). "Extracted core" means the summing and squaring
+dbfd187 (SIGNOFF PASS). The stages were redrawn after it, for their
+currents and with their ports on the facing edges (commit f4928bc); on the
+redrawn stages the conversion gain at tt reads -1.11 dB (extracted core,
+``signoff sim signoff/quevix.toml conversion --corner tt``) against the
+-0.59 dB below, with the supply unchanged at 3.53 mA. "Extracted core" means the summing and squaring
 stages from their layouts (capacitance only) with the input ports,
 interstage, bias and IF buffer as schematics with estimated wire loads.
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
@@ -406,7 +414,8 @@ Planted faults
 --------------
 
 CI applies each patch to a copy of the project, rebuilds, and requires that
-its row fails at some corner.
+its row fails at some corner, or, for the current rule, that ``make rules``
+fails and prints the violation.
 
 .. list-table::
    :header-rows: 1
@@ -430,9 +439,14 @@ its row fails at some corner.
      - standby current at tt, 1.74 uA
    * - ``tests/faults/layout_row2_drains.patch`` (in
        ``signoff/summing_stage.toml``)
-     - drain stubs of the lower pair row drawn to the tracks of the row
+     - drain landings of the lower pair row drawn to the tracks of the row
        above
      - LVS of the summing stage
+   * - ``tests/faults/tail_return_thin.patch`` (in
+       ``signoff/summing_stage.toml``)
+     - the tail return to the vss pin drawn as one 0.21 um strap with one
+       cut
+     - the current rule of ``make rules``, 18.3 times the cut's limit
 
 Verification
 ------------
@@ -445,10 +459,12 @@ and wide-metal spacing rules and of the strap currents against the kit's
 current-density limits on both layouts, the model's testbench and the
 tests of the project's measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
-``make pd-toggle``, ``make gain-mismatch``) stay outside CI, with their
+``make pd-toggle``, ``make gain-mismatch``, ``make lo-leakage``,
+``make rc-stages``, ``make track-orders``) stay outside CI, with their
 results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
-Besides the noise figure, three review findings stay open there, because
-they belong to the drawing of the input ports, the interstage and the IF
-buffer: the split of the top's wire loads, the order of the summing stage's
-gate tracks, and the extraction of the IF buffer's isolated p-wells.
+Besides the noise figure, three findings stay open there: the split of the
+top's wire loads and the extraction of the IF buffer's isolated p-wells,
+which belong to the drawing of the remaining blocks, and the stage-1 gain
+with wiring resistance extracted, 0.125 dB below its capacitance-only
+figure against the 0.1 dB that the drawn stages are held to.

@@ -1482,7 +1482,8 @@ Resistance extraction
    on Magic's netlists, finger by finger, with capacitance only and with
    wiring resistance (``parasitics = "rc"`` in scratch copies of the
    configurations). CI extracts capacitance only. The attempts, each a run
-   of ``make rc-stages`` on the layout of that step:
+   of ``make rc-stages`` on the layout of that step (the steps between the
+   landed layout and the kept one, commit f4928bc, were not committed):
 
    .. list-table::
       :header-rows: 1
@@ -1558,7 +1559,7 @@ Ports on the facing edges
 Gain at tt
    ``signoff sim signoff/quevix.toml conversion --corner tt`` on the
    extracted stages: -0.591 dB on the landed layout, -1.112 dB on the kept
-   one, with the supply at 3.53 mA in both. The stage-1 row fell from
+   one (commit f4928bc), with the supply at 3.53 mA in both. The stage-1 row fell from
    3.755 to 3.578 dB (``signoff run signoff/summing_stage.toml``, SIGNOFF
    PASS) and the quad slope stayed at 10.304 per volt. The stage-1 drains
    now carry 21.8 to 24.4 fF of wiring against 16.4 to 17.2 fF: the
@@ -1581,13 +1582,13 @@ Gate-track order
    adds the parts. The kept orders, nearest the row first, are x_n, x_p,
    y_n, y_p in the upper row and y_n, y_p, x_n, x_p in the lower one
    (D = 0.03 fF, 4.8 fF of RF-to-LO coupling in all). ``make lo-leakage``
-   on the kept layout gives 7.24 uV (-95.8 dBm) at the RF pins, 1.0 uV of
+   on the kept layout (commit f4928bc) gives 7.24 uV (-95.8 dBm) at the RF pins, 1.0 uV of
    it in common mode, and 0.173 mV of IF DC with RF off, against 48.3 uV
    and 0.183 mV on the landed layout with the same deck.
 
 Device names through extraction
-   ``signoff sim signoff/summing_stage.toml stage1 --corner tt`` reads the
-   tail MTA of the extracted summing stage by its schematic name,
+   ``signoff sim signoff/summing_stage.toml stage1 --corner tt`` at commit
+   f4928bc reads the tail MTA of the extracted summing stage by its schematic name,
    ``@n.xdut.xsum.xmta.nsg13_lv_nmos[ids]``: 633.88 uA.
 
 Tail fingers

@@ -18,8 +18,12 @@ are stacked between vdd and vss in any branch.
 The summing stage and the squaring stage are drawn by script
 (`layout/draw.py`) in common-centroid form with dummies and signed off as
 extracted netlists (plots in `doc/summing_stage.png` and
-`doc/squaring_stage.png`). The input ports, the interstage coupling, the bias and
-the IF buffer are schematics, with the estimated wire loads of the top.
+`doc/squaring_stage.png`). Every strap that carries a DC current is drawn
+for its current at ff_hot with a factor of two, each supply enters over the
+plate that gathers its current, and the ports lie on the edges that face
+the next blocks, each pair's halves side by side. The input ports, the
+interstage coupling, the bias and the IF buffer are schematics, with the
+estimated wire loads of the top.
 
 ## Results
 
@@ -32,6 +36,15 @@ fingers joined into one transistor each by `layout/merge_fingers.py`) with
 the other cells as schematics. "Model" means the real-number SystemVerilog
 model, fitted at the same corner from block sweeps of the extracted core.
 The standby, wake and bias rows are the project's own.
+
+The stages were redrawn after that run, for their currents and with their
+ports on the facing edges (commit f4928bc). On the redrawn stages
+`signoff sim signoff/quevix.toml conversion --corner tt` gives -1.11 dB
+(extracted core) against the -0.59 dB below, with the supply unchanged at
+3.53 mA, and the stage-1 row reads 3.58 dB at tt, 2.13 dB at ss_hot and
+5.24 dB at ff_cold (`signoff run signoff/summing_stage.toml`); the quad's
+row is unchanged. The other corners of the table below are from the
+earlier run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -103,14 +116,18 @@ Two commands do everything on a fresh machine with the tools below:
 `make signoff` runs every configuration, `make layout`, `make extract` and
 `make rules` draw, extract and check the two stages, and `.ci/run` is what
 CI runs. `make model-test` runs the known-answer testbench of the model.
-Six longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
+Nine longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
 ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
 ss_cold), `make pd-toggle` (pd switched three times with RF and LO
 running, at tt, ss_cold and ss_hot), `make gain-mismatch` (the conversion
-gain of 30 mismatch samples at ss_cold and ss_hot), `make levels` (gain
+gain of 30 mismatch samples at ss_cold and ss_hot), `make lo-leakage` (LO
+leakage at the RF pins and the IF DC level with RF off, at tt),
+`make rc-stages` (both drawn stages with and without wiring resistance, at
+tt), `make track-orders` (the LO-to-RF coupling of every order of the
+summing stage's gate tracks), `make levels` (gain
 against LO level and against RF level up to compression at tt, ss_cold and
 ss_hot) and `make model-im3` (the model's two-tone products against level
-at the same corners). The first four are recorded in the design notes, and
+at the same corners). The first seven are recorded in the design notes, and
 the last two write their curves to `doc/data`, from which
 `python3 doc/plots.py` draws the datasheet's plots (it needs matplotlib,
 which CI does not install).
