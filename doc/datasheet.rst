@@ -105,13 +105,13 @@ Operating conditions
 Performance
 -----------
 
-The figures come from one ``signoff run signoff/quevix.toml`` at commit
-dbfd187 (SIGNOFF PASS). The stages were redrawn after it, for their
-currents and with their ports on the facing edges (commit f4928bc); on the
-redrawn stages the conversion gain at tt reads -1.11 dB (extracted core,
-``signoff sim signoff/quevix.toml conversion --corner tt``) against the
--0.59 dB below, with the supply unchanged at 3.53 mA. "Extracted core" means the summing and squaring
-stages from their layouts (capacitance only) with the input ports,
+The figures come from ``signoff run signoff/quevix.toml`` in the CI run of
+commit 73699bf (SIGNOFF PASS), with the stages drawn for their currents and
+with their ports on the facing edges. Before the redrawing (commit
+dbfd187) the conversion gain read -0.59 dB at tt; the redrawn stages carry
+more wiring on the stage-1 drains, and the routes that their edge ports
+shorten are still counted whole in the top's wire-load estimates.
+"Extracted core" means the summing and squaring stages from their layouts (capacitance only) with the input ports,
 interstage, bias and IF buffer as schematics with estimated wire loads.
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
 amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
@@ -134,15 +134,15 @@ corners and best-case at the fast ones.
      - Source
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
-     - -0.59
-     - -1.26
-     - -3.80
-     - 2.27
-     - -1.82
+     - -1.11
+     - -1.89
+     - -4.41
+     - 1.82
+     - -2.24
      - extracted core
    * - Gain spread over the corners (dB)
      - at most 11
-     - 6.07
+     - 6.22
      -
      -
      -
@@ -150,23 +150,23 @@ corners and best-case at the fast ones.
      - extracted core
    * - IIP3 (dBm)
      - at least -10
-     - -2.39
-     - -4.74
-     - -2.32
-     - -3.14
-     - -1.31
+     - -2.23
+     - -4.57
+     - -2.17
+     - -2.99
+     - -1.14
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
-     - 0.08
-     - 0.12
      - 0.07
+     - 0.11
+     - 0.06
      - 0.08
-     - 0.07
+     - 0.06
      - model and extracted core
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
-     - 18.3
+     - 20.5
      -
      -
      -
@@ -222,7 +222,7 @@ corners and best-case at the fast ones.
      - bias schematic with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -1.63
+     - -1.46
      -
      -
      -
@@ -230,7 +230,7 @@ corners and best-case at the fast ones.
      - extracted core
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
-     - 30.7, not met
+     - 31.2, not met
      -
      -
      -
@@ -240,7 +240,7 @@ corners and best-case at the fast ones.
 The specification limits the supply current at typical only. Both fast
 corners draw more than 4 mA, because the bias raises every current there.
 The offset row is judged as the mean plus and minus three sigma of the 30
-samples (-18.3 mV and 13.6 mV). The standby and wake rows and the bias rows
+samples (-20.5 mV and 18.0 mV). The standby and wake rows and the bias rows
 are the project's own. The standby current is the mean supply current with
 pd high, the LO running and RF off. The wake time runs from pd falling until
 the bias current and every bias node of the signal path stay within 1 % of

@@ -29,53 +29,51 @@ estimated wire loads of the top.
 
 The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
 its curves and the use of the real-number model. The table below matches
-its performance table. The figures come from one `signoff run
-signoff/quevix.toml` at commit dbfd187 (SIGNOFF PASS). "Extracted core"
+its performance table. The figures come from the CI run of commit 73699bf
+(`signoff run signoff/quevix.toml`, SIGNOFF PASS), with the stages drawn
+for their currents and with their ports on the facing edges. "Extracted core"
 means the summing and squaring stages from their layouts (capacitance only,
 fingers joined into one transistor each by `layout/merge_fingers.py`) with
 the other cells as schematics. "Model" means the real-number SystemVerilog
 model, fitted at the same corner from block sweeps of the extracted core.
 The standby, wake and bias rows are the project's own.
 
-The stages were redrawn after that run, for their currents and with their
-ports on the facing edges (commit f4928bc). On the redrawn stages
-`signoff sim signoff/quevix.toml conversion --corner tt` gives -1.11 dB
-(extracted core) against the -0.59 dB below, with the supply unchanged at
-3.53 mA, and the stage-1 row reads 3.58 dB at tt, 2.13 dB at ss_hot and
-5.24 dB at ff_cold (`signoff run signoff/summing_stage.toml`); the quad's
-row is unchanged. The other corners of the table below are from the
-earlier run.
+Before the stages were redrawn (commit dbfd187), the conversion gain read
+-0.59 dB at tt and -3.80 dB at ss_hot; the redrawn stages carry more wiring
+on the stage-1 drains (21.8 to 24.4 fF a net against 16.4 to 17.2 fF), and
+the routes that their edge ports shorten are still counted whole in the
+top's wire-load estimates.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.59 | -1.26 | -3.80 | 2.27 | -1.82 | extracted core | met |
-| Gain spread, dB | at most 11 | 6.07 over the corners | | | | | extracted core | met |
-| IIP3, dBm | at least -10 | -2.39 | -4.74 | -2.32 | -3.14 | -1.31 | model | met |
-| Model gain less transistor gain, dB | at most 1 | 0.08 | 0.12 | 0.07 | 0.08 | 0.07 | model and extracted core | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 18.3 | | | | | extracted core with mismatch | met |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -1.11 | -1.89 | -4.41 | 1.82 | -2.24 | extracted core | met |
+| Gain spread, dB | at most 11 | 6.22 over the corners | | | | | extracted core | met |
+| IIP3, dBm | at least -10 | -2.23 | -4.57 | -2.17 | -2.99 | -1.14 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.06 | 0.08 | 0.06 | model and extracted core | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 20.5 | | | | | extracted core with mismatch | met |
 | Supply current, mA | at most 4 at tt | 3.53 | 2.30 | 2.68 | 4.59 | 5.03 | extracted core | met |
 | Sink margin, mV | at least 150 at ss_cold | 348 | 372 | 212 | 520 | 294 | extracted core | met |
 | Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted core | met |
 | Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0001 | 0.14 | 0.009 | 2.75 | extracted core | met |
 | Wake time from pd falling, us | at most 20 | 1.42 | 1.87 | 1.75 | 1.11 | 1.08 | extracted core | met |
 | Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.96 %, 32.7 to 38.3 uA | | | | bias schematic with mismatch | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.63 | | | | | extracted core | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 30.7 | | | | | extracted core | not met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.46 | | | | | extracted core | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 31.2 | | | | | extracted core | not met |
 
 The drawn stages carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
 block with its real load. These figures and the crossings below come from
-`signoff run` of each configuration at commit dbfd187.
+the CI run of commit 73699bf.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.76 | 2.34 | 5.40 | extracted summing stage, `summing_stage.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.58 | 2.13 | 5.24 | extracted summing stage, `summing_stage.toml` |
 | Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.71 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
 
 Each block floor spends half of the conversion gain's margin on the
 extracted core, so a block that meets its own row cannot pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core at commit dbfd187: gain -5.13 to 3.33 dB, a span of 8.5 dB
+extracted core at commit 73699bf: gain -5.62 to 2.76 dB, a span of 8.4 dB
 against the project's 11 dB, and a smallest sink margin of 160 mV) and the device
 margins inside the multiplier cells (`margins.toml`, schematics), and the
 project's own check of the kit's LU.b and wide-metal spacing rules and of
@@ -87,7 +85,7 @@ frozen at its peak and at its zero crossing in both stages, averaged, since
 ngspice has no periodic noise analysis. Two attempts on the interstage
 cell took it from 35.0 to 30.6 dB. A third, a larger quad, gave 29.9 dB but
 took the gain spread over the crossings past the project's 11 dB and was not
-kept. The analysis in the design notes shows that the loads' thermal noise
+kept. With the stages redrawn for their currents it reads 31.2 dB. The analysis in the design notes shows that the loads' thermal noise
 and the noise in the RF band alone reach 18 dB at this gain, so the stretch
 row stays listed as not met. The rows that are not met,
 the findings still open and the parts that are not built yet are listed in
