@@ -334,7 +334,7 @@ then rises from zero through the pole. The module updates every STEP_PS
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(18.13), .C3(10.85), .OFFSET(0.0), .POLE_HZ(88.0e6), .T_WAKE_NS(1417)
+        .GAIN(17.10), .C3(10.48), .OFFSET(0.0), .POLE_HZ(87.9e6), .T_WAKE_NS(1418)
     ) mixer (
         .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
@@ -358,44 +358,44 @@ the fit measures on the transistors at the same corner. It writes them to
      - LO at the pins (V peak)
      - Pins over EMF, RF
    * - tt
-     - 18.13
-     - 10.85
-     - 88.0
-     - 1417
+     - 17.10
+     - 10.48
+     - 87.9
+     - 1418
      - 0.102
-     - 0.512
+     - 0.511
    * - ss_cold
-     - 16.10
-     - 17.08
-     - 89.2
-     - 1865
+     - 15.00
+     - 16.45
+     - 89.1
+     - 1866
      - 0.106
      - 0.531
    * - ss_hot
-     - 12.06
-     - 9.89
-     - 64.4
-     - 1751
+     - 11.27
+     - 9.57
+     - 64.3
+     - 1752
      - 0.106
      - 0.532
    * - ff_cold
-     - 26.30
-     - 14.01
-     - 125.4
-     - 1112
+     - 24.99
+     - 13.56
+     - 125.2
+     - 1113
      - 0.098
      - 0.490
    * - ff_hot
-     - 16.45
-     - 9.25
+     - 15.68
+     - 8.90
      - 89.4
-     - 1083
+     - 1084
      - 0.098
      - 0.490
 
 OFFSET is below 1 nV at every corner, because the sweeps have no mismatch.
 A chip simulation that needs the offset sets it from the mismatch run
-(18.3 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
+(20.5 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
 100 ohm (the LO at the pins in the table). A different LO level changes the
 conversion as the gain-against-LO curve shows, which the model does not
 follow. The pins-over-EMF ratio turns a source EMF into the pin voltage that
@@ -433,7 +433,7 @@ fails and prints the violation.
    * - ``tests/faults/termination_open.patch``
      - termination resistor's lower end on a wrong label, so both ports
        lose their 100 ohm
-     - model IIP3, -10.78 dBm at ss_cold
+     - model IIP3, -10.54 dBm at ss_cold
    * - ``tests/faults/standby_pullup_uncut.patch``
      - the start-up's weak pull-up left on vss, so power-down does not cut it
      - standby current at tt, 1.74 uA

@@ -1608,6 +1608,17 @@ Landing stems
    and the current rule read the junction over its limit. Each bar now
    runs on across its stem.
 
+Whole run on the redrawn stages
+   The CI run of commit 73699bf ends in SIGNOFF PASS for every
+   configuration in 1352 s on eight cores. The conversion gain reads -1.11,
+   -1.89, -4.41, 1.82 and -2.24 dB at tt, ss_cold, ss_hot, ff_cold and
+   ff_hot (spread 6.22 dB), the model IIP3 -2.23 to -4.57 dBm, the noise
+   figure estimate 31.2 dB, and the crossings -5.62 to 2.76 dB with a
+   smallest sink margin of 160 mV. All four planted faults of the main
+   configuration are caught; the termination fault now by 0.54 dB at
+   ss_cold alone (-10.54 dBm against -10 dBm, -10.78 dBm before), so the
+   margin by which the model row catches it shrank with the gain.
+
 A drawing loop that swallowed the gate tracks
    While a tie strip beside each pair row was tried, its loop was inserted
    between the stubs and the tracks of the gate loop, and the track loop

@@ -275,7 +275,8 @@ review, and are kept here with the findings that they cover.
        available power.
      - ``termination_open`` fault, caught by ``model_iip3`` (at three
        corners with the first bias, at ss_cold alone with the re-sized
-       one, -10.78 dBm).
+       one, -10.78 dBm, and -10.54 dBm with the stages drawn for their
+       currents).
    * - 23
      - Quad-gate bias noise. The four 20 kohm gate resistors gave 80 % of
        the IF noise at the zero crossing (35.0 dB DSB).
