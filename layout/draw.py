@@ -158,9 +158,6 @@ class Sheet:
                 self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         return columns * rows
 
-    def via1(self, x, y):
-        self.box("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
     def via2(self, x, y):
         self.box("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
@@ -498,7 +495,6 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     jogs = 0 if drain_ports == channel_order else len(drain_ports) - 1
     last_load_x = res_x + len(loads) * res_pitch - res_body.left + res_low.center().x
     pair_right = max(pair_right, snap(last_load_x + JOG_START + jogs * JOG_PITCH + TIE))
-    centre = array_x + array_w / 2
     tail_left = west
     tail_x = tail_left + TIE + TIE_GAP
     tail_right = tail_x + tail_w + TIE_GAP + TIE
