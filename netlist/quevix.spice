@@ -17,45 +17,99 @@ Xbuf out_p out_n if_p if_n nbias vdd vss if_buffer
 * BIAS
 Xbias nbias vb1 vb2 vdd vss pd bias
 
-* Each group below holds only wiring inside its own cell, or routes that stay
-* when the cell beside them is drawn. The summing and squaring stages are
-* drawn, so their own wiring comes from their extracted netlists.
+* WIRE LOADS
+* Each block's loads come in two parts. The in-cell part is the wiring inside
+* a block that is still a schematic; it leaves the top when that block is
+* drawn, because the block's extracted netlist then carries it. The summing
+* and squaring stages are drawn, so their in-cell parts are gone. The
+* between-cell part is the strap that joins two blocks in the macro; it stays
+* until the macro itself is extracted.
+*
+* Between-cell straps are estimated as their planned length at 0.13 fF/um:
+* a 0.4 um Metal2 strap has 0.077 fF/um by the kit's Magic rates (area and
+* both edges), and the drawn stage-1 drain wiring came out at 1.7 times its
+* earlier estimate (16.4 to 17.2 fF against 10 fF), so the rate is scaled
+* by that factor. Lengths follow the macro's plan in doc/design_notes.rst:
+* blocks side by side west to east, each facing the next with its ports.
 
-* WIRE LOADS INPUT PORTS
-* Pins with the Metal5 bottom plates of the 50 um coupling capacitors (20 fF
-* each), and the routes from their top plates to the array's gates
-XCWrfp rf_p vss cparasitic c=40f
-XCWrfn rf_n vss cparasitic c=40f
-XCWlop lo_p vss cparasitic c=40f
-XCWlon lo_n vss cparasitic c=40f
-XCWxrp x_p vss cparasitic c=5f
-XCWxrn x_n vss cparasitic c=5f
-XCWyrp y_p vss cparasitic c=5f
-XCWyrn y_n vss cparasitic c=5f
+* WIRE LOADS INPUT PORTS, IN CELL
+* Metal5 bottom plates of the 50 um coupling capacitors on the pins, 51.2 um
+* square: 18.7 fF of area and 5.6 fF of edge by the kit's Magic rates
+XCWrfp rf_p vss cparasitic c=25f
+XCWrfn rf_n vss cparasitic c=25f
+XCWlop lo_p vss cparasitic c=25f
+XCWlon lo_n vss cparasitic c=25f
+* top-plate tabs and the strap to the east edge, about 15 um
+XCWxp x_p vss cparasitic c=2f
+XCWxn x_n vss cparasitic c=2f
+XCWyp y_p vss cparasitic c=2f
+XCWyn y_n vss cparasitic c=2f
 
-* WIRE LOADS INTERSTAGE
-* Routes from the array's drain edge to the MIM top plates, and from the
-* Metal5 bottom plates (about 5 fF each to substrate) to the quad gates
-XCWs1rp s1_p vss cparasitic c=10f
-XCWs1rn s1_n vss cparasitic c=10f
-XCWd1rp d1_p vss cparasitic c=10f
-XCWd1rn d1_n vss cparasitic c=10f
-XCWsump sum_p vss cparasitic c=15f
-XCWsumn sum_n vss cparasitic c=15f
-XCWdifp dif_p vss cparasitic c=15f
-XCWdifn dif_n vss cparasitic c=15f
+* WIRE LOADS INPUT PORTS, BETWEEN CELLS
+* pin straps on the macro's west edge, about 20 um
+XCWRrfp rf_p vss cparasitic c=3f
+XCWRrfn rf_n vss cparasitic c=3f
+XCWRlop lo_p vss cparasitic c=3f
+XCWRlon lo_n vss cparasitic c=3f
+* from each port's outputs, half a port's height from the centre line, to
+* the summing stage's gate ports: about 55 um
+XCWRxp x_p vss cparasitic c=7f
+XCWRxn x_n vss cparasitic c=7f
+XCWRyp y_p vss cparasitic c=7f
+XCWRyn y_n vss cparasitic c=7f
 
-* WIRE LOADS IF BUFFER
-* Routes from the quad drains to the follower gates, and the outputs
-XCWorp out_p vss cparasitic c=5f
-XCWorn out_n vss cparasitic c=5f
-XCWifp if_p vss cparasitic c=20f
-XCWifn if_n vss cparasitic c=20f
+* WIRE LOADS INTERSTAGE, IN CELL
+* from the west edge to the MIM top-plate tabs, about 30 um with the via
+* stacks up to TopMetal1
+XCWs1p s1_p vss cparasitic c=5f
+XCWs1n s1_n vss cparasitic c=5f
+XCWd1p d1_p vss cparasitic c=5f
+XCWd1n d1_n vss cparasitic c=5f
+* Metal5 bottom plates of the 25 um capacitors, 26.2 um square (7.8 fF by the
+* kit's Magic rates), the strap to the east edge and the bridge heads
+XCWsump sum_p vss cparasitic c=12f
+XCWsumn sum_n vss cparasitic c=12f
+XCWdifp dif_p vss cparasitic c=12f
+XCWdifn dif_n vss cparasitic c=12f
 
-* WIRE LOADS BIAS
-XCWnbias nbias vss cparasitic c=40f
-XCWvb1 vb1 vss cparasitic c=20f
-XCWvb2 vb2 vss cparasitic c=20f
-XCWpd pd vss cparasitic c=10f
+* WIRE LOADS INTERSTAGE, BETWEEN CELLS
+* straps across the gaps between facing blocks, about 10 um each
+XCWRs1p s1_p vss cparasitic c=2f
+XCWRs1n s1_n vss cparasitic c=2f
+XCWRd1p d1_p vss cparasitic c=2f
+XCWRd1n d1_n vss cparasitic c=2f
+XCWRsump sum_p vss cparasitic c=2f
+XCWRsumn sum_n vss cparasitic c=2f
+XCWRdifp dif_p vss cparasitic c=2f
+XCWRdifn dif_n vss cparasitic c=2f
+
+* WIRE LOADS IF BUFFER, IN CELL
+* follower gates and sources
+XCWop out_p vss cparasitic c=3f
+XCWon out_n vss cparasitic c=3f
+XCWifp if_p vss cparasitic c=10f
+XCWifn if_n vss cparasitic c=10f
+
+* WIRE LOADS IF BUFFER, BETWEEN CELLS
+* from the quad's outputs across the gap, and the outputs to the east edge
+XCWRop out_p vss cparasitic c=2f
+XCWRon out_n vss cparasitic c=2f
+XCWRifp if_p vss cparasitic c=10f
+XCWRifn if_n vss cparasitic c=10f
+
+* WIRE LOADS BIAS, IN CELL
+XCWnbias nbias vss cparasitic c=10f
+XCWvb1 vb1 vss cparasitic c=5f
+XCWvb2 vb2 vss cparasitic c=5f
+XCWpd pd vss cparasitic c=5f
+
+* WIRE LOADS BIAS, BETWEEN CELLS
+* nbias to every block along the macro, about 230 um; vb1 north to both
+* input ports and vb2 to the interstage, about 110 um each; pd to the south
+* edge
+XCWRnbias nbias vss cparasitic c=30f
+XCWRvb1 vb1 vss cparasitic c=15f
+XCWRvb2 vb2 vss cparasitic c=15f
+XCWRpd pd vss cparasitic c=5f
 
 .ends quevix
