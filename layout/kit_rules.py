@@ -836,16 +836,22 @@ def strap_jobs(wiring, straps, found):
 
 
 def bridge_job(wiring, chains, terminals, key, straps, found):
-    """A bridge inside a resistor takes that resistor's current from its end nets."""
+    """A bridge inside a resistor takes that resistor's current from its end nets.
+
+    A bridge may also join three or more bodies, each with its own end net (a
+    tee of resistors); it then carries at most the largest current that one
+    of its ends gives it.
+    """
     block = wiring.block
     contacts = terminals.carrying[key]
     where = place_of(block, [c.box for c in contacts])
     bodies = chains.touching_bodies[key]
     ends = chains.ends[chains.chain[bodies[0]]]
     names = sorted(wiring.title(end) for end in ends)
-    if len(ends) != 2 or len(bodies) != 2 or bodies[0] == bodies[1]:
+    if len(bodies) < 2 or len(set(bodies)) != len(bodies) or len(ends) != len(bodies):
         found.append(f"current_nets: resistor bridge at {where} between {', '.join(names)} is no simple link of "
-                     "a resistor with two ends; label it and give its current in the table")
+                     "a resistor with two ends, nor a tee of bodies with one end each; label it and give its "
+                     "current in the table")
         return None
 
     # The end net's current spread over its contacts, those on this resistor's heads

@@ -343,6 +343,35 @@ def test_resistor_bridge_takes_the_current_of_its_resistor(tmp_path):
     assert with_dummy["out"].drop == pytest.approx(figures["out"].drop, rel=1e-3)
 
 
+def tee(ends):
+    """Three resistor bodies at x = 0, 3 and 6, their top heads on one unlabelled bar, each bottom head down to
+    a labelled pin of the net that ends names for it."""
+    shapes = resistor(0, 0) + resistor(3, 0) + resistor(6, 0) + [(METAL1, (0.1, 4.05, 6.9, 4.35))]
+    shapes += [(ACTIV, (20, 0, 21, 1))]                                # a block always holds some Activ
+    for x, net in zip((0, 3, 6), ends):
+        shapes += [(METAL1, (x + 0.1, -6, x + 0.9, -0.35)), (M1_PIN, (x + 0.1, -6, x + 0.9, -5)),
+                   (M1_TEXT, (net, x + 0.5, -5.5))]
+    return shapes
+
+
+def test_resistor_tee_takes_the_largest_current_of_its_ends(tmp_path):
+    shapes = tee(["a", "b", "c"])
+    straps = {"a": Strap(0.1, "pin", None), "b": Strap(0.05, "pin", None), "c": Strap(0.05, "pin", None)}
+    found, figures = measure_straps(write_gds(tmp_path / "tee.gds", shapes), straps)
+    assert found["current_nets"] == []
+    bridge = next(f for title, f in figures.items() if title.startswith("resistor bridge between a and b and c"))
+    assert bridge.current == pytest.approx(0.1)
+
+
+def test_resistor_tee_with_two_bodies_on_one_end_fails(tmp_path):
+    # the bodies at x = 3 and 6 both end on b, joined below their pins
+    shapes = tee(["a", "b", "b"]) + [(METAL1, (3.1, -4.0, 6.9, -3.7))]
+    straps = {"a": Strap(0.1, "pin", None), "b": Strap(0.1, "pin", None)}
+    found, _ = measure_straps(write_gds(tmp_path / "tee.gds", shapes), straps)
+    assert len(found["current_nets"]) == 1
+    assert "nor a tee of bodies with one end each" in found["current_nets"][0]
+
+
 def test_figures_of_a_cell_print_beside_the_counts(tmp_path):
     path = write_gds(tmp_path / "block.gds", BASE + strap("n", -5.0, 0.4))
     table = write_table(tmp_path / "currents.toml",
@@ -384,9 +413,9 @@ def test_garbled_strap_fails(tmp_path):
         measure_straps(write_gds(tmp_path / "block.gds", shapes), {"n": Strap(0.1, "pin", None)})
 
 
-def test_project_table_holds_both_drawn_stages():
+def test_project_table_holds_the_four_drawn_blocks():
     table = kit_rules.load_currents(kit_rules.CURRENTS)
-    assert set(table) == {"summing_stage", "squaring_stage"}
+    assert set(table) == {"summing_stage", "squaring_stage", "input_port", "interstage"}
     assert table["summing_stage"]["vss"] == Strap(3.66, "pin", 2.0)
     assert table["squaring_stage"]["tq"] == Strap(0.533, "gate:nbias", None)
 
