@@ -30,8 +30,10 @@ signoff: netlist layout extract
 	done
 
 # DRAWN CELLS
-LAYOUTS := build/gds/summing_stage.gds build/gds/squaring_stage.gds
-EXTRACTED := build/extracted/summing_stage.merged.spice build/extracted/squaring_stage.merged.spice
+STAGES := summing_stage squaring_stage
+PASSIVES := input_port interstage
+LAYOUTS := $(STAGES:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
+EXTRACTED := $(STAGES:%=build/extracted/%.merged.spice) $(PASSIVES:%=build/extracted/%.spice)
 
 .PHONY: layout extract rules plots
 
@@ -39,6 +41,9 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: build/netlist/%.spice layout/draw.py
 	python3 layout/draw.py $*
+
+# The passive blocks take their facing ports' levels from the stages' layouts.
+$(PASSIVES:%=build/gds/%.gds): $(STAGES:%=build/gds/%.gds)
 
 # Magic's netlist holds one transistor a finger; the kit's model wants one
 # transistor with ng fingers, as in the schematic. Each joined transistor takes
@@ -51,12 +56,16 @@ build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/mer
 	signoff extract build/extracted/$*.magic.toml $*
 	python3 layout/merge_fingers.py --schematic build/netlist/$*.spice build/extracted/$*.spice $@
 
+# The passive blocks hold no transistor, so Magic's netlist is their extracted one.
+$(PASSIVES:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
 # LU.b and the wide-metal spacing rules, measured again by the project's own
 # script, because the kit's deck reports LU.b only for an N+ area wholly out of
 # reach and misses two wide lines too close to each other. The same script
 # checks the current density and drop of every strap net, from the currents
 # at ff_hot in layout/currents.toml, which the kit's deck does not check.
-# Both layouts are checked even when the first one fails.
+# Every layout is checked even when one before it fails.
 rules: $(LAYOUTS) layout/currents.toml
 	status=0; \
 	for gds in $(LAYOUTS); do python3 layout/kit_rules.py $$gds || status=1; done; \

@@ -16,10 +16,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-PIN = {"Metal2": (10, 2), "Metal3": (30, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -161,11 +162,12 @@ class Sheet:
     def via2(self, x, y):
         self.box("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def pcell(self, name, params, x, y):
+    def pcell(self, name, params, x, y, turn=0):
+        """A kit PCell at (x, y), turned by quarter turns counter-clockwise."""
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise SystemExit(f"draw.py: the kit has no PCell {name}")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, False, snap(x), snap(y))))
         return cell
 
     def tie(self, x1, y1, x2, y2):
@@ -802,6 +804,493 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
 
 
+# PASSIVE BLOCKS
+# The input ports and the interstage hold only MIM capacitors and rppd
+# resistors. Each faces a drawn stage: its ports there take the levels of the
+# stage's ports, read from the stage's layout, so that every pair between the
+# blocks runs as two straight straps of equal length.
+
+MIM_RING = 0.60    # Metal5 bottom plate beyond the MIM, as the PCell draws it (MIM.c)
+TM1_INSET = 0.53   # TopMetal1 top plate inside the MIM, as the PCell draws it
+TM1_WIDTH = 1.64   # TopMetal1 width and space (TM1.a, TM1.b)
+TV1 = 0.42         # TopVia1 side and space (TV1.a, TV1.b); Metal5 encloses it by 0.10 (TV1.c),
+TV1_M5 = 0.10      # TopMetal1 by 0.42 (TV1.d)
+TV1_TM1 = 0.42
+STACK_PITCH = 0.41 # two Via1 to Via4 cuts side by side, 0.22 apart
+PLATE_GAP = 0.60   # Metal5 of another net beside a plate: the wide-metal space (Mn.f)
+TIE_CLEAR = 1.00   # plate to a tie strip
+RISER_PITCH = 2.00 # Metal3 risers in the channel between capacitor columns
+INNER_PITCH = 3.00 # signal tracks inside a passive block: the halves of a pair 2.6 um apart, where the
+                   # ports' 1.06 or 1.4 um pitch would couple them by about 2 fF along the array, and a
+                   # coupling between the halves loads each like twice its value to ground
+
+METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def cut_field(cut, cuts):
+    """Half sides (along, across) of cuts cuts of one kind in a line."""
+    side, pitch = (TV1, 2 * TV1) if cut == "TopVia1" else (VIA, STACK_PITCH)
+    return (side + (cuts - 1) * pitch) / 2, side / 2
+
+
+def stack_pad(metal, along="x", cuts=2, below=True, above=True):
+    """Half sides (x, y) of a stack's pad on metal, for its cuts below and above that the stack holds."""
+    along_half, across_half = 0.0, GATE_TRACK / 2
+    k = METAL_STACK.index(metal)
+    adjacent = ([(METAL_STACK[k - 1], "up")] if below and k > 0 else []) + \
+               ([(metal, "down")] if above and metal in CUT_ABOVE else [])
+    for lower, side in adjacent:
+        cut = CUT_ABOVE[lower]
+        field_along, field_across = cut_field(cut, cuts)
+        if cut == "TopVia1":
+            enclosure = TV1_TM1 if metal == "TopMetal1" else TV1_M5
+            along_half = max(along_half, field_along + enclosure)
+            across_half = max(across_half, field_across + enclosure)
+        else:
+            along_half = max(along_half, field_along + ENCLOSURE)
+    if metal == "TopMetal1":
+        along_half, across_half = max(along_half, TM1_WIDTH / 2), max(across_half, TM1_WIDTH / 2)
+    return (along_half, across_half) if along == "x" else (across_half, along_half)
+
+
+def stack(sheet, x, y, low, high, along="x", cuts=2):
+    """cuts cuts side by side on every level from metal low to metal high at (x, y), with a pad on each
+    metal. Every signal via of the passive blocks is such a stack, so that no cut stands alone."""
+    levels = METAL_STACK[METAL_STACK.index(low):METAL_STACK.index(high) + 1]
+    for k, metal in enumerate(levels):
+        hx, hy = stack_pad(metal, along, cuts, below=k > 0, above=k < len(levels) - 1)
+        sheet.box(metal, x - hx, y - hy, x + hx, y + hy)
+    for metal in levels[:-1]:
+        cut = CUT_ABOVE[metal]
+        field_along, field_across = cut_field(cut, cuts)
+        side = 2 * field_across
+        pitch = (2 * field_along - side) / (cuts - 1) if cuts > 1 else 0.0
+        for k in range(cuts):
+            offset = (k - (cuts - 1) / 2) * pitch
+            cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
+            sheet.box(cut, cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+
+
+def neighbour_ports(cell, names):
+    """Levels of the named Metal2 ports of a drawn stage, from its layout."""
+    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    if not os.path.exists(path):
+        raise SystemExit(f"draw.py: {cell} must be drawn before the blocks that face it ({path})")
+    layout = db.Layout()
+    layout.read(path)
+    texts = layout.top_cell().shapes(layout.layer(*TEXT["Metal2"]))
+    found = {shape.text_string: shape.dtext.y for shape in texts.each() if shape.is_text()}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"draw.py: {cell} has no Metal2 port {', '.join(missing)}")
+    levels = [found[name] for name in names]
+    middle = (max(levels) + min(levels)) / 2
+    return {name: snap(level - middle) for name, level in zip(names, levels)}
+
+
+def mim(sheet, device, x, y):
+    """A cmim PCell with its MIM's lower left corner at (x, y); returns the Metal5 plate and the
+    TopMetal1 plate as (x1, y1, x2, y2)."""
+    w, l = device["w"], device["l"]
+    sheet.pcell("cmim", {"w": f"{w:.4f}u", "l": f"{l:.4f}u"}, x, y)
+    plate = (x - MIM_RING, y - MIM_RING, x + w + MIM_RING, y + l + MIM_RING)
+    top = (x + TM1_INSET, y + TM1_INSET, x + w - TM1_INSET, y + l - TM1_INSET)
+    return plate, top
+
+
+def mim_size(devices, names, square=False):
+    """Common (w, l) of matched capacitors."""
+    sizes = {(devices[name]["w"], devices[name]["l"]) for name in names}
+    if len(sizes) != 1 or (square and len(set(next(iter(sizes)))) != 1):
+        raise SystemExit(f"draw.py: {', '.join(names)} must be alike{' and square' if square else ''}, "
+                         "for a matched pair or array")
+    return next(iter(sizes))
+
+
+def inner_levels(levels):
+    """Levels inside a block for nets whose port levels are given: the same order, INNER_PITCH apart,
+    centred on the ports' centre."""
+    order = sorted(levels, key=lambda net: -levels[net])
+    return {net: snap((len(order) - 1) / 2 * INNER_PITCH - k * INNER_PITCH) for k, net in enumerate(order)}
+
+
+def shorted_dummy(sheet, params, model, x, y, turn, toward):
+    """A resistor dummy with both heads on a tie strip through Metal1; toward is (axis, level) of the
+    strip's middle."""
+    cell = sheet.pcell(model, params, x, y, turn)
+    trans = db.DTrans(turn, False, snap(x), snap(y))
+    for shape in cell.shapes(sheet.layers["Metal1"]).each():
+        head = trans * shape.dbbox()
+        axis, level = toward
+        if axis == "y":
+            sheet.box("Metal1", head.left, min(head.bottom, level), head.right, max(head.top, level))
+        else:
+            sheet.box("Metal1", min(head.left, level), head.bottom, max(head.right, level), head.top)
+
+
+# INTERSTAGE
+
+# matching: the four capacitors as a 2 x 2 common-centroid array, each pair
+# on a diagonal (sum_p and sum_n, dif_p and dif_n), so that a gradient across
+# the array moves both halves of a pair alike. Named by the net on their
+# Metal5 bottom plate, north row first, west column first.
+INTERSTAGE_ARRAY = (("sum_p", "dif_n"), ("dif_p", "sum_n"))
+
+# matching: the twelve bridge and tap resistors in one row, a group of three
+# for each mid node; the n groups mirror the p groups about the row's centre,
+# and a bridge-sized dummy ends the row on each side.
+INTERSTAGE_ROW = (("RSPP", "RTPP", "RDPP"), ("RSPN", "RTPN", "RDPN"),
+                  ("RDNP", "RTNP", "RSNP"), ("RDNN", "RTNN", "RSNN"))
+
+
+def interstage():
+    cell = "interstage"
+    devices = read_netlist(cell)
+    sheet = Sheet(cell)
+    caps = {device["nets"][1]: name for name, device in devices.items() if device["model"] == "cap_cmim"}
+    inputs = ["s1_p", "s1_n", "d1_p", "d1_n"]
+    outputs = ["sum_p", "sum_n", "dif_p", "dif_n"]
+    if set(caps) != set(outputs) or {devices[name]["nets"][0] for name in caps.values()} != set(inputs):
+        raise SystemExit("draw.py: the interstage capacitors must join s1 and d1 to sum and dif")
+    # the inputs face the summing stage's drain ports, the outputs the squaring stage's gate ports
+    west_levels = neighbour_ports("summing_stage", inputs)
+    east_levels = neighbour_ports("squaring_stage", outputs)
+
+    # the tracks leave the ports' pitch for INNER_PITCH just inside each edge
+    inner = {**inner_levels(west_levels), **inner_levels(east_levels)}
+
+    # The capacitors are square: a tall narrow plate shortens the tracks from
+    # the edges to the array's centre, but at 12.5 by 50 um the top plate's
+    # longer edge added more to s1 and d1 than the shorter tracks saved.
+    width, height = mim_size(devices, caps.values(), square=True)
+    plate_w, plate_h = width + 2 * MIM_RING, height + 2 * MIM_RING
+    band = max(abs(level) for level in inner.values()) + GATE_TRACK / 2
+    half_h = snap_up(band + PLATE_GAP)                                     # channel between the rows
+    island = stack_pad("Metal5", "y")                                      # under a top-plate tab
+    half_v = snap_up(1.5 * RISER_PITCH + island[0] + PLATE_GAP)            # between the columns
+
+    # CAPACITORS
+    cells = {}
+    for r, row in enumerate(INTERSTAGE_ARRAY):
+        for c, net in enumerate(row):
+            x1 = -half_v - plate_w if c == 0 else half_v
+            y1 = half_h if r == 0 else -half_h - plate_h
+            name = caps[net]
+            plate_box, top = mim(sheet, devices[name], x1 + MIM_RING, y1 + MIM_RING)
+            cells[net] = {"row": r, "column": c, "plate": plate_box, "top": top,
+                          "input": devices[name]["nets"][0]}
+    west_edge = -half_v - plate_w - TIE_CLEAR - TIE
+    north = half_h + plate_h + TIE_CLEAR
+    jog_x = west_edge + TIE + 0.6
+    south = -north - TIE
+
+    # INPUTS TO THE TOP PLATES
+    # Each input runs on Metal2 at its port's level to a Metal3 riser in the
+    # channel between the columns, and up that riser to a TopMetal1 tab from
+    # its plate. The risers of a pair stand mirrored about the array's centre,
+    # and the tab heights make the two halves of each pair equally long.
+    diagonal = [(INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[1][1]), (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[0][1])]
+    riser_x = {}
+    for k, pair in enumerate(diagonal):
+        for net in pair:
+            riser_x[net] = (k + 0.5) * RISER_PITCH * (-1 if cells[net]["column"] == 0 else 1)
+    tab_low = half_h + MIM_RING + TM1_INSET + stack_pad("TopMetal1", "y")[1]
+    tab_y = {}
+    for pair in diagonal:
+        # length of each half from the west edge, with its tab at the lowest height
+        def length(net, height):
+            level = inner[cells[net]["input"]]
+            return riser_x[net] - west_edge + (height - level if cells[net]["row"] == 0 else height + level)
+        first, second = pair
+        difference = length(first, tab_low) - length(second, tab_low)
+        tab_y[first] = tab_low + max(0.0, -difference)
+        tab_y[second] = tab_low + max(0.0, difference)
+    # the second pair's tabs rise until each tab clears the other of its arm
+    tab_h = 2 * stack_pad("TopMetal1", "y")[1]
+    lift = 0.0
+    while any(abs((tab_y[a] + lift * (a in diagonal[1])) - (tab_y[b] + lift * (b in diagonal[1])))
+              < tab_h + TM1_WIDTH for a, b in ((INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[0][1]),
+                                              (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[1][1]))):
+        lift += 0.05
+    for net in diagonal[1]:
+        tab_y[net] += lift
+    for net, info in cells.items():
+        x, level, port = riser_x[net], inner[info["input"]], west_levels[info["input"]]
+        y = snap(tab_y[net]) * (1 if info["row"] == 0 else -1)
+        track(sheet, "Metal2", west_edge + 0.15, jog_x, port, GATE_TRACK)
+        sheet.box("Metal2", jog_x - GATE_TRACK / 2, min(port, level), jog_x + GATE_TRACK / 2, max(port, level))
+        track(sheet, "Metal2", jog_x, x, level, GATE_TRACK)
+        stack(sheet, x, level, "Metal2", "Metal3")
+        sheet.box("Metal3", x - GATE_TRACK / 2, min(level, y), x + GATE_TRACK / 2, max(level, y))
+        stack(sheet, x, y, "Metal3", "TopMetal1", along="y")
+        # the tab overlaps its plate by 0.5 um and reaches over the stack
+        reach = stack_pad("TopMetal1", "y")[0]
+        if info["column"] == 0:
+            x1, x2 = info["top"][2] - 0.5, x + reach
+        else:
+            x1, x2 = x - reach, info["top"][0] + 0.5
+        sheet.box("TopMetal1", x1, y - tab_h / 2, x2, y + tab_h / 2)
+        sheet.pin("Metal2", west_edge, port - GATE_TRACK / 2, west_edge + 0.5, port + GATE_TRACK / 2)
+        sheet.label("Metal2", info["input"], west_edge + 0.1, port)
+
+    # BOTTOM PLATES TO THE OUTPUT TRACKS
+    # A Metal5 tab from each plate into the channel between the rows, onto a
+    # Metal4 track at its port's level that runs east to the port. The tabs of
+    # a pair stand mirrored about the array's centre.
+    out_x = {}
+    for k, pair in enumerate(diagonal):
+        for net in pair:
+            offset = half_v + 1.0 + 1.6 * k
+            out_x[net] = -offset if cells[net]["column"] == 0 else offset
+    east_reach = {}
+    for net, info in cells.items():
+        x, level = out_x[net], inner[net]
+        edge = half_h if info["row"] == 0 else -half_h
+        sheet.box("Metal5", x - 0.4, min(edge, level), x + 0.4, max(edge, level))
+        stack(sheet, x, level, "Metal4", "Metal5")
+        east_reach[net] = x
+
+    # RESISTOR ROW
+    strip_x = half_v + plate_w + TIE_CLEAR
+    res_x = strip_x + TIE + RES_GAP
+    bridge = devices[INTERSTAGE_ROW[0][0]]
+    tap = devices[INTERSTAGE_ROW[0][1]]
+    _, body, low, high = resistor_outline(bridge)
+    pitch = body.width() + RES_GAP
+    # the bridges' lower heads sit just above the output tracks, all upper heads on one line
+    top_line = snap(band + 0.3 - low.bottom + bridge["l"])
+    order = [name for group in INTERSTAGE_ROW for name in group]
+    spots = [res_x + k * pitch for k in range(len(order) + 2)]
+    shift = -body.left
+    row_end = spots[-1] + body.width()
+    east_strip = row_end + RES_GAP + 3.4
+    east_edge = east_strip + TIE
+    for k in (0, len(spots) - 1):
+        toward = strip_x + TIE / 2 if k == 0 else east_strip + TIE / 2
+        params, *_ = resistor_outline(bridge)
+        shorted_dummy(sheet, params, bridge["model"], spots[k] + shift, top_line - bridge["l"], 0, ("x", toward))
+    heads = {}
+    for k, name in enumerate(order):
+        device = devices[name]
+        params, _, low_k, high_k = resistor_outline(device)
+        x, y = spots[k + 1] + shift, top_line - device["l"]
+        sheet.pcell(device["model"], params, x, y)
+        heads[name] = ((x + low_k.left, y + low_k.bottom, x + low_k.right, y + low_k.top),
+                       (x + high_k.left, y + high_k.bottom, x + high_k.right, y + high_k.top))
+    for group in INTERSTAGE_ROW:
+        mids = [set(devices[name]["nets"][:2]) for name in group]
+        if len(set.intersection(*mids)) != 1:
+            raise SystemExit(f"draw.py: {', '.join(group)} do not share one mid node")
+        first, last = heads[group[0]][1], heads[group[-1]][1]
+        sheet.box("Metal1", first[0], first[1], last[2], last[3])
+    # each bridge's lower head onto its output track: a Metal2 riser down and a stack to Metal4
+    for group in INTERSTAGE_ROW:
+        for name in group:
+            device = devices[name]
+            out = [net for net in device["nets"][:2] if net in outputs]
+            if not out:
+                continue
+            x1, y1, x2, y2 = heads[name][0]
+            xc, level = (x1 + x2) / 2, inner[out[0]]
+            sheet.box("Via1", xc - VIA / 2, (y1 + y2) / 2 - VIA / 2, xc + VIA / 2, (y1 + y2) / 2 + VIA / 2)
+            sheet.box("Metal2", xc - 0.2, level, xc + 0.2, y2)
+            stack(sheet, xc, level, "Metal2", "Metal4", along="y")
+    # the taps' lower heads on one Metal1 bar, and vb2 down to the south edge on Metal2
+    taps = [heads[group[1]][0] for group in INTERSTAGE_ROW]
+    sheet.box("Metal1", taps[0][0], taps[0][1], taps[-1][2], taps[-1][3])
+    vb2_x = (taps[1][2] + taps[2][0]) / 2
+    bar_y = (taps[0][1] + taps[0][3]) / 2
+    sheet.box("Metal1", vb2_x - 0.25, taps[0][1], vb2_x + 0.25, taps[0][3])
+    sheet.box("Via1", vb2_x - VIA / 2, bar_y - VIA / 2, vb2_x + VIA / 2, bar_y + VIA / 2)
+    sheet.box("Metal2", vb2_x - GATE_TRACK / 2, south, vb2_x + GATE_TRACK / 2, taps[0][3])
+    sheet.pin("Metal2", vb2_x - GATE_TRACK / 2, south, vb2_x + GATE_TRACK / 2, south + 0.5)
+    sheet.label("Metal2", "vb2", vb2_x, south + 0.1)
+
+    # OUTPUT PORTS
+    # each track runs over the row, jogs to its port's level and drops to Metal2 at the east edge
+    out_jog = row_end + RES_GAP + 0.6
+    port_x = out_jog + 1.4
+    for net in outputs:
+        level, port = inner[net], east_levels[net]
+        sheet.box("Metal4", east_reach[net] - 0.35, level - GATE_TRACK / 2, out_jog, level + GATE_TRACK / 2)
+        sheet.box("Metal4", out_jog - GATE_TRACK / 2, min(level, port), out_jog + GATE_TRACK / 2, max(level, port))
+        sheet.box("Metal4", out_jog - GATE_TRACK / 2, port - GATE_TRACK / 2, port_x + 0.35, port + GATE_TRACK / 2)
+        level = port
+        stack(sheet, port_x, level, "Metal2", "Metal4")
+        track(sheet, "Metal2", port_x, east_edge - 0.15, level, GATE_TRACK)
+        sheet.pin("Metal2", east_edge - 0.5, level - GATE_TRACK / 2, east_edge, level + GATE_TRACK / 2)
+        sheet.label("Metal2", net, east_edge - 0.1, level)
+
+    # SUBSTRATE TIES
+    # a ring around the array and the row, and a strip between them
+    sheet.tie(west_edge, south, east_edge, south + TIE)
+    sheet.tie(west_edge, north, east_edge, north + TIE)
+    for x in (west_edge, strip_x, east_strip):
+        sheet.tie(x, south, x + TIE, north + TIE)
+    sheet.pin("Metal1", west_edge, south, east_edge, south + TIE)
+    sheet.label("Metal1", "vss", (west_edge + east_edge) / 2, south + TIE / 2)
+
+    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    sheet.write(path)
+    box = sheet.top.dbbox()
+    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+
+
+# INPUT PORT
+
+def input_port():
+    cell = "input_port"
+    devices = read_netlist(cell)
+    sheet = Sheet(cell)
+    outputs = ["out_p", "out_n"]
+    caps = [name for name, device in devices.items() if device["model"] == "cap_cmim"]
+    if sorted(devices[name]["nets"][0] for name in caps) != sorted(outputs):
+        raise SystemExit("draw.py: the input port's capacitors must drive out_p and out_n")
+    caps.sort(key=lambda name: outputs.index(devices[name]["nets"][0]))
+    resistors = {name: device for name, device in devices.items() if device["model"] == "rppd"}
+    termination = [name for name, device in resistors.items() if "vb1" not in device["nets"]]
+    bias = sorted((name for name, device in resistors.items() if "vb1" in device["nets"]),
+                  key=lambda name: outputs.index(next(net for net in devices[name]["nets"][:2] if net != "vb1")))
+    if len(termination) != 1 or len(bias) != 2:
+        raise SystemExit("draw.py: the input port needs one termination and two bias resistors")
+    # the outputs face the summing stage's gate ports of one pair
+    facing = neighbour_ports("summing_stage", ["x_p", "x_n"])
+    half_pitch = snap((facing["x_p"] - facing["x_n"]) / 2)
+    levels = {"out_p": half_pitch, "out_n": -half_pitch}
+
+    # matching: the two capacitors mirrored about the cell's centre line, CP
+    # north and CN south, their Metal5 bottom plates on the pins at the west
+    # edge; the termination and the bias row lie on the centre line between them
+    side, _ = mim_size(devices, caps, square=True)
+    plate = side + 2 * MIM_RING
+    bias_device = devices[bias[0]]
+    params, body, low, high = resistor_outline(bias_device)
+    res_pitch = body.width() + RES_GAP
+    # the bias row lies across the centre line: a dummy, RBP, RBN and a dummy, north to south
+    row_y = [1.5 * res_pitch, 0.5 * res_pitch, -0.5 * res_pitch, -1.5 * res_pitch]
+    ring_half = row_y[0] + body.width() / 2 + RES_GAP + TIE
+    half_g = snap_up(ring_half + TIE_CLEAR)
+    west_edge = -TIE_CLEAR - TIE
+    north = half_g + plate + TIE_CLEAR
+
+    plates = {}
+    for name, sign in zip(caps, (1, -1)):
+        y1 = half_g if sign > 0 else -half_g - plate
+        plate_box, top = mim(sheet, devices[name], MIM_RING, y1 + MIM_RING)
+        plates[devices[name]["nets"][0]] = (plate_box, top, sign, devices[name]["nets"][1])
+
+    # PINS
+    # each pin is its bottom plate, widened west over the tie ring to the edge
+    for out, (plate_box, _, sign, pin) in plates.items():
+        middle = (plate_box[1] + plate_box[3]) / 2
+        sheet.box("Metal5", west_edge, middle - 2.0, plate_box[0] + 0.5, middle + 2.0)
+        sheet.pin("Metal5", west_edge, middle - 2.0, west_edge + 0.5, middle + 2.0)
+        sheet.label("Metal5", pin, west_edge + 0.1, middle)
+
+    # TERMINATION
+    # centred on the centre line near the pins, its heads up and down to tabs of the plates
+    rt = devices[termination[0]]
+    rt_params, rt_body, rt_low, rt_high = resistor_outline(rt)
+    rt_x = 1.0
+    rt_y = -(rt_body.bottom + rt_body.top) / 2
+    sheet.pcell(rt["model"], rt_params, rt_x, rt_y)
+    for head, sign in ((rt_high, 1), (rt_low, -1)):
+        xc = rt_x + head.center().x
+        yc = rt_y + head.center().y
+        net = next(p[3] for p in plates.values() if p[2] == sign)
+        if net not in rt["nets"][:2]:
+            # a termination that does not reach this pin is drawn unjoined on that side
+            continue
+        stack(sheet, xc, yc, "Metal1", "Metal5")
+        edge = half_g * sign
+        sheet.box("Metal5", xc - 0.8, min(yc, edge), xc + 0.8, max(yc, edge))
+
+    # BIAS ROW AND OUTPUTS
+    # The outputs leave from TopMetal1 tabs near the east end of the plates
+    # and run on Metal2 at the facing ports' levels from the bias resistors'
+    # west heads to the east edge. The east heads join on a Metal1 bar, and
+    # vb1 leaves it on the centre line, between the two outputs.
+    tab_x = snap(plate - MIM_RING - TM1_INSET - stack_pad("TopMetal1")[0] - 0.5)
+    ring_east = tab_x - stack_pad("Metal5")[0] - TIE_CLEAR - TIE   # west side of the row ring's east strip
+    row_east = ring_east - RES_GAP
+    row_x = snap(row_east - body.height())
+    ring_west = row_x - RES_GAP - TIE
+    if ring_west < rt_x + rt_body.width() + 1.0:
+        raise SystemExit("draw.py: no room for the bias row beside the termination")
+    # turned a quarter clockwise: the body runs east from row_x, its low head at the west end
+    heads = {}
+    for k, y in enumerate(row_y):
+        x0, y0 = row_x - body.bottom, y + body.width() / 2 - body.left
+        if k in (0, 3):
+            toward = ("y", (ring_half - TIE / 2) * (1 if y > 0 else -1))
+            shorted_dummy(sheet, params, bias_device["model"], x0, y0, 3, toward)
+            continue
+        name = bias[k - 1]
+        sheet.pcell(bias_device["model"], params, x0, y0, 3)
+        trans = db.DTrans(3, False, snap(x0), snap(y0))
+        heads[name] = (trans * low, trans * high)
+    for ring_x in (ring_west, ring_east):
+        sheet.tie(ring_x, -ring_half, ring_x + TIE, ring_half)
+    for y in (-ring_half, ring_half - TIE):
+        sheet.tie(ring_west, y, ring_east + TIE, y + TIE)
+    # the row's ring joins the outer ring on Metal2 along the centre line, over the termination
+    sheet.box("Metal2", west_edge, -GATE_TRACK / 2, ring_west + TIE, GATE_TRACK / 2)
+    for x in (west_edge, ring_west):
+        sheet.via_field("Via1", x, -GATE_TRACK / 2, x + TIE, GATE_TRACK / 2)
+
+    vb1_x = snap(plate + TIE_CLEAR + GATE_TRACK / 2)
+    east_edge = vb1_x + GATE_TRACK / 2 + TIE_CLEAR + TIE + 0.6
+    for name in bias:
+        out = next(net for net in devices[name]["nets"][:2] if net != "vb1")
+        west_head, _ = heads[name]
+        level = levels[out]
+        xc, yc = west_head.center().x, west_head.center().y
+        sheet.box("Via1", xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
+        track(sheet, "Metal2", west_head.left + 0.15, east_edge - 0.15, level, GATE_TRACK)
+        sheet.pin("Metal2", east_edge - 0.5, level - GATE_TRACK / 2, east_edge, level + GATE_TRACK / 2)
+        sheet.label("Metal2", out, east_edge - 0.1, level)
+        # the top plate down to the track through a TopMetal1 tab and a Metal3 riser
+        _, top, sign, _ = plates[out]
+        island_y = snap(sign * (half_g - PLATE_GAP - stack_pad("Metal5")[1]))
+        stack(sheet, tab_x, island_y, "Metal3", "TopMetal1")
+        tab = stack_pad("TopMetal1")
+        edge = top[1] if sign > 0 else top[3]
+        sheet.box("TopMetal1", tab_x - tab[0], min(island_y - sign * tab[1], edge + sign * 0.5),
+                  tab_x + tab[0], max(island_y - sign * tab[1], edge + sign * 0.5))
+        sheet.box("Metal3", tab_x - GATE_TRACK / 2, min(level, island_y), tab_x + GATE_TRACK / 2, max(level, island_y))
+        stack(sheet, tab_x, level, "Metal2", "Metal3")
+    east_heads = [heads[name][1] for name in bias]
+    bar_x = east_heads[0].center().x
+    sheet.box("Metal1", bar_x - 0.23, min(h.bottom for h in east_heads), bar_x + 0.23, max(h.top for h in east_heads))
+    sheet.box("Via1", bar_x - VIA / 2, -VIA / 2, bar_x + VIA / 2, VIA / 2)
+    sheet.box("Metal2", bar_x - 0.2, -GATE_TRACK / 2, vb1_x, GATE_TRACK / 2)
+    stack(sheet, vb1_x, 0.0, "Metal2", "Metal3")
+
+    # vb1 runs on Metal3 from the south edge to the north edge east of the
+    # plates, crossing both outputs at right angles, so that a bias line can
+    # pass through a column of ports
+    south = -north - TIE
+    sheet.box("Metal3", vb1_x - GATE_TRACK / 2, south, vb1_x + GATE_TRACK / 2, north + TIE)
+    for y1, y2 in ((south, south + 0.5), (north + TIE - 0.5, north + TIE)):
+        sheet.pin("Metal3", vb1_x - GATE_TRACK / 2, y1, vb1_x + GATE_TRACK / 2, y2)
+        sheet.label("Metal3", "vb1", vb1_x, (y1 + y2) / 2)
+
+    # SUBSTRATE TIES
+    # a ring around the plates, and one around the bias row
+    sheet.tie(west_edge, south, east_edge, south + TIE)
+    sheet.tie(west_edge, north, east_edge, north + TIE)
+    for x in (west_edge, east_edge - TIE):
+        sheet.tie(x, south, x + TIE, north + TIE)
+    sheet.pin("Metal1", west_edge, south, east_edge, south + TIE)
+    sheet.label("Metal1", "vss", (west_edge + east_edge) / 2, south + TIE / 2)
+
+    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    sheet.write(path)
+    box = sheet.top.dbbox()
+    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+
+
 # CELLS
 # Supply current of each stage at ff_hot, on its own supply (bench/stage_dc.sp):
 # every strap is drawn from it.
@@ -843,10 +1332,12 @@ def squaring_stage():
                port_order=["sum_p", "sum_n", "dif_p", "dif_n"], stage_ma=SQUARING_MA)
 
 
-STAGES = {"summing_stage": summing_stage, "squaring_stage": squaring_stage}
+# The passive blocks face the stages, so they are drawn after them.
+BLOCKS = {"summing_stage": summing_stage, "squaring_stage": squaring_stage,
+          "input_port": input_port, "interstage": interstage}
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or list(STAGES):
-        if name not in STAGES:
-            raise SystemExit(f"draw.py: no cell {name}; cells are {' '.join(STAGES)}")
-        STAGES[name]()
+    for name in sys.argv[1:] or list(BLOCKS):
+        if name not in BLOCKS:
+            raise SystemExit(f"draw.py: no cell {name}; cells are {' '.join(BLOCKS)}")
+        BLOCKS[name]()
