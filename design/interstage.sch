@@ -86,7 +86,7 @@ N 1320 930 1320 950 {lab=mid_pn}
 C {devices/lab_pin.sym} 1320 950 0 0 {name=l80 sig_type=std_logic lab=mid_pn}
 C {sg13g2_pr/rppd.sym} 1320 900 0 0 {name=RSPN
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -100,7 +100,7 @@ N 1580 930 1580 950 {lab=dif_n}
 C {devices/lab_pin.sym} 1580 950 0 0 {name=l82 sig_type=std_logic lab=dif_n}
 C {sg13g2_pr/rppd.sym} 1580 900 0 0 {name=RDPN
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -126,7 +126,7 @@ N 2100 930 2100 950 {lab=mid_np}
 C {devices/lab_pin.sym} 2100 950 0 0 {name=l86 sig_type=std_logic lab=mid_np}
 C {sg13g2_pr/rppd.sym} 2100 900 0 0 {name=RSNP
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -139,7 +139,7 @@ N 2360 930 2360 950 {lab=dif_p}
 C {devices/lab_pin.sym} 2360 950 0 0 {name=l88 sig_type=std_logic lab=dif_p}
 C {sg13g2_pr/rppd.sym} 2360 900 0 0 {name=RDNP
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -165,7 +165,7 @@ N 2880 930 2880 950 {lab=mid_pp}
 C {devices/lab_pin.sym} 2880 950 0 0 {name=l92 sig_type=std_logic lab=mid_pp}
 C {sg13g2_pr/rppd.sym} 2880 900 0 0 {name=RSPP
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -178,7 +178,7 @@ N 3140 930 3140 950 {lab=dif_p}
 C {devices/lab_pin.sym} 3140 950 0 0 {name=l94 sig_type=std_logic lab=dif_p}
 C {sg13g2_pr/rppd.sym} 3140 900 0 0 {name=RDPP
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -204,7 +204,7 @@ N 3660 930 3660 950 {lab=mid_nn}
 C {devices/lab_pin.sym} 3660 950 0 0 {name=l98 sig_type=std_logic lab=mid_nn}
 C {sg13g2_pr/rppd.sym} 3660 900 0 0 {name=RSNN
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X
@@ -217,7 +217,7 @@ N 3920 930 3920 950 {lab=dif_n}
 C {devices/lab_pin.sym} 3920 950 0 0 {name=l100 sig_type=std_logic lab=dif_n}
 C {sg13g2_pr/rppd.sym} 3920 900 0 0 {name=RDNN
 w=0.5u
-l=8u
+l=16u
 model=rppd
 body=vss
 spiceprefix=X

@@ -20,9 +20,9 @@ Xbias nbias vb1 vb2 vdd vss pd bias
 * WIRE LOADS
 * Each block's loads come in two parts. The in-cell part is the wiring inside
 * a block that is still a schematic; it leaves the top when that block is
-* drawn, because the block's extracted netlist then carries it. The summing
-* and squaring stages are drawn, so their in-cell parts are gone. The
-* between-cell part is the strap that joins two blocks in the macro; it stays
+* drawn, because the block's extracted netlist then carries it. The input
+* ports, the summing stage, the interstage and the squaring stage are drawn,
+* so their in-cell parts are gone. The between-cell part is the strap that joins two blocks in the macro; it stays
 * until the macro itself is extracted.
 *
 * Between-cell straps are estimated as their planned length at 0.13 fF/um:
@@ -31,19 +31,6 @@ Xbias nbias vb1 vb2 vdd vss pd bias
 * earlier estimate (16.4 to 17.2 fF against 10 fF), so the rate is scaled
 * by that factor. Lengths follow the macro's plan in doc/design_notes.rst:
 * blocks side by side west to east, each facing the next with its ports.
-
-* WIRE LOADS INPUT PORTS, IN CELL
-* Metal5 bottom plates of the 50 um coupling capacitors on the pins, 51.2 um
-* square: 18.7 fF of area and 5.6 fF of edge by the kit's Magic rates
-XCWrfp rf_p vss cparasitic c=25f
-XCWrfn rf_n vss cparasitic c=25f
-XCWlop lo_p vss cparasitic c=25f
-XCWlon lo_n vss cparasitic c=25f
-* top-plate tabs and the strap to the east edge, about 15 um
-XCWxp x_p vss cparasitic c=2f
-XCWxn x_n vss cparasitic c=2f
-XCWyp y_p vss cparasitic c=2f
-XCWyn y_n vss cparasitic c=2f
 
 * WIRE LOADS INPUT PORTS, BETWEEN CELLS
 * pin straps on the macro's west edge, about 20 um
@@ -57,20 +44,6 @@ XCWRxp x_p vss cparasitic c=7f
 XCWRxn x_n vss cparasitic c=7f
 XCWRyp y_p vss cparasitic c=7f
 XCWRyn y_n vss cparasitic c=7f
-
-* WIRE LOADS INTERSTAGE, IN CELL
-* from the west edge to the MIM top-plate tabs, about 30 um with the via
-* stacks up to TopMetal1
-XCWs1p s1_p vss cparasitic c=5f
-XCWs1n s1_n vss cparasitic c=5f
-XCWd1p d1_p vss cparasitic c=5f
-XCWd1n d1_n vss cparasitic c=5f
-* Metal5 bottom plates of the 25 um capacitors, 26.2 um square (7.8 fF by the
-* kit's Magic rates), the strap to the east edge and the bridge heads
-XCWsump sum_p vss cparasitic c=12f
-XCWsumn sum_n vss cparasitic c=12f
-XCWdifp dif_p vss cparasitic c=12f
-XCWdifn dif_n vss cparasitic c=12f
 
 * WIRE LOADS INTERSTAGE, BETWEEN CELLS
 * straps across the gaps between facing blocks, about 10 um each
