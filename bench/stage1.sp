@@ -3,10 +3,11 @@ Quevix stage-1 gain at 2.45 GHz into the interstage network
 
 * FIXTURES
 * Only the summing stage is the drawn cell under test. The cells around it
-* load and bias it as the schematics that the main configuration simulates.
-.include build/netlist/input_port.spice
-.include build/netlist/interstage.spice
-.include build/netlist/squaring_stage.spice
+* load and bias it as the main configuration simulates them: the drawn ones
+* extracted, the bias and the IF buffer as schematics.
+.include build/extracted/input_port.spice
+.include build/extracted/interstage.spice
+.include build/extracted/squaring_stage.merged.spice
 .include build/netlist/bias.spice
 .include build/netlist/if_buffer.spice
 
