@@ -453,10 +453,10 @@ Verification
 
 ``.ci/run`` builds the netlists, layouts and extracted cells from source and
 runs ``signoff run`` on every configuration in ``signoff/``: the main rows
-above, the crossings, the device margins and the two drawn stages (DRC, LVS
-and a block row each). It also runs the project's check of the kit's LU.b
+above, the crossings, the device margins and the four drawn blocks (DRC,
+LVS and a block row each). It also runs the project's check of the kit's LU.b
 and wide-metal spacing rules and of the strap currents against the kit's
-current-density limits on both layouts, the model's testbench and the
+current-density limits on the four drawn layouts, the model's testbench and the
 tests of the project's measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
 ``make pd-toggle``, ``make gain-mismatch``, ``make lo-leakage``,

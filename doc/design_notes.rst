@@ -1624,3 +1624,133 @@ A drawing loop that swallowed the gate tracks
    between the stubs and the tracks of the gate loop, and the track loop
    fell inside it, so the upper row's gate tracks were never drawn. LVS
    caught it (20 transistors against 12). The strip was not kept.
+
+Input port and interstage drawn, wire loads split
+-------------------------------------------------
+
+The two passive blocks on the gain path are drawn by the same script
+(``layout/draw.py``, ``input_port`` and ``interstage``), signed off alone
+in ``signoff/input_port.toml`` and ``signoff/interstage.toml`` (tt, ss_hot,
+ff_cold) and enter the top through their layout keys. Their ports take the
+levels of the drawn stages' facing ports, read from the stages' layouts,
+so that every pair between blocks can run as two straight straps of equal
+length.
+
+Wire-load groups
+   Each group of ``netlist/quevix.spice`` is split into an in-cell part,
+   which leaves with its block when the block is drawn, and a between-cell
+   part, which stays until the macro is extracted. The between-cell parts
+   are planned strap lengths at 0.13 fF/um: 0.077 fF/um for a 0.4 um Metal2
+   strap by the kit's Magic rates, times the 1.7 by which the drawn stage-1
+   drain wiring exceeded its estimate. ``signoff sim signoff/quevix.toml
+   conversion --corner tt`` at commit 1103c8c: -1.112 dB before the split,
+   -0.909 dB after it (commit 7cd341a), with 7 fF on each stage-1 drain
+   (5 in the cell, 2 between cells) where the top had 10 fF.
+
+Interstage layout
+   The four 25 um MIMs form a 2 x 2 common-centroid array (sum_p, dif_n
+   over dif_p, sum_n). Each input runs on Metal2 from the west edge to a
+   Metal3 riser in the channel between the columns and up to a TopMetal1
+   tab from its top plate; the risers of a pair stand mirrored about the
+   array's centre, and the tab heights make both halves of each pair equally
+   long. Each bottom plate reaches its output track on Metal4 through a
+   Metal5 tab into the channel between the rows. The twelve bridge and tap
+   resistors lie in one row east of the array, a group of three for each mid
+   node, the n groups mirroring the p groups, with a bridge-sized dummy at
+   each end; vb2 leaves on the south edge.
+
+Input port layout
+   CP and CN are mirrored about the cell's centre line, their Metal5 bottom
+   plates widened to the pins on the west edge, the termination centred
+   between them near the pins. The bias resistors lie across the centre line
+   in one row (a dummy, RBP, RBN, a dummy) inside their own tie ring, the
+   outputs leave at the pitch of the summing stage's x_p and x_n ports, and
+   vb1 runs on Metal3 from the south edge to the north edge east of the
+   plates, crossing both outputs at right angles, so that one bias line can
+   pass through a column of ports. ``signoff sim signoff/input_port.toml
+   return_loss``: 23.12, 20.75 and 23.08 dB at tt, ss_hot and ff_cold.
+
+Gain at tt as each block was drawn
+   All runs are ``signoff sim signoff/quevix.toml conversion --corner tt``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Gain at tt (dB)
+      * - stages drawn, groups not split (commit 1103c8c)
+        - -1.112
+      * - groups split (commit 7cd341a)
+        - -0.909
+      * - interstage drawn, first cut: pair halves at the ports' pitch
+        - -1.615
+      * - interstage with each pair's halves 2.6 um apart inside the cell
+        - -1.382
+      * - input ports drawn as well
+        - -1.423
+      * - bridge resistors 16 um long (8.3 kohm) in the schematic
+        - -0.966
+
+Interstage first cut: pair halves too close
+   With the tracks at the ports' pitch (1.06 um between s1_p and s1_n,
+   1.4 um between sum_p and sum_n), Magic put 2.0 fF between the halves of
+   each input pair and 2.7 to 3.0 fF between those of each output pair. A
+   coupling between the halves of a differential pair loads each half like
+   twice its value to ground, so each stage-1 drain saw about 10 fF where
+   5 fF were estimated, and the gain fell by 0.71 dB. Inside the cell the
+   tracks now run 3 um apart (``INNER_PITCH``) and jog to the ports' pitch
+   at the edges; the pair couplings fell to 0.6 and 1.2 to 1.7 fF and the
+   gain rose by 0.23 dB.
+
+Tall narrow capacitors
+   Drawing the MIMs 12.5 by 50 um, with the schematic's w and l changed to
+   match, shortened the tracks from the edges to the array's centre by
+   about 12 um. Magic then gave each stage-1 drain more, not less, because
+   the top plate's longer edge adds fringe capacitance (0.037 fF per um of
+   TopMetal1 edge): 6.5 to 6.8 fF to vss against 5.7 to 6.5 fF with square
+   plates. The capacitors stay square.
+
+Plate cost won back on the schematic
+   Drawing both blocks cost 0.51 dB at tt against their estimates, and the
+   margin to the -3 dB floor fell to 1.58 dB. The sum node is driven through
+   the 69 ohm of its MIM, so each stage-1 drain sees the quad gate's node
+   almost one for one: its capacitance, and the bridge resistors, which
+   load each quad gate with 4.2 kohm for the RF and for the LO alike. The
+   bridges were doubled to 8.3 kohm (rppd 0.5 um x 16 um), which takes the
+   gain at tt to -0.966 dB (margin 2.03 dB). It costs noise, as the
+   bridges' own IF-band noise at the quad gates grows with their
+   resistance: ``signoff sim signoff/quevix.toml noise --corner tt`` with
+   both blocks drawn gives a DSB estimate of 31.48 dB with the 4.2 kohm
+   bridges and 32.27 dB with the 8.3 kohm ones. The noise row was already
+   out of reach by 13 dB (``signoff/pending``); the conversion gain rows
+   are locked, so the gain was kept. The interstage row's floors are set
+   from these runs: the interstage bench reads -1.786 dB at tt and
+   -1.875 dB at ss_hot, and the conversion gain -0.966 dB at tt and
+   -4.166 dB at ss_hot, so the floors, each half of the chain's margin
+   below the figure, are -2.8 dB at tt and -4.3 dB at every corner.
+
+Fault in the interstage drawing
+   ``tests/faults/interstage_plates_swapped.patch`` draws the Metal5 tabs
+   of the sum pair's bottom plates to each other's track level, so CSN's
+   plate joins sum_p and CSP's is left open. ``signoff run
+   signoff/interstage.toml``: DRC passes and LVS catches it (15 nets in the
+   layout against 14). The termination fault is planted in
+   ``signoff/input_port.toml`` as well, where the return loss falls to
+   0.43 to 0.55 dB at the three corners against the 10 dB row.
+
+Kit rules on the passive blocks
+   ``make rules`` now runs on all four layouts. The passive blocks carry no
+   DC current but leakage: an operating point of the top at ff_hot on the
+   schematics gave 33 pA through each bias resistor and 17 pA through each
+   tap. ``layout/currents.toml`` gives each of their nets 1 uA, so that the
+   current rule still follows every resistor head to its pin. The script
+   took a resistor bridge only as a link of two bodies; the interstage's
+   mid nodes join three (a tap and two bridges), so a bridge may now join
+   any number of bodies with one end net each, and carries the largest
+   current that one of its ends gives it (``tests/test_kit_rules.py``).
+
+An unjoined tie ring
+   Magic left the bias row's tie ring of the first input port unjoined to
+   the outer ring: its ties became floating nets in the extracted netlist,
+   which LVS does not see. A Metal2 strap along the centre line now joins
+   the two rings.

@@ -359,8 +359,14 @@ the interstage, the bias and the IF buffer, which has not been done yet.
      - Split each group into an in-cell and a between-cell part, with the
        between-cell estimates taken from extraction (stage-1 drain wiring
        16 to 17 fF against 10 fF).
-     - Not covered yet, because no further block is drawn. Listed in
-       ``signoff/pending``.
+     - Covered: the groups of ``netlist/quevix.spice`` are split into
+       in-cell and between-cell parts, the between-cell parts set at
+       0.13 fF/um of planned strap (the kit's Magic rate times the 1.7 by
+       which the drawn stage-1 drain wiring exceeded its estimate), and the
+       drawn input ports and interstage took only their in-cell parts out.
+       The gain at tt before and after each step is recorded in the design
+       notes (-1.112 dB before the split, -0.909 dB after it, -1.423 dB with
+       both blocks drawn, -0.966 dB with the bridges re-sized).
    * - 29
      - LO-to-RF coupling in the drawn summing stage. Its gate tracks are
        ordered by name, so x_p runs beside y_n with 3.2 fF and x_n has no
@@ -444,9 +450,10 @@ the I/Q pair, which are not drawn yet.
        d1_n on the summing stage, sum_p, sum_n, dif_p, dif_n and out_p, out_n
        on the quad.
      - The gain at tt before and after, recorded in the design notes. The
-       routes that this shortens are still the top's estimates until its
-       wire-load groups are split (``signoff/pending``); the macro's LVS and
-       extracted gain wait for the macro.
+       drawn input ports and interstage take their facing ports' levels
+       from the stages' layouts, and the top's wire loads are split (row
+       28), so the shorter routes now count only as between-cell straps;
+       the macro's LVS and extracted gain wait for the macro.
    * - 34
      - An I/Q pair from two copies of the macro: two 100 ohm terminations in
        parallel, no bias pins, and pd that would stop a shared bias. A bias
@@ -462,5 +469,8 @@ the I/Q pair, which are not drawn yet.
      - low
      - Bias lines cross a signal pair at right angles on a shielded metal,
        crossing both halves.
-     - Not covered. Left to the macro, whose extraction will give the LO
-       leakage at the RF pins.
+     - Partly covered: the drawn input port runs vb1 on Metal3 from its
+       south edge to its north edge, crossing both outputs at right angles,
+       so that one bias line passes through the LO port into the RF port.
+       The shield and the LO leakage at the RF pins are left to the macro,
+       whose extraction will give them.

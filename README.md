@@ -15,15 +15,20 @@ are stacked between vdd and vss in any branch.
             [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
 ```
 
-The summing stage and the squaring stage are drawn by script
-(`layout/draw.py`) in common-centroid form with dummies and signed off as
-extracted netlists (plots in `doc/summing_stage.png` and
-`doc/squaring_stage.png`). Every strap that carries a DC current is drawn
-for its current at ff_hot with a factor of two, each supply enters over the
-plate that gathers its current, and the ports lie on the edges that face
-the next blocks, each pair's halves side by side. The input ports, the
-interstage coupling, the bias and the IF buffer are schematics, with the
-estimated wire loads of the top.
+Four of the six blocks are drawn by script (`layout/draw.py`) and signed
+off as extracted netlists: the input port, the summing stage, the
+interstage and the squaring stage (plots in `doc/input_port.png`,
+`doc/summing_stage.png`, `doc/interstage.png` and
+`doc/squaring_stage.png`). The stages are common-centroid arrays with
+dummies; every strap that carries a DC current is drawn for its current at
+ff_hot with a factor of two, each supply enters over the plate that gathers
+its current, and the ports lie on the edges that face the next blocks, each
+pair's halves side by side. The input port mirrors its two MIMs about its
+centre line with the termination between the pins, and the interstage's
+four MIMs form a 2 x 2 common-centroid array; both take their facing ports'
+levels from the stages' layouts. The bias and the IF buffer are still
+schematics. The top carries the in-cell wire loads of those two and the
+estimated routes between all blocks.
 
 ## Results
 
@@ -78,7 +83,7 @@ against the project's 11 dB, and a smallest sink margin of 160 mV) and the devic
 margins inside the multiplier cells (`margins.toml`, schematics), and the
 project's own check of the kit's LU.b and wide-metal spacing rules and of
 the strap currents at ff_hot against the kit's current-density limits on
-both layouts (`make rules`, currents in `layout/currents.toml`).
+the four drawn layouts (`make rules`, currents in `layout/currents.toml`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
@@ -107,12 +112,12 @@ the findings still open and the parts that are not built yet are listed in
 
 Two commands do everything on a fresh machine with the tools below:
 
-    make gain     # netlists the cells, draws and extracts the two stages, runs the conversion bench at tt
+    make gain     # netlists the cells, draws and extracts the four drawn blocks, runs the conversion bench at tt
     make test     # the tests of the project's own measurement, fit, model and layout code
 
 `make sim BENCH=headroom CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every configuration, `make layout`, `make extract` and
-`make rules` draw, extract and check the two stages, and `.ci/run` is what
+`make rules` draw, extract and check the four drawn blocks, and `.ci/run` is what
 CI runs. `make model-test` runs the known-answer testbench of the model.
 Nine longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
 ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
@@ -180,7 +185,7 @@ section 2.1. We changed it as follows.
 |---|---|
 | `design/` | xschem leaf schematics and symbols, and the netlister script |
 | `netlist/` | the hand-written top `quevix` with its wire loads |
-| `layout/` | the layout script of the two stages, the finger merge of their extracted netlists, the kit-rule script and the layout plot script |
+| `layout/` | the layout script of the four drawn blocks, the finger merge of the stages' extracted netlists, the kit-rule script and the layout plot script |
 | `bench/` | ngspice decks, the measurement script `mixmeas.py` and the level-sweep table script |
 | `model/` | the real-number SystemVerilog model, its testbenches and its fit `fit.py` |
 | `signoff/` | sign-off configurations, the locked limits, `pending`, and the longer runs in `sweeps/` |
