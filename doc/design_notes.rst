@@ -1754,3 +1754,15 @@ An unjoined tie ring
    the outer ring: its ties became floating nets in the extracted netlist,
    which LVS does not see. A Metal2 strap along the centre line now joins
    the two rings.
+
+Quad margin on schematics without their wiring
+   The first CI run with both blocks drawn failed the quad's overdrive row
+   of ``signoff/margins.toml``: -2.83 mV at ss_cold_high. That
+   configuration simulated every cell as its schematic, while the top had
+   lost the drawn blocks' in-cell wire loads, so the LO reached the quad
+   gates larger than in the mixer, and the 8.3 kohm bridges raise it too.
+   The row is taken over an LO cycle, so it depends on wiring capacitance.
+   ``signoff/margins.toml`` now simulates the drawn blocks' extracted
+   netlists, as the main configuration does: 17.8 mV at ss_cold_high,
+   19.1 mV on the tails at ss_hot_lowr and 84.6 mV on the pairs at
+   ff_hot_low (``signoff run signoff/margins.toml``, SIGNOFF PASS).
