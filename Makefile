@@ -103,7 +103,7 @@ lo-leakage: netlist layout extract
 # of CI are never overwritten. The script exits 1 where a figure misses its
 # bar (1 % of supply current, 0.1 dB of a stage row) and 2 where a run fails
 # or a figure is missing.
-rc-stages: netlist layout
+rc-stages: netlist layout extract
 	python3 layout/rc_stages.py
 
 # Every order of the summing stage's gate tracks, one row at a time, extracted

@@ -10,7 +10,7 @@ from pathlib import Path
 
 SCRATCH = Path("build/rc")
 LINKED = ("design", "netlist", "layout", "model")
-COPIED = ("build/netlist", "build/gds")
+COPIED = ("build/netlist", "build/gds", "build/extracted")  # the benches' fixtures read the extracted blocks
 CORNER = "tt"
 
 RUNS = (  # configuration, bench
@@ -87,7 +87,7 @@ def prepare(root, parasitics):
         (root / name).symlink_to(Path(*[".."] * len(root.parts), name))
     for name in COPIED:
         if not Path(name).is_dir():
-            raise RunError(f"{name} is missing (make netlist layout)")
+            raise RunError(f"{name} is missing (make netlist layout extract)")
         shutil.copytree(name, root / name)
     (root / "bench").mkdir()
     for deck in Path("bench").iterdir():
