@@ -19,14 +19,15 @@ Function
     lo_p,lo_n --[input_port]-- y --+                 +- d1 -+                +- dif -+
                [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
 
-- Each input port terminates its pins in 100 ohm of rppd and couples them
-  through 50 um cap_cmim to the stage-1 gates, which sit on vb1.
+- Each input port (drawn) terminates its pins in 100 ohm of rppd and
+  couples them through 50 um cap_cmim to the stage-1 gates, which sit on
+  vb1.
 - The summing stage (drawn) holds pairs A and C on the RF and pairs B and D
   on the LO, each on its own tail.
-- The interstage cell couples sum and dif to the quad through 25 um
-  cap_cmim. Its gate bias bridges each sum gate to both dif gates, with a
-  tap to vb2 on every bridge, so that slow noise common to a sum gate and a
-  dif gate cancels at the IF.
+- The interstage cell (drawn) couples sum and dif to the quad through
+  25 um cap_cmim. Its gate bias bridges each sum gate to both dif gates
+  through 8.3 kohm, with a tap to vb2 on every bridge, so that slow noise
+  common to a sum gate and a dif gate cancels at the IF.
 - The squaring stage (drawn) is the quad on one tail, with silicided-poly
   loads whose temperature coefficient offsets the quad's mobility drift.
 - The bias is a beta multiplier with a start-up circuit. Its reference
@@ -41,15 +42,30 @@ Function
   mirror's gate line is held at vdd and nbias, vb1, vb2 and the loop's own
   nodes at vss, so no branch carries current.
 
-The layouts of both multiplier stages are drawn by ``layout/draw.py`` in
-common-centroid form with dummies and tie rings. Every strap that carries a
-DC current is drawn for its current at ff_hot with a factor of two, each
+Four of the six blocks are drawn by ``layout/draw.py``: the input port,
+the summing stage, the interstage and the squaring stage. The stages are
+common-centroid arrays with dummies and tie rings. Every strap that carries
+a DC current is drawn for its current at ff_hot with a factor of two, each
 supply enters over the plate that gathers its current, and the gate ports
 lie on the west edges and the drain ports on the east edges, each pair's
-halves side by side.
+halves side by side. The input port mirrors its two MIMs about its centre
+line, their bottom plates on the pins at the west edge and the termination
+between them; vb1 crosses the cell from its south edge to its north edge,
+so that one bias line passes through both ports. The interstage's four MIMs
+form a 2 x 2 common-centroid array, each pair on a diagonal, beside one row
+of its twelve bridge and tap resistors. Both passive blocks take the levels
+of their ports from the facing stages' layouts, so that every pair between
+blocks can run as two straight straps of equal length. The bias and the IF
+buffer are still schematics.
+
+.. image:: input_port.png
+   :width: 40%
 
 .. image:: summing_stage.png
    :width: 100%
+
+.. image:: interstage.png
+   :width: 50%
 
 .. image:: squaring_stage.png
    :width: 60%
@@ -106,13 +122,15 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/quevix.toml`` in the CI run of
-commit 73699bf (SIGNOFF PASS), with the stages drawn for their currents and
-with their ports on the facing edges. Before the redrawing (commit
-dbfd187) the conversion gain read -0.59 dB at tt; the redrawn stages carry
-more wiring on the stage-1 drains, and the routes that their edge ports
-shorten are still counted whole in the top's wire-load estimates.
-"Extracted core" means the summing and squaring stages from their layouts (capacitance only) with the input ports,
-interstage, bias and IF buffer as schematics with estimated wire loads.
+commit 4823574 (SIGNOFF PASS), with the input ports and the interstage
+drawn. "Extracted core" means the input ports, the summing stage, the
+interstage and the squaring stage from their layouts (capacitance only),
+with the bias and the IF buffer as schematics carrying their estimated
+in-cell wire loads, and the top's estimated routes between the blocks.
+With only the stages drawn the conversion gain read -1.11 dB at tt (CI run
+of commit 73699bf); the drawn passive blocks cost 0.51 dB against their
+estimates, and the interstage's bridge resistors, doubled to 8.3 kohm, won
+it back to -0.97 dB (design notes, "Input port and interstage drawn").
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
 amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
 available power per tone of the 100 ohm source, with tones at 2.452 and
@@ -134,15 +152,15 @@ corners and best-case at the fast ones.
      - Source
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
-     - -1.11
-     - -1.89
-     - -4.41
-     - 1.82
-     - -2.24
+     - -0.97
+     - -1.67
+     - -4.17
+     - 1.91
+     - -2.14
      - extracted core
    * - Gain spread over the corners (dB)
      - at most 11
-     - 6.22
+     - 6.07
      -
      -
      -
@@ -150,23 +168,23 @@ corners and best-case at the fast ones.
      - extracted core
    * - IIP3 (dBm)
      - at least -10
-     - -2.23
-     - -4.57
-     - -2.17
+     - -2.25
+     - -4.60
+     - -2.20
      - -2.99
-     - -1.14
+     - -1.15
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
      - 0.07
      - 0.11
-     - 0.06
-     - 0.08
+     - 0.07
+     - 0.07
      - 0.06
      - model and extracted core
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
-     - 20.5
+     - 23.9
      -
      -
      -
@@ -182,10 +200,10 @@ corners and best-case at the fast ones.
      - extracted core
    * - Follower sink margin (mV)
      - at least 150 at ss_cold
-     - 348
+     - 347
      - 372
      - 212
-     - 520
+     - 519
      - 294
      - extracted core
    * - Bias start-up (us)
@@ -208,9 +226,9 @@ corners and best-case at the fast ones.
      - at most 20
      - 1.42
      - 1.87
-     - 1.75
-     - 1.11
-     - 1.08
+     - 1.76
+     - 1.12
+     - 1.09
      - extracted core
    * - Bias reference current over 30 mismatch samples, sigma over mean
      - at most 6 %, every sample in 25 to 100 uA, at ss_cold
@@ -222,7 +240,7 @@ corners and best-case at the fast ones.
      - bias schematic with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -1.46
+     - -0.67
      -
      -
      -
@@ -230,7 +248,7 @@ corners and best-case at the fast ones.
      - extracted core
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
-     - 31.2, not met
+     - 32.3, not met
      -
      -
      -
@@ -240,7 +258,7 @@ corners and best-case at the fast ones.
 The specification limits the supply current at typical only. Both fast
 corners draw more than 4 mA, because the bias raises every current there.
 The offset row is judged as the mean plus and minus three sigma of the 30
-samples (-20.5 mV and 18.0 mV). The standby and wake rows and the bias rows
+samples (-17.8 mV and 23.9 mV). The standby and wake rows and the bias rows
 are the project's own. The standby current is the mean supply current with
 pd high, the LO running and RF off. The wake time runs from pd falling until
 the bias current and every bias node of the signal path stay within 1 % of
@@ -255,8 +273,8 @@ and the noise that arrives in the RF band alone reach 18 dB at this gain.
 CI also runs five crossings of the ranges on the extracted core
 (``signoff/crossings.toml``), such as slow devices with low-resistance
 passives at 1.08 V and 85 C and fast devices with high-resistance passives
-at 1.32 V and -40 C, and the device margins inside the drawn cells on their
-schematics (``signoff/margins.toml``).
+at 1.32 V and -40 C, and the device margins inside the multiplier cells on
+the same netlists (``signoff/margins.toml``).
 
 Power-down
 ----------
@@ -334,7 +352,7 @@ then rises from zero through the pole. The module updates every STEP_PS
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(17.10), .C3(10.48), .OFFSET(0.0), .POLE_HZ(87.9e6), .T_WAKE_NS(1418)
+        .GAIN(17.41), .C3(10.54), .OFFSET(0.0), .POLE_HZ(87.7e6), .T_WAKE_NS(1425)
     ) mixer (
         .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
@@ -358,44 +376,44 @@ the fit measures on the transistors at the same corner. It writes them to
      - LO at the pins (V peak)
      - Pins over EMF, RF
    * - tt
-     - 17.10
-     - 10.48
-     - 87.9
-     - 1418
+     - 17.41
+     - 10.54
+     - 87.7
+     - 1425
      - 0.102
      - 0.511
    * - ss_cold
-     - 15.00
-     - 16.45
-     - 89.1
-     - 1866
+     - 15.39
+     - 16.58
+     - 88.9
+     - 1875
      - 0.106
      - 0.531
    * - ss_hot
-     - 11.27
-     - 9.57
-     - 64.3
-     - 1752
+     - 11.57
+     - 9.63
+     - 64.2
+     - 1760
      - 0.106
      - 0.532
    * - ff_cold
-     - 24.99
-     - 13.56
-     - 125.2
-     - 1113
+     - 25.28
+     - 13.59
+     - 125.0
+     - 1119
      - 0.098
      - 0.490
    * - ff_hot
-     - 15.68
-     - 8.90
-     - 89.4
-     - 1084
+     - 15.87
+     - 8.95
+     - 89.1
+     - 1089
      - 0.098
      - 0.490
 
 OFFSET is below 1 nV at every corner, because the sweeps have no mismatch.
 A chip simulation that needs the offset sets it from the mismatch run
-(20.5 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
+(23.9 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
 100 ohm (the LO at the pins in the table). A different LO level changes the
 conversion as the gain-against-LO curve shows, which the model does not
 follow. The pins-over-EMF ratio turns a source EMF into the pin voltage that
@@ -433,7 +451,7 @@ fails and prints the violation.
    * - ``tests/faults/termination_open.patch``
      - termination resistor's lower end on a wrong label, so both ports
        lose their 100 ohm
-     - model IIP3, -10.54 dBm at ss_cold
+     - model IIP3, -10.60 dBm at ss_cold
    * - ``tests/faults/standby_pullup_uncut.patch``
      - the start-up's weak pull-up left on vss, so power-down does not cut it
      - standby current at tt, 1.74 uA
@@ -447,6 +465,16 @@ fails and prints the violation.
      - the tail return to the vss pin drawn as one 0.21 um strap with one
        cut
      - the current rule of ``make rules``, 18.3 times the cut's limit
+   * - ``tests/faults/termination_open.patch`` (in
+       ``signoff/input_port.toml``)
+     - the same open termination, with the input port's layout and
+       extraction rebuilt
+     - return loss, 0.43 to 0.55 dB at tt, ss_hot and ff_cold
+   * - ``tests/faults/interstage_plates_swapped.patch`` (in
+       ``signoff/interstage.toml``)
+     - the Metal5 tabs of the sum pair's bottom plates drawn to each other's
+       output track
+     - LVS of the interstage
 
 Verification
 ------------
@@ -463,8 +491,8 @@ tests of the project's measurement, fit and layout code. The longer sweeps
 ``make rc-stages``, ``make track-orders``) stay outside CI, with their
 results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
-Besides the noise figure, three findings stay open there: the split of the
-top's wire loads and the extraction of the IF buffer's isolated p-wells,
-which belong to the drawing of the remaining blocks, and the stage-1 gain
-with wiring resistance extracted, 0.125 dB below its capacitance-only
-figure against the 0.1 dB that the drawn stages are held to.
+Besides the noise figure, two findings stay open there: the extraction of
+the IF buffer's isolated p-wells, which belongs to the drawing of that
+block, and the stage-1 gain with wiring resistance extracted, below its
+capacitance-only figure by more than the 0.1 dB that the drawn stages are
+held to.

@@ -1766,3 +1766,18 @@ Quad margin on schematics without their wiring
    netlists, as the main configuration does: 17.8 mV at ss_cold_high,
    19.1 mV on the tails at ss_hot_lowr and 84.6 mV on the pairs at
    ff_hot_low (``signoff run signoff/margins.toml``, SIGNOFF PASS).
+
+Whole run with four blocks drawn
+   The CI run of commit 4823574 (``.ci/run`` on a fresh clone with an empty
+   HOME) ends in SIGNOFF PASS for every configuration in 1660 s on eight
+   cores. The conversion gain reads -0.97, -1.67, -4.17, 1.91 and -2.14 dB
+   at tt, ss_cold, ss_hot, ff_cold and ff_hot (spread 6.07 dB), the model
+   IIP3 -1.15 to -4.60 dBm, the two-tone IIP3 at tt -0.67 dBm, the output
+   offset -17.8 to 23.9 mV at 3 sigma, and the noise figure estimate
+   32.3 dB. The crossings give -5.52 to 2.98 dB with a smallest sink margin
+   of 159 mV, and the block rows 23.12 dB of return loss, 3.70 dB of
+   stage-1 gain, -1.79 dB of interstage transfer and 10.30 per volt of quad
+   slope at tt. All four planted faults of the main configuration are
+   caught; the termination fault by 0.60 dB at ss_cold (-10.60 dBm against
+   -10 dBm), and by 9.4 dB or more of return loss in the input port's own
+   configuration.
