@@ -198,6 +198,25 @@ class Sheet:
         self.layout.write(path)
 
 
+def finish(sheet, cell):
+    """Write the cell's layout under build/gds and print its size."""
+    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    sheet.write(path)
+    box = sheet.top.dbbox()
+    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+
+
+def outer_ring(sheet, west, south, east, north, strips):
+    """A tie ring from (west, south) to (east, north + TIE) with vertical strips at strips, and the
+    vss port on its south side."""
+    sheet.tie(west, south, east, south + TIE)
+    sheet.tie(west, north, east, north + TIE)
+    for x in strips:
+        sheet.tie(x, south, x + TIE, north + TIE)
+    sheet.pin("Metal1", west, south, east, south + TIE)
+    sheet.label("Metal1", "vss", (west + east) / 2, south + TIE / 2)
+
+
 # RESISTOR GEOMETRY
 
 def load_device(devices, name):
@@ -798,10 +817,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
         sheet.pin("Metal3", x1, y1, x2, y2)
         sheet.label("Metal3", net, (x1 + x2) / 2, (y1 + y2) / 2)
 
-    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
-    sheet.write(path)
-    box = sheet.top.dbbox()
-    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+    finish(sheet, cell)
 
 
 # PASSIVE BLOCKS
@@ -1124,17 +1140,9 @@ def interstage():
 
     # SUBSTRATE TIES
     # a ring around the array and the row, and a strip between them
-    sheet.tie(west_edge, south, east_edge, south + TIE)
-    sheet.tie(west_edge, north, east_edge, north + TIE)
-    for x in (west_edge, strip_x, east_strip):
-        sheet.tie(x, south, x + TIE, north + TIE)
-    sheet.pin("Metal1", west_edge, south, east_edge, south + TIE)
-    sheet.label("Metal1", "vss", (west_edge + east_edge) / 2, south + TIE / 2)
+    outer_ring(sheet, west_edge, south, east_edge, north, (west_edge, strip_x, east_strip))
 
-    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
-    sheet.write(path)
-    box = sheet.top.dbbox()
-    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+    finish(sheet, cell)
 
 
 # INPUT PORT
@@ -1278,17 +1286,9 @@ def input_port():
 
     # SUBSTRATE TIES
     # a ring around the plates, and one around the bias row
-    sheet.tie(west_edge, south, east_edge, south + TIE)
-    sheet.tie(west_edge, north, east_edge, north + TIE)
-    for x in (west_edge, east_edge - TIE):
-        sheet.tie(x, south, x + TIE, north + TIE)
-    sheet.pin("Metal1", west_edge, south, east_edge, south + TIE)
-    sheet.label("Metal1", "vss", (west_edge + east_edge) / 2, south + TIE / 2)
+    outer_ring(sheet, west_edge, south, east_edge, north, (west_edge, east_edge - TIE))
 
-    path = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
-    sheet.write(path)
-    box = sheet.top.dbbox()
-    print(f"{cell} -> {os.path.relpath(path, ROOT)}  {box.width():.2f} x {box.height():.2f} um")
+    finish(sheet, cell)
 
 
 # CELLS
