@@ -1781,3 +1781,14 @@ Whole run with four blocks drawn
    caught; the termination fault by 0.60 dB at ss_cold (-10.60 dBm against
    -10 dBm), and by 9.4 dB or more of return loss in the input port's own
    configuration.
+
+Held-out figures with four blocks drawn
+   ``make lo-leakage`` at commit 53945b4 (the layouts of the CI run of
+   4823574): 17.8 uV (-88.0 dBm) of LO at the RF pins, 10.1 uV of it in
+   common mode (18.9 uV on rf_p, 2.7 uV on rf_n), and 0.67 mV of IF DC with
+   RF off, against 7.24 uV and 0.17 mV with only the stages drawn. The
+   review's held-out bound of about 47 uV still holds; the rise is not
+   traced yet. ``make rc-stages`` at the same commit: the stage-1 gain with
+   wiring resistance reads 0.124 dB below its capacitance-only figure (bar
+   0.1 dB, still listed in ``signoff/pending``), the supplies -0.80 % and
+   -0.42 %, and the quad slope +0.029 dB.
