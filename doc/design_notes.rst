@@ -1787,8 +1787,45 @@ Held-out figures with four blocks drawn
    4823574): 17.8 uV (-88.0 dBm) of LO at the RF pins, 10.1 uV of it in
    common mode (18.9 uV on rf_p, 2.7 uV on rf_n), and 0.67 mV of IF DC with
    RF off, against 7.24 uV and 0.17 mV with only the stages drawn. The
-   review's held-out bound of about 47 uV still holds; the rise is not
-   traced yet. ``make rc-stages`` at the same commit: the stage-1 gain with
+   review's held-out bound of about 47 uV still holds; its cause and fix
+   follow below. ``make rc-stages`` at the same commit: the stage-1 gain with
    wiring resistance reads 0.124 dB below its capacitance-only figure (bar
    0.1 dB, still listed in ``signoff/pending``), the supplies -0.80 % and
    -0.42 %, and the quad slope +0.029 dB.
+
+LO leakage through unequal sum and dif loads
+   The LO reaches each RF gate through the gate-drain capacitance of two
+   drains of opposite LO phase (x_p through s1_n and d1_n, x_n through s1_p
+   and d1_p), and cancels there only while those drains carry equal LO
+   swings. Each stage-1 drain sees, through its 69 ohm MIM, the quad-gate
+   node behind it almost one for one. In the interstage of commit 4823574
+   the output tracks kept the quad's port order inside the cell, so the
+   dif_n plate's tab crossed the whole channel and dif_n carried 18.2 fF
+   against 15.9 fF on sum_n. Extra capacitors on sum_p and sum_n in a
+   scratch copy of the top confirmed the cause (``signoff sim
+   signoff/sweeps/lo_leakage.toml lo_leakage``): 12.5 uV with 0.8 and
+   2.2 fF, 7.5 uV with 1.6 and 4.4 fF, 3.3 uV with 2.4 and 6.6 fF.
+   Adding capacitance would cost gain, so the layout was balanced instead:
+
+   * first, the outputs mirrored about the channel's centre line (the west
+     column's plates on the outer levels, the east column's on the inner
+     ones), each jogging to its port's level on Metal3 east of the row:
+     15.8 uV (8.1 uV on rf_p, 7.9 uV on rf_n), gain at tt -0.927 dB;
+   * then the bridges' lower heads on the centre line between the output
+     levels, which took the bridges' risers from 0.5 to 9.5 um per net to
+     3 to 6 um alike on mirrored nets, and the output levels between the
+     input levels (plus and minus 6 and 3 um against 4.5 and 1.5 um), so
+     that no output runs over another plate's input: 12.5 uV, gain at tt
+     -0.887 dB;
+   * then the four inputs drawn equally long rather than each pair alone:
+     13.1 uV, -0.892 dB, kept, because equal inputs are the stated
+     drawing rule; d1_n still carries about 1.5 fF more than s1_n in the
+     LO's sense (its own pair coupling and its coupling to dif_p), which
+     the lengths do not set.
+
+   With the kept layout the interstage bench reads -1.746, -1.829 and
+   -1.684 dB at tt, ss_hot and ff_cold, and the conversion gain -0.892 dB
+   at tt and -4.083 dB at ss_hot, which leave the interstage's floors at
+   -2.8 and -4.3 dB. The plate-swap fault was rewritten for the new tab
+   code: CSN's tab now runs up the channel over CDN's, and LVS reports
+   sum_p and dif_n shorted.

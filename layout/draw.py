@@ -973,15 +973,28 @@ def interstage():
     west_levels = neighbour_ports("summing_stage", inputs)
     east_levels = neighbour_ports("squaring_stage", outputs)
 
-    # the tracks leave the ports' pitch for INNER_PITCH just inside each edge
-    inner = {**inner_levels(west_levels), **inner_levels(east_levels)}
+    # The tracks leave the ports' pitch for INNER_PITCH just inside each edge.
+    # The inputs keep the ports' order. The outputs are mirrored about the
+    # channel's centre line, the west column's plates on the outer levels and
+    # the east column's on the inner ones, so that sum_p matches dif_p and
+    # sum_n matches dif_n: the LO reaches each RF gate through two drains of
+    # opposite LO phase (x_p through s1_n and d1_n) and cancels there only
+    # while the sum and dif sides load those drains alike. The output levels
+    # lie between the input levels, so that no output runs over another
+    # plate's input.
+    in_level = inner_levels(west_levels)
+    out_level = {}
+    for r, row in enumerate(INTERSTAGE_ARRAY):
+        for c, net in enumerate(row):
+            depth = (2 if c == 0 else 1) * INNER_PITCH
+            out_level[net] = snap(depth if r == 0 else -depth)
 
     # The capacitors are square: a tall narrow plate shortens the tracks from
     # the edges to the array's centre, but at 12.5 by 50 um the top plate's
     # longer edge added more to s1 and d1 than the shorter tracks saved.
     width, height = mim_size(devices, caps.values(), square=True)
     plate_w, plate_h = width + 2 * MIM_RING, height + 2 * MIM_RING
-    band = max(abs(level) for level in inner.values()) + GATE_TRACK / 2
+    band = max(abs(level) for level in list(in_level.values()) + list(out_level.values())) + GATE_TRACK / 2
     half_h = snap_up(band + PLATE_GAP)                                     # channel between the rows
     island = stack_pad("Metal5", "y")                                      # under a top-plate tab
     half_v = snap_up(1.5 * RISER_PITCH + island[0] + PLATE_GAP)            # between the columns
@@ -1002,37 +1015,39 @@ def interstage():
     south = -north - TIE
 
     # INPUTS TO THE TOP PLATES
-    # Each input runs on Metal2 at its port's level to a Metal3 riser in the
-    # channel between the columns, and up that riser to a TopMetal1 tab from
-    # its plate. The risers of a pair stand mirrored about the array's centre,
-    # and the tab heights make the two halves of each pair equally long.
+    # Each input runs on Metal2 at its level to a Metal3 riser in the channel
+    # between the columns, and up that riser to a TopMetal1 tab from its
+    # plate. The risers of a pair stand mirrored about the array's centre,
+    # and the tab heights make all four inputs equally long, so that s1 and
+    # d1 load the stage-1 drains alike as well as each pair's halves.
     diagonal = [(INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[1][1]), (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[0][1])]
-    riser_x = {}
-    for k, pair in enumerate(diagonal):
-        for net in pair:
-            riser_x[net] = (k + 0.5) * RISER_PITCH * (-1 if cells[net]["column"] == 0 else 1)
     tab_low = half_h + MIM_RING + TM1_INSET + stack_pad("TopMetal1", "y")[1]
-    tab_y = {}
-    for pair in diagonal:
-        # length of each half from the west edge, with its tab at the lowest height
-        def length(net, height):
-            level = inner[cells[net]["input"]]
-            return riser_x[net] - west_edge + (height - level if cells[net]["row"] == 0 else height + level)
-        first, second = pair
-        difference = length(first, tab_low) - length(second, tab_low)
-        tab_y[first] = tab_low + max(0.0, -difference)
-        tab_y[second] = tab_low + max(0.0, difference)
-    # the second pair's tabs rise until each tab clears the other of its arm
     tab_h = 2 * stack_pad("TopMetal1", "y")[1]
-    lift = 0.0
-    while any(abs((tab_y[a] + lift * (a in diagonal[1])) - (tab_y[b] + lift * (b in diagonal[1])))
-              < tab_h + TM1_WIDTH for a, b in ((INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[0][1]),
-                                              (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[1][1]))):
-        lift += 0.05
-    for net in diagonal[1]:
-        tab_y[net] += lift
+    arms = ((INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[0][1]), (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[1][1]))
+
+    def plan(inner_pair):
+        """Riser positions and tab heights with inner_pair on the inner risers; None where the two tabs
+        of an arm would not clear each other."""
+        xs = {}
+        for k, pair in enumerate((diagonal[inner_pair], diagonal[1 - inner_pair])):
+            for net in pair:
+                xs[net] = (k + 0.5) * RISER_PITCH * (-1 if cells[net]["column"] == 0 else 1)
+
+        def length(net, height):
+            level, port = in_level[cells[net]["input"]], west_levels[cells[net]["input"]]
+            rise = height - level if cells[net]["row"] == 0 else height + level
+            return xs[net] - west_edge + abs(level - port) + rise
+        target = max(length(net, tab_low) for net in cells)
+        heights = {net: tab_low + target - length(net, tab_low) for net in cells}
+        if any(abs(heights[a] - heights[b]) < tab_h + TM1_WIDTH for a, b in arms):
+            return None
+        return target, xs, heights
+    plans = [found for found in (plan(0), plan(1)) if found]
+    if not plans:
+        raise SystemExit("draw.py: no riser order lets all four interstage inputs run equally long")
+    _, riser_x, tab_y = min(plans, key=lambda found: found[0])
     for net, info in cells.items():
-        x, level, port = riser_x[net], inner[info["input"]], west_levels[info["input"]]
+        x, level, port = riser_x[net], in_level[info["input"]], west_levels[info["input"]]
         y = snap(tab_y[net]) * (1 if info["row"] == 0 else -1)
         track(sheet, "Metal2", west_edge + 0.15, jog_x, port, GATE_TRACK)
         sheet.box("Metal2", jog_x - GATE_TRACK / 2, min(port, level), jog_x + GATE_TRACK / 2, max(port, level))
@@ -1052,16 +1067,11 @@ def interstage():
 
     # BOTTOM PLATES TO THE OUTPUT TRACKS
     # A Metal5 tab from each plate into the channel between the rows, onto a
-    # Metal4 track at its port's level that runs east to the port. The tabs of
-    # a pair stand mirrored about the array's centre.
-    out_x = {}
-    for k, pair in enumerate(diagonal):
-        for net in pair:
-            offset = half_v + 1.0 + 1.6 * k
-            out_x[net] = -offset if cells[net]["column"] == 0 else offset
+    # Metal4 track at its output level that runs east.
+    out_x = {net: (half_v + 1.0) * (-1 if info["column"] == 0 else 1) for net, info in cells.items()}
     east_reach = {}
     for net, info in cells.items():
-        x, level = out_x[net], inner[net]
+        x, level = out_x[net], out_level[net]
         edge = half_h if info["row"] == 0 else -half_h
         sheet.box("Metal5", x - 0.4, min(edge, level), x + 0.4, max(edge, level))
         stack(sheet, x, level, "Metal4", "Metal5")
@@ -1074,13 +1084,27 @@ def interstage():
     tap = devices[INTERSTAGE_ROW[0][1]]
     _, body, low, high = resistor_outline(bridge)
     pitch = body.width() + RES_GAP
-    # the bridges' lower heads sit just above the output tracks, all upper heads on one line
-    top_line = snap(band + 0.3 - low.bottom + bridge["l"])
+    # the bridges' lower heads sit on the channel's centre line, between the
+    # output levels, so that the mirrored outputs reach them alike; all upper
+    # heads lie on one line
+    top_line = snap(bridge["l"] - (low.bottom + low.top) / 2)
     order = [name for group in INTERSTAGE_ROW for name in group]
     spots = [res_x + k * pitch for k in range(len(order) + 2)]
     shift = -body.left
     row_end = spots[-1] + body.width()
-    east_strip = row_end + RES_GAP + 3.4
+    # east of the row each output jogs on Metal3 from its track to its port's
+    # level; a track leaves its level before another's port takes the same one
+    jog_order, left = [], list(outputs)
+    while left:
+        ready = [net for net in left if not any(abs(out_level[other] - east_levels[net]) < 1.0
+                                                for other in left if other != net)]
+        if not ready:
+            raise SystemExit("draw.py: the interstage's output jogs cannot be ordered")
+        jog_order.append(ready[0])
+        left.remove(ready[0])
+    jog_x = {net: row_end + RES_GAP + 0.6 + k * 1.0 for k, net in enumerate(jog_order)}
+    port_x = max(jog_x.values()) + 1.4
+    east_strip = port_x + 1.4
     east_edge = east_strip + TIE
     for k in (0, len(spots) - 1):
         toward = strip_x + TIE / 2 if k == 0 else east_strip + TIE / 2
@@ -1100,7 +1124,7 @@ def interstage():
             raise SystemExit(f"draw.py: {', '.join(group)} do not share one mid node")
         first, last = heads[group[0]][1], heads[group[-1]][1]
         sheet.box("Metal1", first[0], first[1], last[2], last[3])
-    # each bridge's lower head onto its output track: a Metal2 riser down and a stack to Metal4
+    # each bridge's lower head onto its output track: a Metal2 riser and a stack to Metal4
     for group in INTERSTAGE_ROW:
         for name in group:
             device = devices[name]
@@ -1108,9 +1132,9 @@ def interstage():
             if not out:
                 continue
             x1, y1, x2, y2 = heads[name][0]
-            xc, level = (x1 + x2) / 2, inner[out[0]]
+            xc, level = (x1 + x2) / 2, out_level[out[0]]
             sheet.box("Via1", xc - VIA / 2, (y1 + y2) / 2 - VIA / 2, xc + VIA / 2, (y1 + y2) / 2 + VIA / 2)
-            sheet.box("Metal2", xc - 0.2, level, xc + 0.2, y2)
+            sheet.box("Metal2", xc - 0.2, min(level, y1), xc + 0.2, max(level, y2))
             stack(sheet, xc, level, "Metal2", "Metal4", along="y")
     # the taps' lower heads on one Metal1 bar, and vb2 down to the south edge on Metal2
     taps = [heads[group[1]][0] for group in INTERSTAGE_ROW]
@@ -1125,13 +1149,13 @@ def interstage():
 
     # OUTPUT PORTS
     # each track runs over the row, jogs to its port's level and drops to Metal2 at the east edge
-    out_jog = row_end + RES_GAP + 0.6
-    port_x = out_jog + 1.4
     for net in outputs:
-        level, port = inner[net], east_levels[net]
-        sheet.box("Metal4", east_reach[net] - 0.35, level - GATE_TRACK / 2, out_jog, level + GATE_TRACK / 2)
-        sheet.box("Metal4", out_jog - GATE_TRACK / 2, min(level, port), out_jog + GATE_TRACK / 2, max(level, port))
-        sheet.box("Metal4", out_jog - GATE_TRACK / 2, port - GATE_TRACK / 2, port_x + 0.35, port + GATE_TRACK / 2)
+        level, port, x = out_level[net], east_levels[net], jog_x[net]
+        sheet.box("Metal4", east_reach[net] - 0.35, level - GATE_TRACK / 2, x + 0.35, level + GATE_TRACK / 2)
+        for y in (level, port):
+            stack(sheet, x, y, "Metal3", "Metal4")
+        sheet.box("Metal3", x - GATE_TRACK / 2, min(level, port), x + GATE_TRACK / 2, max(level, port))
+        sheet.box("Metal4", x - 0.35, port - GATE_TRACK / 2, port_x + 0.35, port + GATE_TRACK / 2)
         level = port
         stack(sheet, port_x, level, "Metal2", "Metal4")
         track(sheet, "Metal2", port_x, east_edge - 0.15, level, GATE_TRACK)
