@@ -35,8 +35,12 @@ Cloadz if_p_zero if_n_zero 2p
 
 * RECORD
 * A start that never settles is reported with the record length as its settle
-* time, so the record must stay longer than the 20 us settle limit.
-.options method=gear reltol=1e-4
+* time, so the record must stay longer than the 20 us settle limit. A 1 Tohm
+* shunt on every node (1 pA at the supply) keeps a reverse-biased junction
+* that floats in a dead or half-started bias from stopping the transient: with
+* the start-up gate on a wrong net, the ff_cold run stopped at 4.9 us with a
+* time step too small in an isolated p-well's diode of the IF buffer.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save @n.xramp.xbias.xmref.nsg13_lv_nmos[ids] @n.xzero.xbias.xmref.nsg13_lv_nmos[ids]
 tran 10n 30u 0 20n uic

@@ -1690,6 +1690,8 @@ Gain at tt as each block was drawn
         - -1.423
       * - bridge resistors 16 um long (8.3 kohm) in the schematic
         - -0.966
+      * - interstage outputs mirrored, equal inputs (commit bcb5f15)
+        - -0.892
 
 Interstage first cut: pair halves too close
    With the tracks at the ports' pitch (1.06 um between s1_p and s1_n,
@@ -1829,3 +1831,21 @@ LO leakage through unequal sum and dif loads
    -2.8 and -4.3 dB. The plate-swap fault was rewritten for the new tab
    code: CSN's tab now runs up the channel over CDN's, and LVS reports
    sum_p and dif_n shorted.
+
+Two fault builds at once
+   The CI run of commit 6c36ec4 failed two planted faults of the main
+   configuration without a design fault. The sign-off runs the fault builds
+   side by side, and the termination fault now rebuilds the input port's
+   layout while the uncrossed-pair fault rebuilds the summing stage's: the
+   kit's PCell library writes and removes files of fixed names in the
+   temporary folder while it loads, and one run removed the other's
+   (``FileNotFoundError: /tmp/NoFillerStack_code_pre.py``), so that build
+   failed. The layout script now holds a lock file in the temporary folder
+   for as long as it runs. The start-up bench, with the start-up gate on a
+   wrong net, stopped at ff_cold at 4.9 us with a time step too small in an
+   isolated p-well's diode of the IF buffer, so the row gave no value there
+   and the fault counted as not caught; a 1 Tohm shunt on every node
+   (``rshunt``) lets it run on. The start-up figures without the fault are
+   unchanged to 0.1 ns (9.0405 us at ss_cold, 8.6529 us at ff_cold, ``signoff
+   sim signoff/quevix.toml startup``), and with the fault the zero-current
+   start fails at ss_cold (30 us) as before.

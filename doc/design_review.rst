@@ -366,7 +366,8 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        drawn input ports and interstage took only their in-cell parts out.
        The gain at tt before and after each step is recorded in the design
        notes (-1.112 dB before the split, -0.909 dB after it, -1.423 dB with
-       both blocks drawn, -0.966 dB with the bridges re-sized).
+       both blocks drawn, -0.966 dB with the bridges re-sized, -0.892 dB
+       with the interstage's outputs mirrored).
    * - 29
      - LO-to-RF coupling in the drawn summing stage. Its gate tracks are
        ordered by name, so x_p runs beside y_n with 3.2 fF and x_n has no

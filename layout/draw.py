@@ -1,11 +1,21 @@
 #!/usr/bin/env python3
+import fcntl
 import math
 import os
 import re
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes and removes files of fixed names in the
+# temporary folder while it loads, so two runs of this script at once (the
+# sign-off's fault builds run side by side) break each other's import. Each
+# run holds this lock until it exits, which also keeps the kit's PCells one
+# run at a time.
+_PCELL_LOCK = open(os.path.join(tempfile.gettempdir(), "quevix-sg13g2-pycells.lock"), "w")
+fcntl.flock(_PCELL_LOCK, fcntl.LOCK_EX)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
