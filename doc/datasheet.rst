@@ -122,15 +122,17 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/quevix.toml`` in the CI run of
-commit 4823574 (SIGNOFF PASS), with the input ports and the interstage
+commit 93a6059 (SIGNOFF PASS), with the input ports and the interstage
 drawn. "Extracted core" means the input ports, the summing stage, the
 interstage and the squaring stage from their layouts (capacitance only),
 with the bias and the IF buffer as schematics carrying their estimated
 in-cell wire loads, and the top's estimated routes between the blocks.
 With only the stages drawn the conversion gain read -1.11 dB at tt (CI run
 of commit 73699bf); the drawn passive blocks cost 0.51 dB against their
-estimates, and the interstage's bridge resistors, doubled to 8.3 kohm, won
-it back to -0.97 dB (design notes, "Input port and interstage drawn").
+estimates, the interstage's bridge resistors, doubled to 8.3 kohm, won it
+back to -0.97 dB, and its outputs, mirrored so that the sum and dif sides
+load the stage-1 drains alike, took it to -0.89 dB (design notes, "Input
+port and interstage drawn").
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
 amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
 available power per tone of the 100 ohm source, with tones at 2.452 and
@@ -152,15 +154,15 @@ corners and best-case at the fast ones.
      - Source
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
-     - -0.97
-     - -1.67
-     - -4.17
-     - 1.91
-     - -2.14
+     - -0.89
+     - -1.58
+     - -4.08
+     - 1.97
+     - -2.08
      - extracted core
    * - Gain spread over the corners (dB)
      - at most 11
-     - 6.07
+     - 6.06
      -
      -
      -
@@ -168,23 +170,23 @@ corners and best-case at the fast ones.
      - extracted core
    * - IIP3 (dBm)
      - at least -10
-     - -2.25
-     - -4.60
+     - -2.24
+     - -4.59
      - -2.20
      - -2.99
-     - -1.15
+     - -1.16
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
      - 0.07
      - 0.11
-     - 0.07
+     - 0.08
      - 0.07
      - 0.06
      - model and extracted core
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
-     - 23.9
+     - 23.7
      -
      -
      -
@@ -200,10 +202,10 @@ corners and best-case at the fast ones.
      - extracted core
    * - Follower sink margin (mV)
      - at least 150 at ss_cold
-     - 347
+     - 348
      - 372
      - 212
-     - 519
+     - 520
      - 294
      - extracted core
    * - Bias start-up (us)
@@ -224,8 +226,8 @@ corners and best-case at the fast ones.
      - extracted core
    * - Wake time from pd falling (us)
      - at most 20
-     - 1.42
-     - 1.87
+     - 1.43
+     - 1.88
      - 1.76
      - 1.12
      - 1.09
@@ -240,7 +242,7 @@ corners and best-case at the fast ones.
      - bias schematic with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -0.67
+     - -1.00
      -
      -
      -
@@ -248,7 +250,7 @@ corners and best-case at the fast ones.
      - extracted core
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
-     - 32.3, not met
+     - 32.2, not met
      -
      -
      -
@@ -258,7 +260,7 @@ corners and best-case at the fast ones.
 The specification limits the supply current at typical only. Both fast
 corners draw more than 4 mA, because the bias raises every current there.
 The offset row is judged as the mean plus and minus three sigma of the 30
-samples (-17.8 mV and 23.9 mV). The standby and wake rows and the bias rows
+samples (-18.0 mV and 23.7 mV). The standby and wake rows and the bias rows
 are the project's own. The standby current is the mean supply current with
 pd high, the LO running and RF off. The wake time runs from pd falling until
 the bias current and every bias node of the signal path stay within 1 % of
@@ -289,7 +291,7 @@ nodes only. Their cost to the conversion gain at tt was below 0.0001 dB
 After pd falls, the start-up circuit restarts the loop within about 25 ns,
 and vb1 then recharges the input capacitors. The stage-1 tails settle last.
 The wake time in the table above is the time until every bias node of the
-signal path stays within 1 % of its final value, at most 1.87 us (ss_cold).
+signal path stays within 1 % of its final value, at most 1.88 us (ss_cold).
 ``make pd-toggle`` switched pd off for 1 us and on for 4 us three times with
 RF and LO running, at tt, ss_cold and ss_hot, at commit a7a5849 (the
 circuit of the run above). The gains of the three wakes, 2 us and 3 us after
@@ -352,7 +354,7 @@ then rises from zero through the pole. The module updates every STEP_PS
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(17.41), .C3(10.54), .OFFSET(0.0), .POLE_HZ(87.7e6), .T_WAKE_NS(1425)
+        .GAIN(17.55), .C3(10.52), .OFFSET(0.0), .POLE_HZ(87.8e6), .T_WAKE_NS(1425)
     ) mixer (
         .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
@@ -376,44 +378,44 @@ the fit measures on the transistors at the same corner. It writes them to
      - LO at the pins (V peak)
      - Pins over EMF, RF
    * - tt
-     - 17.41
-     - 10.54
-     - 87.7
+     - 17.55
+     - 10.52
+     - 87.8
      - 1425
      - 0.102
      - 0.511
    * - ss_cold
-     - 15.39
-     - 16.58
-     - 88.9
+     - 15.54
+     - 16.56
+     - 89.0
      - 1875
      - 0.106
      - 0.531
    * - ss_hot
-     - 11.57
+     - 11.67
      - 9.63
-     - 64.2
+     - 64.3
      - 1760
      - 0.106
      - 0.532
    * - ff_cold
-     - 25.28
-     - 13.59
-     - 125.0
+     - 25.46
+     - 13.57
+     - 125.1
      - 1119
      - 0.098
      - 0.490
    * - ff_hot
-     - 15.87
-     - 8.95
-     - 89.1
+     - 15.99
+     - 8.96
+     - 89.2
      - 1089
      - 0.098
      - 0.490
 
 OFFSET is below 1 nV at every corner, because the sweeps have no mismatch.
 A chip simulation that needs the offset sets it from the mismatch run
-(23.9 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
+(23.7 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
 100 ohm (the LO at the pins in the table). A different LO level changes the
 conversion as the gain-against-LO curve shows, which the model does not
 follow. The pins-over-EMF ratio turns a source EMF into the pin voltage that

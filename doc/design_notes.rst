@@ -1849,3 +1849,23 @@ Two fault builds at once
    unchanged to 0.1 ns (9.0405 us at ss_cold, 8.6529 us at ff_cold, ``signoff
    sim signoff/quevix.toml startup``), and with the fault the zero-current
    start fails at ss_cold (30 us) as before.
+
+Whole run with the interstage's outputs mirrored
+   The CI run of commit 93a6059 (``.ci/run`` on a fresh clone with an empty
+   HOME) ends in SIGNOFF PASS for every configuration in 1710 s on eight
+   cores. The conversion gain reads -0.89, -1.58, -4.08, 1.97 and -2.08 dB
+   at tt, ss_cold, ss_hot, ff_cold and ff_hot (spread 6.06 dB), the model
+   IIP3 -1.16 to -4.59 dBm, the two-tone IIP3 at tt -1.00 dBm, the output
+   offset -18.0 to 23.7 mV at 3 sigma, and the noise figure estimate
+   32.2 dB. The crossings give -5.45 to 3.06 dB with a smallest sink margin
+   of 160 mV, the quad's smallest overdrive over an LO cycle is 17.1 mV at
+   ss_cold_high, and the block rows read 23.09 dB of return loss, 3.73 dB
+   of stage-1 gain, -1.75 dB of interstage transfer and 10.30 per volt of
+   quad slope at tt. Every planted fault is caught: the termination fault
+   by 0.60 dB at ss_cold in the main configuration (-10.60 dBm against
+   -10 dBm) and by 9.4 dB or more of return loss in the input port's own,
+   the start-up fault at ss_cold (30 us), and the plate swap by LVS (sum_p
+   and dif_n shorted). ``make lo-leakage`` and ``make rc-stages`` on the
+   same layouts: 13.08 uV (-90.7 dBm) of LO at the RF pins with 0.45 mV of
+   IF DC, and the stage-1 gain 0.124 dB below its capacitance-only figure
+   with wiring resistance.

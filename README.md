@@ -34,7 +34,7 @@ estimated routes between all blocks.
 
 The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
 its curves and the use of the real-number model. The table below matches
-its performance table. The figures come from the CI run of commit 4823574
+its performance table. The figures come from the CI run of commit 93a6059
 (`signoff run signoff/quevix.toml`, SIGNOFF PASS), with the input ports and
 the interstage drawn. "Extracted core" means the input ports, the summing
 stage, the interstage and the squaring stage from their layouts
@@ -50,46 +50,48 @@ of commit 73699bf). Splitting the top's wire loads into in-cell and
 between-cell parts took it to -0.91 dB; drawing the interstage and the
 input ports took it to -1.42 dB, and the interstage's bridge resistors,
 doubled to 8.3 kohm in the schematic, won it back to -0.97 dB at a cost of
-0.8 dB in the noise estimate (`signoff sim` runs, recorded in
+0.8 dB in the noise estimate; the interstage's outputs, mirrored so that the
+sum and dif sides load the stage-1 drains alike, took it to -0.89 dB and the
+LO at the RF pins from 17.8 to 13.1 uV (`signoff sim` runs, recorded in
 `doc/design_notes.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.97 | -1.67 | -4.17 | 1.91 | -2.14 | extracted core | met |
-| Gain spread, dB | at most 11 | 6.07 over the corners | | | | | extracted core | met |
-| IIP3, dBm | at least -10 | -2.25 | -4.60 | -2.20 | -2.99 | -1.15 | model | met |
-| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.07 | 0.07 | 0.06 | model and extracted core | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 23.9 | | | | | extracted core with mismatch | met |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.89 | -1.58 | -4.08 | 1.97 | -2.08 | extracted core | met |
+| Gain spread, dB | at most 11 | 6.06 over the corners | | | | | extracted core | met |
+| IIP3, dBm | at least -10 | -2.24 | -4.59 | -2.20 | -2.99 | -1.16 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.08 | 0.07 | 0.06 | model and extracted core | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 23.7 | | | | | extracted core with mismatch | met |
 | Supply current, mA | at most 4 at tt | 3.53 | 2.30 | 2.68 | 4.59 | 5.03 | extracted core | met |
 | Sink margin, mV | at least 150 at ss_cold | 347 | 372 | 212 | 519 | 294 | extracted core | met |
 | Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted core | met |
 | Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0001 | 0.14 | 0.009 | 2.75 | extracted core | met |
 | Wake time from pd falling, us | at most 20 | 1.42 | 1.87 | 1.76 | 1.12 | 1.09 | extracted core | met |
 | Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.96 %, 32.7 to 38.3 uA | | | | bias schematic with mismatch | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -0.67 | | | | | extracted core | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 32.3 | | | | | extracted core | not met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.00 | | | | | extracted core | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 32.2 | | | | | extracted core | not met |
 
 The drawn blocks carry their own rows, in configurations of kind analog at
 tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
 block with its real load. These figures and the crossings below come from
-the CI run of commit 4823574.
+the CI run of commit 93a6059.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 23.12 | 20.75 | 23.08 | extracted input port, `input_port.toml` |
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.70 | 2.27 | 5.36 | extracted summing stage, `summing_stage.toml` |
-| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -1.79 | -1.87 | -1.72 | extracted interstage, `interstage.toml` |
+| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 23.09 | 20.74 | 23.06 | extracted input port, `input_port.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.73 | 2.30 | 5.38 | extracted summing stage, `summing_stage.toml` |
+| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -1.75 | -1.83 | -1.68 | extracted interstage, `interstage.toml` |
 | Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.71 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
 
 The stage floors each spend half of the conversion gain's margin on the
 extracted core as it stood when they were set, and the interstage's floors
-half of the margin with the four blocks drawn (2.03 dB at tt, 4.83 dB at
+half of the margin with the four blocks drawn (2.11 dB at tt, 4.92 dB at
 ss_hot), so a block that meets its own row cannot alone pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core at commit 4823574: gain -5.52 to 2.98 dB, a span of 8.5 dB
-against the project's 11 dB, and a smallest sink margin of 159 mV) and the
+extracted core at commit 93a6059: gain -5.45 to 3.06 dB, a span of 8.5 dB
+against the project's 11 dB, and a smallest sink margin of 160 mV) and the
 device margins inside the multiplier cells (`margins.toml`, on the same
-netlists: smallest quad overdrive over an LO cycle 17.8 mV at
+netlists: smallest quad overdrive over an LO cycle 17.1 mV at
 ss_cold_high), and the project's own check of the kit's LU.b and
 wide-metal spacing rules and of the strap currents at ff_hot against the
 kit's current-density limits on the four drawn layouts (`make rules`,
@@ -102,7 +104,7 @@ cell took it from 35.0 to 30.6 dB. A third, a larger quad, gave 29.9 dB but
 took the gain spread over the crossings past the project's 11 dB and was not
 kept. With the stages redrawn for their currents it read 31.2 dB, and with
 the input ports and the interstage drawn and the bridges doubled it reads
-32.3 dB. The analysis in the design notes shows that the loads' thermal
+32.2 dB. The analysis in the design notes shows that the loads' thermal
 noise and the noise in the RF band alone reach 18 dB at this gain, so the
 stretch row stays listed as not met. The rows that are not met, the
 findings still open and the parts that are not built yet are listed in
