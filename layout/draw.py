@@ -864,9 +864,8 @@ def stack_pad(metal, along="x", cuts=2, below=True, above=True):
     """Half sides (x, y) of a stack's pad on metal, for its cuts below and above that the stack holds."""
     along_half, across_half = 0.0, GATE_TRACK / 2
     k = METAL_STACK.index(metal)
-    adjacent = ([(METAL_STACK[k - 1], "up")] if below and k > 0 else []) + \
-               ([(metal, "down")] if above and metal in CUT_ABOVE else [])
-    for lower, side in adjacent:
+    lowers = ([METAL_STACK[k - 1]] if below and k > 0 else []) + ([metal] if above and metal in CUT_ABOVE else [])
+    for lower in lowers:
         cut = CUT_ABOVE[lower]
         field_along, field_across = cut_field(cut, cuts)
         if cut == "TopVia1":
@@ -1091,8 +1090,7 @@ def interstage():
     strip_x = half_v + plate_w + TIE_CLEAR
     res_x = strip_x + TIE + RES_GAP
     bridge = devices[INTERSTAGE_ROW[0][0]]
-    tap = devices[INTERSTAGE_ROW[0][1]]
-    _, body, low, high = resistor_outline(bridge)
+    _, body, low, _ = resistor_outline(bridge)
     pitch = body.width() + RES_GAP
     # the bridges' lower heads sit on the channel's centre line, between the
     # output levels, so that the mirrored outputs reach them alike; all upper
