@@ -185,7 +185,10 @@ section 2.1. We changed it as follows.
   imbalance between sum and dif, which would otherwise dominate the offset.
   The quad-gate bias bridges each sum gate to both dif gates, with a tap to
   vb2 on every bridge, so that the bias resistors' noise common to a sum
-  and a dif gate cancels at the IF.
+  and a dif gate cancels at the IF. The bridges were doubled to 8.3 kohm
+  when the interstage was drawn: each stage-1 drain sees the quad-gate node
+  through its MIM almost one for one, so the bridges' load there won back
+  what the drawn plates cost.
 - Buffer. An IF buffer of two nMOS source followers in the kit's isolated
   p-well, with the bulk on the source and nMOS sinks, drives the 10 kohm
   and 2 pF load.
