@@ -177,7 +177,7 @@ class Sheet:
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise SystemExit(f"draw.py: the kit has no PCell {name}")
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, False, snap(x), snap(y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), placement(x, y, turn)))
         return cell
 
     def tie(self, x1, y1, x2, y2):
@@ -206,6 +206,12 @@ class Sheet:
         self.finish_ties()
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
+
+
+def placement(x, y, turn=0):
+    """The transformation of a PCell placed at (x, y) and turned by quarter turns; shapes read from the
+    PCell map through it to the top cell."""
+    return db.DTrans(turn, False, snap(x), snap(y))
 
 
 def finish(sheet, cell):
@@ -944,7 +950,7 @@ def shorted_dummy(sheet, params, model, x, y, turn, toward):
     """A resistor dummy with both heads on a tie strip through Metal1; toward is (axis, level) of the
     strip's middle."""
     cell = sheet.pcell(model, params, x, y, turn)
-    trans = db.DTrans(turn, False, snap(x), snap(y))
+    trans = placement(x, y, turn)
     for shape in cell.shapes(sheet.layers["Metal1"]).each():
         head = trans * shape.dbbox()
         axis, level = toward
@@ -1015,12 +1021,11 @@ def interstage():
             x1 = -half_v - plate_w if c == 0 else half_v
             y1 = half_h if r == 0 else -half_h - plate_h
             name = caps[net]
-            plate_box, top = mim(sheet, devices[name], x1 + MIM_RING, y1 + MIM_RING)
-            cells[net] = {"row": r, "column": c, "plate": plate_box, "top": top,
-                          "input": devices[name]["nets"][0]}
+            _, top = mim(sheet, devices[name], x1 + MIM_RING, y1 + MIM_RING)
+            cells[net] = {"row": r, "column": c, "top": top, "input": devices[name]["nets"][0]}
     west_edge = -half_v - plate_w - TIE_CLEAR - TIE
     north = half_h + plate_h + TIE_CLEAR
-    jog_x = west_edge + TIE + 0.6
+    entry_x = west_edge + TIE + 0.6   # where the inputs jog from their ports' pitch to INNER_PITCH
     south = -north - TIE
 
     # INPUTS TO THE TOP PLATES
@@ -1058,9 +1063,9 @@ def interstage():
     for net, info in cells.items():
         x, level, port = riser_x[net], in_level[info["input"]], west_levels[info["input"]]
         y = snap(tab_y[net]) * (1 if info["row"] == 0 else -1)
-        track(sheet, "Metal2", west_edge + 0.15, jog_x, port, GATE_TRACK)
-        sheet.box("Metal2", jog_x - GATE_TRACK / 2, min(port, level), jog_x + GATE_TRACK / 2, max(port, level))
-        track(sheet, "Metal2", jog_x, x, level, GATE_TRACK)
+        track(sheet, "Metal2", west_edge + 0.15, entry_x, port, GATE_TRACK)
+        sheet.box("Metal2", entry_x - GATE_TRACK / 2, min(port, level), entry_x + GATE_TRACK / 2, max(port, level))
+        track(sheet, "Metal2", entry_x, x, level, GATE_TRACK)
         stack(sheet, x, level, "Metal2", "Metal3")
         sheet.box("Metal3", x - GATE_TRACK / 2, min(level, y), x + GATE_TRACK / 2, max(level, y))
         stack(sheet, x, y, "Metal3", "TopMetal1", along="y")
@@ -1090,7 +1095,14 @@ def interstage():
     strip_x = half_v + plate_w + TIE_CLEAR
     res_x = strip_x + TIE + RES_GAP
     bridge = devices[INTERSTAGE_ROW[0][0]]
-    _, body, low, _ = resistor_outline(bridge)
+    # each size's PCell outline once: the twelve resistors come in two sizes
+    by_size, outline = {}, {}
+    for name in (name for group in INTERSTAGE_ROW for name in group):
+        size = tuple(devices[name].get(key) for key in ("model", "w", "l", "b"))
+        if size not in by_size:
+            by_size[size] = resistor_outline(devices[name])
+        outline[name] = by_size[size]
+    bridge_params, body, low, _ = outline[INTERSTAGE_ROW[0][0]]
     pitch = body.width() + RES_GAP
     # the bridges' lower heads sit on the channel's centre line, between the
     # output levels, so that the mirrored outputs reach them alike; all upper
@@ -1116,12 +1128,12 @@ def interstage():
     east_edge = east_strip + TIE
     for k in (0, len(spots) - 1):
         toward = strip_x + TIE / 2 if k == 0 else east_strip + TIE / 2
-        params, *_ = resistor_outline(bridge)
-        shorted_dummy(sheet, params, bridge["model"], spots[k] + shift, top_line - bridge["l"], 0, ("x", toward))
+        shorted_dummy(sheet, bridge_params, bridge["model"], spots[k] + shift, top_line - bridge["l"], 0,
+                      ("x", toward))
     heads = {}
     for k, name in enumerate(order):
         device = devices[name]
-        params, _, low_k, high_k = resistor_outline(device)
+        params, _, low_k, high_k = outline[name]
         x, y = spots[k + 1] + shift, top_line - device["l"]
         sheet.pcell(device["model"], params, x, y)
         heads[name] = ((x + low_k.left, y + low_k.bottom, x + low_k.right, y + low_k.top),
@@ -1268,7 +1280,7 @@ def input_port():
             continue
         name = bias[k - 1]
         sheet.pcell(bias_device["model"], params, x0, y0, 3)
-        trans = db.DTrans(3, False, snap(x0), snap(y0))
+        trans = placement(x0, y0, 3)
         heads[name] = (trans * low, trans * high)
     for ring_x in (ring_west, ring_east):
         sheet.tie(ring_x, -ring_half, ring_x + TIE, ring_half)
