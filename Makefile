@@ -31,9 +31,12 @@ signoff: netlist layout extract
 
 # DRAWN CELLS
 STAGES := summing_stage squaring_stage
+ACTIVE := $(STAGES) bias
 PASSIVES := input_port interstage
-LAYOUTS := $(STAGES:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
-EXTRACTED := $(STAGES:%=build/extracted/%.merged.spice) $(PASSIVES:%=build/extracted/%.spice)
+DRAWN := $(ACTIVE) $(PASSIVES) if_buffer
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+EXTRACTED := $(ACTIVE:%=build/extracted/%.merged.spice) $(PASSIVES:%=build/extracted/%.spice) \
+	build/extracted/if_buffer.merged.spice
 
 .PHONY: layout extract rules plots
 
@@ -42,15 +45,16 @@ layout: $(LAYOUTS)
 build/gds/%.gds: build/netlist/%.spice layout/draw.py
 	python3 layout/draw.py $*
 
-# The passive blocks take their facing ports' levels from the stages' layouts.
-$(PASSIVES:%=build/gds/%.gds): $(STAGES:%=build/gds/%.gds)
+# The passive blocks and the IF buffer take their facing ports' levels from
+# the stages' layouts.
+$(PASSIVES:%=build/gds/%.gds) build/gds/if_buffer.gds: $(STAGES:%=build/gds/%.gds)
 
 # Magic's netlist holds one transistor a finger; the kit's model wants one
 # transistor with ng fingers, as in the schematic. Each joined transistor takes
 # the name of its schematic device, so that benches can probe it.
 extract: $(EXTRACTED)
 
-build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
+$(ACTIVE:%=build/extracted/%.merged.spice): build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/merge_fingers.py signoff/%.toml
 	mkdir -p build/extracted
 	sed '/^extracted = /d' signoff/$*.toml > build/extracted/$*.magic.toml
 	signoff extract build/extracted/$*.magic.toml $*
@@ -59,6 +63,14 @@ build/extracted/%.merged.spice: build/gds/%.gds build/netlist/%.spice layout/mer
 # The passive blocks hold no transistor, so Magic's netlist is their extracted one.
 $(PASSIVES:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
+
+# The sign-off command does not extract a cell that holds the kit's isolbox,
+# so the project runs Magic itself and adds each isolbox from its drawn marker.
+build/extracted/if_buffer.spice: build/gds/if_buffer.gds build/netlist/if_buffer.spice layout/extract_own.py
+	python3 layout/extract_own.py if_buffer
+
+build/extracted/if_buffer.merged.spice: build/extracted/if_buffer.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py --schematic build/netlist/if_buffer.spice $< $@
 
 # LU.b and the wide-metal spacing rules, measured again by the project's own
 # script, because the kit's deck reports LU.b only for an N+ area wholly out of

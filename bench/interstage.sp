@@ -2,13 +2,13 @@ Quevix interstage transfer at 2.45 GHz from the stage-1 loads into the quad gate
 
 * FIXTURES
 * Only the interstage is the drawn cell under test. The extracted squaring
-* stage loads it, biased by the bias schematic and loaded by the IF buffer
-* schematic as in the mixer. Each input is driven through a resistor of the
+* stage loads it, biased by the extracted bias and loaded by the extracted IF
+* buffer as in the mixer. Each input is driven through a resistor of the
 * stage-1 load's own size, so that the figure counts what the interstage
 * loads the stage-1 drains with as well as what reaches the quad gates.
 .include build/extracted/squaring_stage.merged.spice
-.include build/netlist/bias.spice
-.include build/netlist/if_buffer.spice
+.include build/extracted/bias.merged.spice
+.include build/extracted/if_buffer.merged.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -23,8 +23,8 @@ Rload if_p if_n 10k
 Cload if_p if_n 2p
 
 .options method=gear reltol=1e-4
-* Device names inside the multiplier cells exist only in their schematics, so
-* this deck runs where those cells are not replaced by extracted layout.
+* The merged extracted netlists keep the schematic's device names, so these
+* probes read the same devices whether a block is drawn or not.
 .control
 save @n.xdut.xbias.xmref.nsg13_lv_nmos[ids]
 + @n.xdut.xsum.xmta.nsg13_lv_nmos[vds] @n.xdut.xsum.xmta.nsg13_lv_nmos[vdss]

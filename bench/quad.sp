@@ -2,9 +2,9 @@ Quevix quad mixing slope from DC points
 
 * FIXTURES
 * Only the squaring stage is the drawn cell under test; the bias and the
-* follower load are their schematics.
-.include build/netlist/bias.spice
-.include build/netlist/if_buffer.spice
+* follower load are extracted as well.
+.include build/extracted/bias.merged.spice
+.include build/extracted/if_buffer.merged.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -3,13 +3,12 @@ Quevix input port differential return loss at 2.45 GHz into the stage-1 gates
 
 * FIXTURES
 * Only the input port is the drawn cell under test. The blocks around it are
-* what the main configuration simulates: the drawn ones extracted, the bias
-* and the IF buffer as schematics.
+* what the main configuration simulates, all drawn and extracted.
 .include build/extracted/summing_stage.merged.spice
 .include build/extracted/interstage.spice
 .include build/extracted/squaring_stage.merged.spice
-.include build/netlist/bias.spice
-.include build/netlist/if_buffer.spice
+.include build/extracted/bias.merged.spice
+.include build/extracted/if_buffer.merged.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -3,13 +3,13 @@ Quevix stage-1 gain at 2.45 GHz into the interstage network
 
 * FIXTURES
 * Only the summing stage is the drawn cell under test. The cells around it
-* load and bias it as the main configuration simulates them: the drawn ones
-* extracted, the bias and the IF buffer as schematics.
+* load and bias it as the main configuration simulates them, all drawn and
+* extracted.
 .include build/extracted/input_port.spice
 .include build/extracted/interstage.spice
 .include build/extracted/squaring_stage.merged.spice
-.include build/netlist/bias.spice
-.include build/netlist/if_buffer.spice
+.include build/extracted/bias.merged.spice
+.include build/extracted/if_buffer.merged.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -104,11 +104,11 @@ T {Rb, 0.7 kohm of rppd in series
 with 1.2 kohm of rsil; 50 uA at tt} 460 380 0 0 0.25 0.25 {}
 N 640 270 640 250 {lab=nrs}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l112 sig_type=std_logic lab=nrs}
-N 640 330 640 350 {lab=vss}
-C {devices/lab_pin.sym} 640 350 0 0 {name=l113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rsil.sym} 640 300 0 0 {name=RS
+N 640 330 640 350 {lab=nrs1}
+C {devices/lab_pin.sym} 640 350 0 0 {name=l113 sig_type=std_logic lab=nrs1}
+C {sg13g2_pr/rsil.sym} 640 300 0 0 {name=RSA
 w=0.5u
-l=90u
+l=16.93u
 model=rsil
 body=vss
 spiceprefix=X
@@ -254,11 +254,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 T {M11 at one fourteenth} -60 980 0 0 0.25 0.25 {}
 N 260 870 260 850 {lab=s1r}
 C {devices/lab_pin.sym} 260 850 0 0 {name=l56 sig_type=std_logic lab=s1r}
-N 260 930 260 950 {lab=vss}
-C {devices/lab_pin.sym} 260 950 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=R1R
+N 260 930 260 950 {lab=s1r1}
+C {devices/lab_pin.sym} 260 950 0 0 {name=l57 sig_type=std_logic lab=s1r1}
+C {sg13g2_pr/rppd.sym} 260 900 0 0 {name=R1RA
 w=1u
-l=42u
+l=13.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -315,11 +315,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 T {M21 at one quarter} 740 980 0 0 0.25 0.25 {}
 N 1060 870 1060 850 {lab=s2r}
 C {devices/lab_pin.sym} 1060 850 0 0 {name=l68 sig_type=std_logic lab=s2r}
-N 1060 930 1060 950 {lab=vss}
-C {devices/lab_pin.sym} 1060 950 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1060 900 0 0 {name=R2R
+N 1060 930 1060 950 {lab=s2r1}
+C {devices/lab_pin.sym} 1060 950 0 0 {name=l69 sig_type=std_logic lab=s2r1}
+C {sg13g2_pr/rppd.sym} 1060 900 0 0 {name=R2RA
 w=1u
-l=45u
+l=14.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -478,3 +478,101 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {pull n1, nbias, vb1, vb2 and su to vss;
 off leakage is far below the 50 uA loop} 460 1580 0 0 0.25 0.25 {}
+T {RESISTOR SEGMENTS} -60 1660 0 0 0.4 0.4 {}
+T {RS, R1R and R2R are drawn as serial segments of one PCell, and each segment's heads count} -60 1700 0 0 0.25 0.25 {}
+N 0 1770 0 1750 {lab=nrs1}
+C {devices/lab_pin.sym} 0 1750 0 0 {name=l114 sig_type=std_logic lab=nrs1}
+N 0 1830 0 1850 {lab=nrs2}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l115 sig_type=std_logic lab=nrs2}
+C {sg13g2_pr/rsil.sym} 0 1800 0 0 {name=RSB
+w=0.5u
+l=16.93u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 120 1770 120 1750 {lab=nrs2}
+C {devices/lab_pin.sym} 120 1750 0 0 {name=l116 sig_type=std_logic lab=nrs2}
+N 120 1830 120 1850 {lab=nrs3}
+C {devices/lab_pin.sym} 120 1850 0 0 {name=l117 sig_type=std_logic lab=nrs3}
+C {sg13g2_pr/rsil.sym} 120 1800 0 0 {name=RSC
+w=0.5u
+l=16.93u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 240 1770 240 1750 {lab=nrs3}
+C {devices/lab_pin.sym} 240 1750 0 0 {name=l118 sig_type=std_logic lab=nrs3}
+N 240 1830 240 1850 {lab=nrs4}
+C {devices/lab_pin.sym} 240 1850 0 0 {name=l119 sig_type=std_logic lab=nrs4}
+C {sg13g2_pr/rsil.sym} 240 1800 0 0 {name=RSD
+w=0.5u
+l=16.93u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 360 1770 360 1750 {lab=nrs4}
+C {devices/lab_pin.sym} 360 1750 0 0 {name=l120 sig_type=std_logic lab=nrs4}
+N 360 1830 360 1850 {lab=vss}
+C {devices/lab_pin.sym} 360 1850 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 360 1800 0 0 {name=RSE
+w=0.5u
+l=16.93u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 540 1770 540 1750 {lab=s1r1}
+C {devices/lab_pin.sym} 540 1750 0 0 {name=l122 sig_type=std_logic lab=s1r1}
+N 540 1830 540 1850 {lab=s1r2}
+C {devices/lab_pin.sym} 540 1850 0 0 {name=l123 sig_type=std_logic lab=s1r2}
+C {sg13g2_pr/rppd.sym} 540 1800 0 0 {name=R1RB
+w=1u
+l=13.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 660 1770 660 1750 {lab=s1r2}
+C {devices/lab_pin.sym} 660 1750 0 0 {name=l124 sig_type=std_logic lab=s1r2}
+N 660 1830 660 1850 {lab=vss}
+C {devices/lab_pin.sym} 660 1850 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 660 1800 0 0 {name=R1RC
+w=1u
+l=13.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 840 1770 840 1750 {lab=s2r1}
+C {devices/lab_pin.sym} 840 1750 0 0 {name=l126 sig_type=std_logic lab=s2r1}
+N 840 1830 840 1850 {lab=s2r2}
+C {devices/lab_pin.sym} 840 1850 0 0 {name=l127 sig_type=std_logic lab=s2r2}
+C {sg13g2_pr/rppd.sym} 840 1800 0 0 {name=R2RB
+w=1u
+l=14.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 960 1770 960 1750 {lab=s2r2}
+C {devices/lab_pin.sym} 960 1750 0 0 {name=l128 sig_type=std_logic lab=s2r2}
+N 960 1830 960 1850 {lab=vss}
+C {devices/lab_pin.sym} 960 1850 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 960 1800 0 0 {name=R2RC
+w=1u
+l=14.8u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}

@@ -41,8 +41,8 @@ N 260 60 260 80 {lab=vss}
 C {devices/lab_pin.sym} 260 80 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 260 0 0 0 {name=D31
 model=isolbox
-l=12u
-w=90u
+l=75.2u
+w=11.4u
 spiceprefix=X}
 T {isolated p-well of M31
 NWell on vdd} 200 80 0 0 0.25 0.25 {}
@@ -72,8 +72,8 @@ N 820 60 820 80 {lab=vss}
 C {devices/lab_pin.sym} 820 80 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 820 0 0 0 {name=D32
 model=isolbox
-l=12u
-w=90u
+l=75.2u
+w=11.4u
 spiceprefix=X}
 T {isolated p-well of M32
 NWell on vdd} 760 80 0 0 0.25 0.25 {}

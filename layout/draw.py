@@ -27,10 +27,10 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25)}
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal5": (67, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -281,11 +281,11 @@ def resistor_outline(device):
 # TRANSISTOR SLOT
 
 class Slot:
-    """One nmos PCell: nf fingers of wf, gate bar on one side, drain bar on the other."""
+    """One MOS PCell: nf fingers of wf, gate bar on one side, drain bar on the other."""
 
-    def __init__(self, sheet, x, y, wf, l, nf, gate_up):
+    def __init__(self, sheet, x, y, wf, l, nf, gate_up, model="nmos"):
         self.sheet, self.x, self.y, self.l, self.nf, self.gate_up = sheet, x, y, l, nf, gate_up
-        cell = sheet.pcell("nmos", {"w": f"{nf * wf:.4f}u", "l": f"{l:.4f}u", "ng": str(nf)}, x, y)
+        cell = sheet.pcell(model, {"w": f"{nf * wf:.4f}u", "l": f"{l:.4f}u", "ng": str(nf)}, x, y)
         activ = cell.dbbox_per_layer(sheet.layers["Activ"])
         self.wf = activ.height()
         self.width = activ.width()
@@ -1335,11 +1335,624 @@ def input_port():
     finish(sheet, cell)
 
 
+# IF BUFFER
+# Each follower sits in its own isolbox, the kit's PCell, whose NWell ring
+# and buried layer isolate the p-well under it; the PCell also draws the
+# recognition marker and text that the kit's LVS deck needs. The p-well is
+# tied to the follower's source by a ptap strip inside the box.
+
+ISO_RING = 1.05    # NWell ring of the isolbox PCell, outside its inner area (wellwidth)
+ISO_MARGIN = 0.60  # inner NWell edge to any diffusion inside the box
+
+
+def if_buffer():
+    cell = "if_buffer"
+    devices = read_netlist(cell)
+    sheet = Sheet(cell)
+    mos = {name: device for name, device in devices.items() if device["model"] == "sg13_lv_nmos"}
+    followers = {d["nets"][2]: name for name, d in mos.items() if d["nets"][0] == "vdd"}
+    sinks = {d["nets"][0]: name for name, d in mos.items() if d["nets"][0] != "vdd"}
+    boxes = {d["nets"][0]: name for name, d in devices.items() if d["model"] == "isolbox"}
+    outputs = ["if_p", "if_n"]
+    if not set(outputs) == set(followers) == set(sinks) == set(boxes):
+        raise SystemExit("draw.py: the IF buffer needs a follower, a sink and an isolbox on each of if_p and if_n")
+    for out, name in followers.items():
+        _, _, source, bulk = devices[name]["nets"]
+        if bulk != source:
+            raise SystemExit(f"draw.py: {name} must have its p-well on its source")
+        if devices[boxes[out]]["nets"][1:] != ["vdd", "vss"]:
+            raise SystemExit(f"draw.py: {boxes[out]} must have its NWell on vdd and its substrate on vss")
+    for group in (followers, sinks, boxes):
+        if len({(devices[name]["w"], devices[name]["l"], devices[name].get("ng")) for name in group.values()}) != 1:
+            raise SystemExit(f"draw.py: {' and '.join(sorted(group.values()))} must be alike, for a matched pair")
+    inputs = {out: devices[followers[out]]["nets"][1] for out in outputs}
+    facing = neighbour_ports("squaring_stage", ["out_p", "out_n"])
+    port_level = {"if_p": facing["out_p"], "if_n": facing["out_n"]}
+    follower = devices[followers["if_p"]]
+
+    # PLAN
+    # matching: the followers mirrored about the centre line, each in its
+    # own box, the gate bars facing the centre line and the drains outward
+    wf = follower["w"] / follower["ng"]
+    bar_h = strap_width("Metal1", FOLLOWER_MA)
+    vdd_w = strap_width("Metal3", 2 * FOLLOWER_MA, 1.0)
+    half_gap = ISO_RING + 0.5
+    needed_h = ISO_MARGIN + TIE + TIE_GAP + 0.84 + wf + 0.25 + bar_h + ISO_MARGIN
+    needed_w = ISO_MARGIN + follower["ng"] * (follower["l"] + 0.38) + 0.30 + ISO_MARGIN
+    box = devices[boxes["if_p"]]
+    inner_w, inner_h = box["l"] - 2 * ISO_RING, box["w"] - 2 * ISO_RING
+    if inner_w < needed_w - 1e-6 or inner_h < needed_h - 1e-6:
+        raise SystemExit(f"draw.py: a follower needs an isolbox of at least l={needed_w + 2 * ISO_RING:.2f}u "
+                         f"w={needed_h + 2 * ISO_RING:.2f}u")
+    slot_x = snap((inner_w - (needed_w - 2 * ISO_MARGIN)) / 2)
+    vdd_x = snap(-ISO_RING - 1.0 - vdd_w / 2)
+    jog_x = snap(vdd_x - vdd_w / 2 - 1.2)
+    west = jog_x - 1.2 - TIE
+    exit_x = inner_w + ISO_RING + 1.2
+    column_x = {"if_p": exit_x + 1.8, "if_n": exit_x + 3.6}
+    east = column_x["if_n"] + 1.2 + TIE
+
+    # FOLLOWERS
+    plates = {}
+    drain_levels = {}
+    for out, sign in (("if_p", 1), ("if_n", -1)):
+        y1 = half_gap if sign > 0 else -half_gap - inner_h
+        y2 = y1 + inner_h
+        sheet.pcell("isolbox", {"l": f"{inner_w + 2 * ISO_RING:.4f}u", "w": f"{inner_h + 2 * ISO_RING:.4f}u",
+                                "cont_ring": "O"}, 0.0, y1)
+
+        # p-well tie beside the gate bar, on the follower's source
+        near = y1 if sign > 0 else y2
+        tie = sorted((near + sign * ISO_MARGIN, near + sign * (ISO_MARGIN + TIE)))
+        sheet.tie(ISO_MARGIN, tie[0], inner_w - ISO_MARGIN, tie[1])
+        if sign > 0:
+            slot_y = tie[1] + TIE_GAP + 0.84
+        else:
+            slot_y = tie[0] - TIE_GAP - 0.84 - wf
+        slot = Slot(sheet, slot_x, slot_y, wf, follower["l"], follower["ng"], gate_up=sign < 0)
+
+        # gate: the input's Metal2 track runs along the gate bar
+        slot.gate_bar()
+        edge = slot.y if sign > 0 else slot.top_y
+        gate_y = edge - sign * 0.51
+        track(sheet, "Metal2", jog_x, slot.x + slot.width - 0.5, gate_y, GATE_TRACK)
+        sheet.via_field("Via1", slot.x + 0.5, gate_y - GATE_TRACK / 2, slot.x + slot.width - 0.5, gate_y + GATE_TRACK / 2)
+        level = port_level[out]
+        sheet.box("Metal2", jog_x - GATE_TRACK / 2, min(level, gate_y), jog_x + GATE_TRACK / 2, max(level, gate_y))
+        track(sheet, "Metal2", west + 0.15, jog_x, level, GATE_TRACK)
+        sheet.pin("Metal2", west, level - GATE_TRACK / 2, west + 0.5, level + GATE_TRACK / 2)
+        sheet.label("Metal2", inputs[out], west + 0.1, level)
+
+        # drains: the outer bar runs west over the ring to the vdd vertical
+        slot.drain_bar(slot.drains, [vdd_x - vdd_w / 2 + 0.105], bar_h)
+        bar = sorted((slot.bar_outer - sign * bar_h, slot.bar_outer))
+        drain_levels[out] = (bar[0] + bar[1]) / 2
+        sheet.box("Metal2", vdd_x - vdd_w / 2, bar[0], vdd_x + vdd_w / 2, bar[1])
+        sheet.via_field("Via1", vdd_x - vdd_w / 2, bar[0], vdd_x + vdd_w / 2, bar[1], cuts_for(FOLLOWER_MA))
+        sheet.via_field("Via2", vdd_x - vdd_w / 2, bar[0], vdd_x + vdd_w / 2, bar[1], cuts_for(FOLLOWER_MA))
+
+        # sources: Metal2 strips, and a Metal3 plate over the slot and the tie
+        slot.source_columns()
+        for xc in slot.sources:
+            sheet.box("Metal2", xc - 0.15, slot.y, xc + 0.15, slot.top_y)
+            sheet.via_field("Via2", xc - 0.15, slot.y, xc + 0.15, slot.top_y)
+        sheet.box("Metal2", ISO_MARGIN, tie[0], inner_w - ISO_MARGIN, tie[1])
+        for via in ("Via1", "Via2"):
+            sheet.via_field(via, ISO_MARGIN, tie[0], inner_w - ISO_MARGIN, tie[1])
+        plate = (slot.x, min(tie[0], slot.y), exit_x, max(tie[1], slot.top_y))
+        sheet.box("Metal3", *plate)
+        plates[out] = plate
+
+    # vdd vertical from the lower drain bar to the rail
+    top = snap(half_gap + inner_h + ISO_RING + 1.0)
+    sheet.box("Metal3", vdd_x - vdd_w / 2, drain_levels["if_n"] - bar_h / 2, vdd_x + vdd_w / 2, top + TIE)
+
+    # SINKS
+    # matching: M33 and M34 as A B B A in one row, a shorted dummy at each
+    # end, in a tie ring of their own
+    order = [sinks["if_p"], sinks["if_n"], sinks["if_n"], sinks["if_p"]]
+    count = {sinks["if_p"]: 2, sinks["if_n"]: 2}
+    sink = devices[sinks["if_p"]]
+    sink_wf = sink["w"] / sink["ng"]
+    sink_bar = strap_width("Metal1", FOLLOWER_MA / 2)
+    track_h = strap_width("Metal2", FOLLOWER_MA, GATE_TRACK)
+    row_w = row_width(devices, order, count)
+    low_box = -half_gap - inner_h - ISO_RING
+    track_levels = {"if_n": snap(low_box - 1.0 - track_h / 2)}
+    track_levels["if_p"] = snap(track_levels["if_n"] - track_h - WIDE_SPACE - 0.2)
+    sink_top = track_levels["if_p"] - track_h / 2 - 0.4 - sink_bar - 0.25
+    sink_y = snap(sink_top - sink_wf)
+    bottom = snap(sink_y - 0.5 - 0.6 - TIE)
+    sink_right = column_x["if_p"] - 1.0
+    sink_x = sink_right - TIE - TIE_GAP - row_w
+    sink_left = sink_x - TIE_GAP - TIE
+    slots, _ = draw_row(sheet, devices, order, count, sink_x, sink_y, False, sink_left + TIE / 2,
+                        sink_right - TIE / 2)
+    for x in (sink_left, sink_right - TIE):
+        sheet.tie(x, bottom, x + TIE, sink_top + sink_bar + 0.25)
+    bars = [slot.gate_bar() for slot in slots]
+    gate_y = slots[0].gate_mid()
+    sheet.box("Metal1", bars[0][0], gate_y - 0.1, bars[-1][1], gate_y + 0.1)
+    sheet.pin("Metal1", bars[0][0], gate_y - 0.1, bars[0][0] + 0.5, gate_y + 0.1)
+    sheet.label("Metal1", "nbias", bars[0][0] + 0.1, gate_y)
+
+    landing_w = landing_width(FOLLOWER_MA / 2, track_h)
+    reach = {out: [] for out in outputs}
+    for slot in slots:
+        out = devices[slot.name]["nets"][0]
+        spot = slot.drains[len(slot.drains) // 2 - 1 if out == "if_p" else len(slot.drains) // 2]
+        strip = strap_width("Metal1", FOLLOWER_MA / 2 / len(slot.drains), 0.16)
+        slot.drain_bar(slot.drains, [spot - landing_w / 2 + 0.105, spot + landing_w / 2 - 0.105], sink_bar, strip)
+        landing(sheet, spot, landing_w, slot.bar_outer, track_levels[out], track_h, FOLLOWER_MA / 2)
+        reach[out].append(spot)
+        slot.source_columns()
+        for xc in slot.sources:
+            sheet.box("Metal2", xc - 0.15, bottom, xc + 0.15, slot.top_y)
+
+    # OUTPUTS
+    # each plate leaves east on Metal3 to its port, and a Metal4 column takes
+    # it down to its sinks' track
+    strap_w = 1.0
+    for out in outputs:
+        plate = plates[out]
+        middle = (plate[1] + plate[3]) / 2
+        sheet.box("Metal3", exit_x - 0.5, middle - strap_w / 2, east, middle + strap_w / 2)
+        sheet.pin("Metal3", east - 0.5, middle - strap_w / 2, east, middle + strap_w / 2)
+        sheet.label("Metal3", out, east - 0.1, middle)
+        x, level = column_x[out], track_levels[out]
+        sheet.box("Metal2", min(reach[out]) - landing_w / 2, level - track_h / 2, x + 0.5, level + track_h / 2)
+        stack(sheet, x, level, "Metal2", "Metal4", along="y")
+        stack(sheet, x, middle, "Metal3", "Metal4", along="y")
+        sheet.box("Metal4", x - 0.4, level, x + 0.4, middle)
+
+    # SUBSTRATE TIES AND RAILS
+    # a ring around the cell, with the vss rail over its south side and the
+    # vdd rail over its north side
+    sheet.tie(west, bottom, east, bottom + TIE)
+    sheet.tie(west, top, east, top + TIE)
+    for x in (west, east - TIE):
+        sheet.tie(x, bottom, x + TIE, top + TIE)
+    rails = {"vss": (bottom, bottom + RAIL), "vdd": (top + TIE - 0.2, top + TIE - 0.2 + RAIL)}
+    for net, (y1, y2) in rails.items():
+        for layer in ("Metal2", "Metal3"):
+            sheet.box(layer, west, y1, east, y2)
+        sheet.via_field("Via2", west, y1, east, y2)
+        sheet.pin("Metal3", west, y1, east, y2)
+        sheet.label("Metal3", net, (west + east) / 2, (y1 + y2) / 2)
+    sheet.via_field("Via1", west, bottom, east, bottom + TIE)
+
+    finish(sheet, cell)
+
+
+# BIAS CELL
+# Currents at ff_hot from an operating point of the cell on its own supplies
+# (layout/currents.toml): the largest branch, MP1 into MREF, and the
+# whole cell. Every strap is drawn for one of them.
+BIAS_BRANCH_MA = 0.068
+BIAS_SUPPLY_MA = 0.270
+
+TRACK = 0.30          # Metal2, one track for each net of a channel
+TRACK_PITCH = 0.70
+TRACK_CLEAR = 0.60    # diffusion or resistor poly to the first track, the last track to a tie
+GATE_CLEAR = 1.40     # diffusion to the first track beyond a gate bar
+BUS = 0.30            # Metal4 line of the bus column
+BUS_PITCH = 0.80
+BUS_PAD = 0.40        # Metal3 between a track and its bus, square for the Mn.d area
+NWELL_OVER = 0.30     # NWell beyond an ntap strip (NW.e)
+WELL_GAP = 1.00       # NWell to the ptap ring below it
+GROUP_GAP = 1.00      # mirror row to the pMOS devices beside it
+PSD_OVER = (0.18, 0.30)  # pSD beyond a pMOS diffusion, as the PCell draws it
+
+# matching: the mirror in unit fingers, MP1 to MP3 mirrored about the row's
+# centre and the single fingers of the replica sources MP4 and MP5 in the middle
+BIAS_MIRROR = ["MP1", "MP2", "MP3", "MP4", "MP5", "MP3", "MP2", "MP1"]
+BIAS_MIRROR_SIDE = ["MS2", "MI1", "MU1"]
+# matching: MK in four slots of four fingers around the two of MREF, so that
+# both centroids lie on the row's centre
+BIAS_CORE = ["MK", "MK", "MREF", "MK", "MK"]
+# each pd switch beside the device whose node it clears
+BIAS_SECOND_ROW = ["MN", "MD2", "M1R", "MD3", "M2R", "MD4", "MS3", "MD5", "MS1", "MD1", "MI2"]
+# matching: Rb between the two replicas in one row of upright bodies, so that
+# a gradient along the row moves both replicas about Rb alike
+BIAS_RESISTORS = ["R1R", "RB", "RS", "R2R"]
+BIAS_OUTPUTS = ["vb1", "vb2", "nbias"]
+BIAS_INPUT = "pd"
+
+
+class MosSlot(Slot):
+    """A Slot of either PCell, whose gate contacts also fit a single narrow finger."""
+
+    def __init__(self, sheet, model, x, y, wf, l, nf, gate_up):
+        super().__init__(sheet, x, y, wf, l, nf, gate_up, model)
+        self.name = None
+        self.nets = None
+
+    def gate_bar(self):
+        if self.nf > 1:
+            return super().gate_bar()
+        sheet, sign = self.sheet, 1 if self.gate_up else -1
+        edge = self.top_y if self.gate_up else self.y
+        half = max(self.l, 0.30) / 2
+        sheet.box("GatPoly", self.centre - half, edge + sign * 0.14, self.centre + half, edge + sign * 0.84)
+        for low in (0.26, 0.60):
+            sheet.box("Cont", self.centre - 0.08, edge + sign * low, self.centre + 0.08, edge + sign * (low + 0.16))
+        sheet.box("Metal1", self.centre - 0.13, edge + sign * 0.24, self.centre + 0.13, edge + sign * 0.78)
+        return self.centre - 0.13, self.centre + 0.13
+
+    def sd_edge(self):
+        return self.y if self.gate_up else self.top_y
+
+    def terminals(self):
+        """(x, net) of every source and drain strip."""
+        drain, _, source, _ = self.nets
+        return [(x, source if k % 2 == 0 else drain) for k, x in enumerate(self.strips)]
+
+
+def mos_row(sheet, devices, names, model, x, line, sd_up, dummies):
+    """Slots of names from x eastward with their source and drain edge on line; with dummies, a
+    shorted dummy of two fingers like the first device at each end."""
+    count = {name: names.count(name) for name in names}
+    for name, slots in count.items():
+        if devices[name]["ng"] % slots:
+            raise SystemExit(f"draw.py: {name} has ng={devices[name]['ng']}, which does not split into {slots} slots")
+    first = devices[names[0]]
+    entries = ([None] if dummies else []) + list(names) + ([None] if dummies else [])
+    slots = []
+    for name in entries:
+        device = first if name is None else devices[name]
+        nf = 2 if name is None else device["ng"] // count[name]
+        wf = device["w"] / device["ng"]
+        slot = MosSlot(sheet, model, x, line - snap(wf) if sd_up else line, wf, device["l"], nf, not sd_up)
+        if abs(slot.sd_edge() - line) > 1e-6:
+            raise SystemExit(f"draw.py: {name} does not line up with its row")
+        slot.name = name
+        slot.nets = [first["nets"][3]] * 4 if name is None else device["nets"]
+        slots.append(slot)
+        x += slot.width + SLOT_GAP
+    return slots, x - SLOT_GAP
+
+
+def mos_nets(devices, names):
+    """Nets on the source and drain side and on the gate side of a row."""
+    sd = [net for name in names for net in (devices[name]["nets"][0], devices[name]["nets"][2])]
+    return sd, [devices[name]["nets"][1] for name in names]
+
+
+def channel(nets, tie_net, facing_tie):
+    """Nets that need a track, the busiest first; the tie's own net runs on into the tie beyond."""
+    kept = [net for net in nets if not (facing_tie and net == tie_net)]
+    return sorted(set(kept), key=lambda net: (-kept.count(net), net))
+
+
+def levels(nets, start, sign):
+    return {net: snap(start + sign * k * TRACK_PITCH) for k, net in enumerate(nets)}
+
+
+def beyond(levels_of, floor):
+    return max(list(levels_of.values()) + [floor])
+
+
+def riser(sheet, x, y_from, y_to, width):
+    """Metal1 from a terminal at y_from to a track at y_to, with a Via1 there."""
+    over = VIA / 2 + ENCLOSURE
+    low, high = (y_to - over, y_from) if y_to < y_from else (y_from, y_to + over)
+    sheet.box("Metal1", x - width / 2, low, x + width / 2, high)
+    sheet.box("Via1", x - VIA / 2, y_to - VIA / 2, x + VIA / 2, y_to + VIA / 2)
+
+
+def bus_via(sheet, x, y):
+    """A track at y onto the bus at x: Via2, a Metal3 pad and Via3."""
+    for cut in ("Via2", "Via3"):
+        sheet.box(cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    sheet.box("Metal3", x - BUS_PAD / 2, y - BUS_PAD / 2, x + BUS_PAD / 2, y + BUS_PAD / 2)
+
+
+def ntap_strips(sheet, boxes):
+    """ntap strips with contacts on the ptap ties' grid; the NWell is drawn apart."""
+    strips = db.Region()
+    for box in boxes:
+        strips.insert(db.Box(*(round(snap(v) * 1000) for v in box)))
+    strips.merge()
+    pitch, size, margin = 0.38, 0.16, 0.07
+    for piece in strips.each():
+        box = piece.bbox()
+        for i in range(int(box.left / 1000 / pitch) - 1, int(box.right / 1000 / pitch) + 2):
+            for j in range(int(box.bottom / 1000 / pitch) - 1, int(box.top / 1000 / pitch) + 2):
+                x, y = snap(i * pitch), snap(j * pitch)
+                spot = (x - margin, y - margin, x + size + margin, y + size + margin)
+                if (db.Region(db.Box(*(round(v * 1000) for v in spot))) - strips).is_empty():
+                    sheet.box("Cont", x, y, x + size, y + size)
+    for layer in ("Activ", "Metal1"):
+        sheet.top.shapes(sheet.layers[layer]).insert(strips)
+
+
+def bias():
+    cell = "bias"
+    devices = read_netlist(cell)
+    sheet = Sheet(cell)
+    pmos_names = BIAS_MIRROR + BIAS_MIRROR_SIDE
+    nmos_names = BIAS_CORE + BIAS_SECOND_ROW
+    caps = [name for name, device in devices.items() if device["model"] == "cap_cmim"]
+    segments = [key for name in BIAS_RESISTORS for key in devices
+                 if key == name or re.fullmatch(re.escape(name) + r"[A-Z]", key)]
+    missing = set(devices) - set(pmos_names + nmos_names + segments + caps)
+    if missing:
+        raise SystemExit(f"draw.py: the bias cell has no place for {', '.join(sorted(missing))}")
+    vdd = devices[BIAS_MIRROR[0]]["nets"][3]
+    vss = devices[BIAS_CORE[0]]["nets"][3]
+    for name in pmos_names + nmos_names:
+        pmos = name in pmos_names
+        if devices[name]["model"] != ("sg13_lv_pmos" if pmos else "sg13_lv_nmos") or \
+                devices[name]["nets"][3] != (vdd if pmos else vss):
+            raise SystemExit(f"draw.py: {name} must be an sg13_lv {'pMOS on vdd' if pmos else 'nMOS on vss'}")
+    if sorted(devices[name]["nets"][0] for name in caps) != sorted(BIAS_OUTPUTS[:2]) or \
+            any(devices[name]["nets"][1] != vss for name in caps):
+        raise SystemExit("draw.py: the bias capacitors must hold vb1 and vb2 against vss")
+    caps.sort(key=lambda name: BIAS_OUTPUTS.index(devices[name]["nets"][0]))
+    riser_w = strap_width("Metal1", BIAS_BRANCH_MA)
+    track_w = strap_width("Metal2", BIAS_BRANCH_MA, TRACK)
+    bus_w = strap_width("Metal4", BIAS_BRANCH_MA, BUS)
+    if cuts_for(BIAS_BRANCH_MA) > 1 or strap_width("Metal1", BIAS_SUPPLY_MA) > TIE:
+        raise SystemExit("draw.py: the bias cell's currents need more than its single cuts and tie strips")
+
+    # RESISTOR PLAN
+    # A net that only joins resistors takes the lower channel, any other the
+    # upper one, and vss the side that is left. A resistor that the schematic
+    # splits into segments is one PCell of serial segments; the dummies are
+    # one segment as tall as the row.
+    elsewhere = {net for name, device in devices.items() if name not in segments for net in device["nets"]}
+    resistors = {}
+    for name in BIAS_RESISTORS:
+        device = load_device(devices, name)
+        rank = {net: 1 if net == vss else 2 if net in elsewhere else 0 for net in device["nets"][:2]}
+        upper, lower = sorted(device["nets"][:2], key=lambda net: -rank[net])
+        resistors[name] = {"device": device, "outline": resistor_outline(device), "upper": upper, "lower": lower}
+    res_height = max(r["outline"][1].height() for r in resistors.values())
+    first = resistors[BIAS_RESISTORS[0]]
+    heads_h = first["outline"][1].height() - first["device"]["l"] / first["device"]["segments"]
+    dummy = {"model": first["device"]["model"], "w": first["device"]["w"], "l": snap(res_height - heads_h),
+             "b": first["device"].get("b", 0)}
+    dummy_outline = resistor_outline(dummy)
+
+    # CHANNELS
+    # a channel of tracks on either side of every row
+    p_sd, p_gates = mos_nets(devices, pmos_names)
+    core_sd, core_gates = mos_nets(devices, BIAS_CORE)
+    second_sd, second_gates = mos_nets(devices, BIAS_SECOND_ROW)
+    nets = {
+        "p_sd": channel(p_sd, vdd, True),
+        "p_gate": channel(p_gates, vdd, True),
+        "core_sd": channel(core_sd, vss, True),
+        "core_gate": channel(core_gates, vss, False),
+        "second_gate": channel(second_gates, vss, False),
+        "second_sd": channel(second_sd, vss, True),
+        "res_upper": channel([r["upper"] for r in resistors.values()], vss, True),
+        "res_lower": channel([r["lower"] for r in resistors.values()], vss, True),
+    }
+
+    # VERTICAL PLAN, BOTTOM UP
+    # resistors over the vss rail, the second row with its gates up, the core
+    # row with its gates down, and the pMOS row under the vdd rail with its
+    # gates down; the busiest track lies nearest its row
+    south = 0.0
+    tracks = {"res_lower": levels(nets["res_lower"][::-1], south + RAIL + 0.5, 1)}
+    res_bottom = max(beyond(tracks["res_lower"], south) + TRACK_CLEAR, south + TIE + RES_GAP)
+    res_top = snap(res_bottom + res_height)
+    tracks["res_upper"] = levels(nets["res_upper"], res_top + TRACK_CLEAR, 1)
+    middle = snap(beyond(tracks["res_upper"], res_top + RES_GAP - TRACK_CLEAR) + TRACK_CLEAR)
+    tracks["second_sd"] = levels(nets["second_sd"][::-1], middle + TIE + TRACK_CLEAR, 1)
+    second_line = snap(beyond(tracks["second_sd"], middle + TIE) + TRACK_CLEAR)
+    second_top = second_line + max(snap(devices[name]["w"] / devices[name]["ng"]) for name in BIAS_SECOND_ROW)
+    tracks["second_gate"] = levels(nets["second_gate"], second_top + GATE_CLEAR, 1)
+    tracks["core_gate"] = levels(nets["core_gate"][::-1], beyond(tracks["second_gate"], second_top) + TRACK_PITCH, 1)
+    core_wf = snap(devices[BIAS_CORE[0]]["w"] / devices[BIAS_CORE[0]]["ng"])
+    core_line = snap(beyond(tracks["core_gate"], second_top) + GATE_CLEAR + core_wf)
+    tracks["core_sd"] = levels(nets["core_sd"], core_line + TRACK_CLEAR, 1)
+    core_tie = snap(beyond(tracks["core_sd"], core_line) + TRACK_CLEAR)
+    well_bottom = core_tie + TIE + WELL_GAP
+    p_tie = well_bottom + NWELL_OVER
+    tracks["p_gate"] = levels(nets["p_gate"][::-1], p_tie + TIE + TRACK_CLEAR, 1)
+    p_wf = max(snap(devices[name]["w"] / devices[name]["ng"]) for name in pmos_names)
+    p_line = snap(beyond(tracks["p_gate"], p_tie + TIE) + GATE_CLEAR + p_wf)
+    tracks["p_sd"] = levels(nets["p_sd"], p_line + TRACK_CLEAR, 1)
+    p_top_tie = snap(beyond(tracks["p_sd"], p_line) + TRACK_CLEAR)
+    north = p_top_tie + TIE + NWELL_OVER
+    rails = {vss: (south, south + RAIL), vdd: (north - RAIL, north)}
+
+    # BUS COLUMN
+    # Every net with tracks in two channels, and every port, runs on its own
+    # Metal4 line west of the devices. The outputs leave through the north
+    # edge between vss lines, which also take any vss track, and pd enters
+    # at the south edge.
+    appear = {}
+    for key, names in nets.items():
+        for net in names:
+            appear.setdefault(net, []).append(key)
+    for net in BIAS_OUTPUTS + [BIAS_INPUT]:
+        if net not in appear:
+            raise SystemExit(f"draw.py: the bias cell's port {net} reaches no device")
+    column = [vss]
+    for net in BIAS_OUTPUTS:
+        column += [net, vss]
+    column.append(BIAS_INPUT)
+    column += sorted(net for net, keys in appear.items() if len(keys) > 1 and net not in column)
+    if vdd in appear:
+        column.append(vdd)
+
+    # HORIZONTAL PLAN
+    # the capacitor column at the west edge, then the bus column and the rows
+    side, _ = mim_size(devices, caps, square=True)
+    plate = side + 2 * MIM_RING
+    west = 0.0
+    plate_east = west + plate
+    bus_x = {}
+    shields = []
+    for k, net in enumerate(column):
+        bus_x[net] = snap(plate_east + 0.35 + k * BUS_PITCH)
+        if net == vss:
+            shields.append(bus_x[net])
+    bus_x[vss] = shields[-1]
+    ring_west = snap(max(bus_x.values()) + BUS_PITCH)
+    row_x = ring_west + TIE + TIE_GAP
+
+    # TRANSISTOR ROWS
+    # matching: a shorted dummy at each end of the mirror and of the core row
+    mirror, mirror_end = mos_row(sheet, devices, BIAS_MIRROR, "pmos", row_x, p_line, True, True)
+    mirror_side, side_end = mos_row(sheet, devices, BIAS_MIRROR_SIDE, "pmos", mirror_end + GROUP_GAP, p_line,
+                                    True, False)
+    core, core_end = mos_row(sheet, devices, BIAS_CORE, "nmos", row_x, core_line, True, True)
+    second, second_end = mos_row(sheet, devices, BIAS_SECOND_ROW, "nmos", row_x, second_line, False, False)
+
+    # one pSD over each pMOS group, whose slots' own would lie closer than pSD.b
+    for slots in (mirror, mirror_side):
+        low = min(slot.y for slot in slots)
+        sheet.box("pSD", slots[0].x - PSD_OVER[0], low - PSD_OVER[1],
+                  slots[-1].x + slots[-1].width + PSD_OVER[0], p_line + PSD_OVER[1])
+
+    # RESISTOR ROW
+    # matching: a dummy segment at each end, shorted to the ring; every upper head on one line
+    x = ring_west + TIE + RES_GAP
+    spots = []
+    for name in [None] + BIAS_RESISTORS + [None]:
+        params, body, low, high = dummy_outline if name is None else resistors[name]["outline"]
+        spots.append((name, params, x - body.left, res_top - body.top, low, high))
+        x += body.width() + RES_GAP
+    ring_east = snap(max(side_end, core_end, second_end, x - RES_GAP) + TIE_GAP)
+    east = ring_east + TIE
+    heads = {}
+    for k, (name, params, x, y, low, high) in enumerate(spots):
+        if name is None:
+            toward = ring_west + TIE / 2 if k == 0 else ring_east + TIE / 2
+            shorted_dummy(sheet, params, dummy["model"], x, y, 0, ("x", toward))
+            continue
+        sheet.pcell(resistors[name]["device"]["model"], params, x, y)
+        heads[name] = (x + low.center().x, y + low.center().y), (x + high.center().x, y + high.center().y)
+
+    # SUBSTRATE TIES
+    # one ptap ring around the nMOS rows and the resistor row with a strip
+    # between them, and an ntap ring in one NWell around the pMOS row
+    ties = {"south": (south, south + TIE), "middle": (middle, middle + TIE), "core": (core_tie, core_tie + TIE),
+            "p_bottom": (p_tie, p_tie + TIE), "p_top": (p_top_tie, p_top_tie + TIE)}
+    for key in ("south", "middle", "core"):
+        sheet.tie(ring_west, ties[key][0], east, ties[key][1])
+    for x in (ring_west, ring_east):
+        sheet.tie(x, south, x + TIE, core_tie + TIE)
+    ntap_strips(sheet, [(ring_west, p_tie, east, p_tie + TIE), (ring_west, p_top_tie, east, p_top_tie + TIE),
+                        (ring_west, p_tie, ring_west + TIE, p_top_tie + TIE), (ring_east, p_tie, east, p_top_tie + TIE)])
+    sheet.box("NWell", ring_west - NWELL_OVER, well_bottom, east + NWELL_OVER, north)
+
+    # SUPPLY RAILS
+    # Metal2 and Metal3 over the outer strips, the cell's full width
+    edge = east + NWELL_OVER
+    for net, (y1, y2) in rails.items():
+        for layer in ("Metal2", "Metal3"):
+            sheet.box(layer, west, y1, edge, y2)
+        sheet.via_field("Via2", west, y1, edge, y2)
+        sheet.pin("Metal3", west, y1, edge, y2)
+        sheet.label("Metal3", net, (west + edge) / 2, (y1 + y2) / 2)
+    for (y1, y2), (r1, r2) in ((ties["south"], rails[vss]), (ties["p_top"], rails[vdd])):
+        sheet.via_field("Via1", ring_west, max(y1, r1), east, min(y2, r2), cuts_for(BIAS_SUPPLY_MA))
+
+    # TERMINALS
+    # Every source, drain, gate and head reaches its net's track through a
+    # Metal1 riser and a Via1, or runs on into the tie beyond when that is
+    # its own net.
+    feeds = {key: {} for key in nets}
+
+    def land(key, x, y_from, net, tie):
+        if tie is not None and net == tie[0]:
+            middle_y = sum(ties[tie[1]]) / 2
+            sheet.box("Metal1", x - riser_w / 2, min(y_from, middle_y), x + riser_w / 2, max(y_from, middle_y))
+            return
+        riser(sheet, x, y_from, tracks[key][net], riser_w)
+        feeds[key].setdefault(net, []).append(x)
+
+    rows = ((mirror + mirror_side, "p_sd", "p_gate", (vdd, "p_top"), (vdd, "p_bottom")),
+            (core, "core_sd", "core_gate", (vss, "core"), None),
+            (second, "second_sd", "second_gate", (vss, "middle"), None))
+    for slots, sd_key, gate_key, sd_tie, gate_tie in rows:
+        for k, slot in enumerate(slots):
+            bar = slot.gate_bar()
+            for x, net in slot.terminals():
+                land(sd_key, x, slot.sd_edge(), net, sd_tie)
+            if slot.name is None and gate_tie is None:
+                # a dummy's gate along the row to the tie at the row's end
+                toward = ring_west + TIE / 2 if k == 0 else ring_east + TIE / 2
+                mid = slot.gate_mid()
+                sheet.box("Metal1", toward, mid - 0.1, bar[0] if k == 0 else bar[1], mid + 0.1)
+                continue
+            land(gate_key, slot.centre, slot.gate_edge(), slot.nets[1], gate_tie)
+    for name, (low, high) in heads.items():
+        land("res_upper", *high, resistors[name]["upper"], (vss, "middle"))
+        land("res_lower", *low, resistors[name]["lower"], (vss, "south"))
+
+    # TRACKS
+    spans = {}
+    for key, levels_of in tracks.items():
+        for net, y in levels_of.items():
+            low, high = spans.get(net, (y, y))
+            spans[net] = (min(low, y), max(high, y))
+            xs = feeds[key][net] + ([bus_x[net]] if net in bus_x else [])
+            track(sheet, "Metal2", min(xs), max(xs), y, track_w)
+            if net in bus_x:
+                bus_via(sheet, bus_x[net], y)
+
+    # Labels for the current rule; a net that only joins resistors stays
+    # unlabelled, as the rule takes it for a bridge inside one resistor.
+    labelled = set(BIAS_OUTPUTS + [BIAS_INPUT, vss, vdd])
+    for key, levels_of in tracks.items():
+        for net, y in levels_of.items():
+            if net not in labelled and net in elsewhere:
+                labelled.add(net)
+                sheet.label("Metal2", net, min(feeds[key][net]), y)
+
+    # CAPACITORS
+    # The two MIMs stand in a column at the west edge, their Metal5 bottom
+    # plates joined and stacked down to the vss rail. Each top plate reaches
+    # its output's line over a TopMetal1 tab.
+    tab = stack_pad("TopMetal1", "y")
+    for k, name in enumerate(reversed(caps)):
+        _, top = mim(sheet, devices[name], west + MIM_RING, south + k * plate + MIM_RING)
+        net = devices[name]["nets"][0]
+        x, y = bus_x[net], snap((top[1] + top[3]) / 2)
+        if plate_east + PLATE_GAP > x - stack_pad("Metal5", "y")[0]:
+            raise SystemExit("draw.py: the tab of a bias capacitor lands too near its plate")
+        stack(sheet, x, y, "Metal4", "TopMetal1", along="y")
+        sheet.box("TopMetal1", top[2] - 0.5, y - tab[1], x + tab[0], y + tab[1])
+        spans[net] = (min(spans[net][0], y), max(spans[net][1], y))
+    for x in (west + 2.0, west + plate / 2, plate_east - 2.0):
+        stack(sheet, x, sum(rails[vss]) / 2, "Metal3", "Metal5")
+
+    # BUS LINES
+    for x in shields:
+        sheet.box("Metal4", x - bus_w / 2, south, x + bus_w / 2, north)
+        sheet.via_field("Via3", x - bus_w / 2, rails[vss][0], x + bus_w / 2, rails[vss][1])
+    for net in column:
+        if net == vss:
+            continue
+        x = bus_x[net]
+        low, high = spans[net][0] - BUS_PAD / 2, spans[net][1] + BUS_PAD / 2
+        if net in BIAS_OUTPUTS or net == vdd:
+            high = north
+        if net == BIAS_INPUT:
+            low = south
+        sheet.box("Metal4", x - bus_w / 2, low, x + bus_w / 2, high)
+        if net == vdd:
+            sheet.via_field("Via3", x - bus_w / 2, rails[vdd][0], x + bus_w / 2, rails[vdd][1])
+        elif net in BIAS_OUTPUTS or net == BIAS_INPUT:
+            y1, y2 = (north - 0.5, north) if net in BIAS_OUTPUTS else (south, south + 0.5)
+            sheet.pin("Metal4", x - bus_w / 2, y1, x + bus_w / 2, y2)
+            sheet.label("Metal4", net, x, (y1 + y2) / 2)
+
+    finish(sheet, cell)
+
+
 # CELLS
 # Supply current of each stage at ff_hot, on its own supply (bench/stage_dc.sp):
 # every strap is drawn from it.
 SUMMING_MA = 3.66
 SQUARING_MA = 0.533
+FOLLOWER_MA = 0.284  # each follower and its sink, half of the IF buffer's 0.568 mA
 
 # Gate tracks of the summing stage's upper and lower rows, nearest the row
 # first. Of all 576 pairs of orders, extracted one row at a time by
@@ -1378,7 +1991,8 @@ def squaring_stage():
 
 # The passive blocks face the stages, so they are drawn after them.
 BLOCKS = {"summing_stage": summing_stage, "squaring_stage": squaring_stage,
-          "input_port": input_port, "interstage": interstage}
+          "input_port": input_port, "interstage": interstage,
+          "if_buffer": if_buffer, "bias": bias}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or list(BLOCKS):

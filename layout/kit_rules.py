@@ -288,12 +288,13 @@ Strap = namedtuple("Strap", "current sink drop")
 
 
 def sink_group(sink):
-    """Kind and gate net of a sink: ("pin", None), ("res", None) or ("gate", NET)."""
+    """Kind and gate net of a sink: ("pin", None), ("res", None) or ("gate", "ngate", "pgate", NET)."""
     if sink in ("pin", "res"):
         return sink, None
-    if isinstance(sink, str) and sink.startswith("gate:") and len(sink) > len("gate:"):
-        return "gate", sink[len("gate:"):]
-    raise KitRuleError(f"sink {sink!r} is none of pin, res, gate:NET")
+    for kind in ("gate", "ngate", "pgate"):
+        if isinstance(sink, str) and sink.startswith(f"{kind}:") and len(sink) > len(kind) + 1:
+            return kind, sink[len(kind) + 1:]
+    raise KitRuleError(f"sink {sink!r} is none of pin, res, gate:NET, ngate:NET, pgate:NET")
 
 
 def load_currents(path):
@@ -430,6 +431,7 @@ class Wiring:
                 [(self.diff_p, piece) for piece in self.diff_p.each()]
         side_polygons = [piece for _, piece in sides]
         side_nets = [self.net_at(region, piece) for region, piece in sides]
+        kinds = ["n"] * len(list(self.diff_n.each())) + ["p"] * len(list(self.diff_p.each()))
         gates = defaultdict(set)
         for channel in (self.poly & activ).merged().each():
             beside = touching(side_polygons, channel)
@@ -437,7 +439,7 @@ class Wiring:
                 continue
             gate = self.title(self.net_at(self.poly, channel))
             for k in beside:
-                gates[k].add(f"gate:{gate}")
+                gates[k] |= {f"gate:{gate}", f"{kinds[k]}gate:{gate}"}
 
         # Heads: poly touching a resistor body
         self.heads = []
@@ -776,7 +778,7 @@ class Terminals:
         kind, gate = sink_group(sink)
         if kind == "pin":
             return [], self.carrying[key], self.wiring.pin_boxes.get(key, [])
-        group = "res" if kind == "res" else f"gate:{gate}"
+        group = "res" if kind == "res" else f"{kind}:{gate}"
         return ([c for c in self.carrying[key] if group in c.groups],
                 [c for c in self.carrying[key] if group not in c.groups], [])
 

@@ -35,5 +35,5 @@ def plot(cell, longest=900):
 
 
 if __name__ == "__main__":
-    for name in sys.argv[1:] or ["input_port", "summing_stage", "interstage", "squaring_stage"]:
+    for name in sys.argv[1:] or ["input_port", "summing_stage", "interstage", "squaring_stage", "bias", "if_buffer"]:
         plot(name)

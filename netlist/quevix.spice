@@ -20,10 +20,10 @@ Xbias nbias vb1 vb2 vdd vss pd bias
 * WIRE LOADS
 * Each block's loads come in two parts. The in-cell part is the wiring inside
 * a block that is still a schematic; it leaves the top when that block is
-* drawn, because the block's extracted netlist then carries it. The input
-* ports, the summing stage, the interstage and the squaring stage are drawn,
-* so their in-cell parts are gone. The between-cell part is the strap that joins two blocks in the macro; it stays
-* until the macro itself is extracted.
+* drawn, because the block's extracted netlist then carries it. Every block
+* is drawn now, so only the between-cell parts are left: the straps that
+* join two blocks in the macro. They stay until the macro itself is
+* extracted.
 *
 * Between-cell straps are estimated as their planned length at 0.13 fF/um:
 * a 0.4 um Metal2 strap has 0.077 fF/um by the kit's Magic rates (area and
@@ -56,25 +56,12 @@ XCWRsumn sum_n vss cparasitic c=2f
 XCWRdifp dif_p vss cparasitic c=2f
 XCWRdifn dif_n vss cparasitic c=2f
 
-* WIRE LOADS IF BUFFER, IN CELL
-* follower gates and sources
-XCWop out_p vss cparasitic c=3f
-XCWon out_n vss cparasitic c=3f
-XCWifp if_p vss cparasitic c=10f
-XCWifn if_n vss cparasitic c=10f
-
 * WIRE LOADS IF BUFFER, BETWEEN CELLS
 * from the quad's outputs across the gap, and the outputs to the east edge
 XCWRop out_p vss cparasitic c=2f
 XCWRon out_n vss cparasitic c=2f
 XCWRifp if_p vss cparasitic c=10f
 XCWRifn if_n vss cparasitic c=10f
-
-* WIRE LOADS BIAS, IN CELL
-XCWnbias nbias vss cparasitic c=10f
-XCWvb1 vb1 vss cparasitic c=5f
-XCWvb2 vb2 vss cparasitic c=5f
-XCWpd pd vss cparasitic c=5f
 
 * WIRE LOADS BIAS, BETWEEN CELLS
 * nbias to every block along the macro, about 230 um; vb1 north to both

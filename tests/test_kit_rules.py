@@ -322,6 +322,26 @@ def test_contact_without_a_metal_path_to_the_pin_fails(tmp_path):
     assert figures["n"].drop is None
 
 
+def inverter():
+    """nMOS and pMOS with their gates joined on net g and one contact each joined on net out."""
+    shapes = transistor(0, 0) + transistor(0, 4) + [(PSD, (-0.2, 3.8, 2.2, 6.2))]
+    shapes += [(GATPOLY, (0.9, 2.3, 1.3, 3.7)), (GATPOLY, (1.3, 2.8, 2.6, 3.2)), (CONT, (2.22, 2.92, 2.38, 3.08)),
+               (METAL1, (2.1, 2.8, 2.5, 3.2)), (M1_TEXT, ("g", 2.3, 3.0)),
+               (METAL1, (0.25, 0.85, 0.55, 5.15)), (M1_TEXT, ("out", 0.4, 3.0))]
+    return shapes
+
+
+def test_sink_on_one_kind_of_channel_tells_an_inverter_apart(tmp_path):
+    path = write_gds(tmp_path / "block.gds", inverter())
+    found, figures = measure_straps(path, {"out": Strap(0.01, "ngate:g", None)})
+    assert found == dict.fromkeys(kit_rules.CURRENT_RULES, [])
+    assert figures["out"].drop is not None
+    found, _ = measure_straps(path, {"out": Strap(0.01, "pgate:g", None)})
+    assert found["current_nets"] == []
+    found, _ = measure_straps(path, {"out": Strap(0.01, "gate:g", None)})
+    assert found["current_nets"] == ["current_nets: out has no current-carrying contacts besides its sink group gate:g"]
+
+
 def test_resistor_bridge_takes_the_current_of_its_resistor(tmp_path):
     # vdd pin - body at x = 0 - unlabelled bridge on the top heads - body at x = 3 - out, on a transistor's source
     shapes = resistor(0, 0) + resistor(3, 0) + transistor(3, -8)
@@ -388,6 +408,7 @@ TABLE_FAULTS = {
     "unknown key": '[block]\nn = {current_ma = 0.1, sink = "pin", limit = 2}\n',
     "no sink": "[block]\nn = {current_ma = 0.1}\n",
     "bad sink": '[block]\nn = {current_ma = 0.1, sink = "drain"}\n',
+    "bad channel kind": '[block]\nn = {current_ma = 0.1, sink = "qgate:g"}\n',
     "negative current": '[block]\nn = {current_ma = -0.1, sink = "pin"}\n',
     "not toml": "[block\n",
 }
@@ -413,9 +434,9 @@ def test_garbled_strap_fails(tmp_path):
         measure_straps(write_gds(tmp_path / "block.gds", shapes), {"n": Strap(0.1, "pin", None)})
 
 
-def test_project_table_holds_the_four_drawn_blocks():
+def test_project_table_holds_the_six_drawn_blocks():
     table = kit_rules.load_currents(kit_rules.CURRENTS)
-    assert set(table) == {"summing_stage", "squaring_stage", "input_port", "interstage"}
+    assert set(table) == {"summing_stage", "squaring_stage", "input_port", "interstage", "bias", "if_buffer"}
     assert table["summing_stage"]["vss"] == Strap(3.66, "pin", 2.0)
     assert table["squaring_stage"]["tq"] == Strap(0.533, "gate:nbias", None)
 
