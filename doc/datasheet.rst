@@ -30,20 +30,19 @@ Function
   common to a sum gate and a dif gate cancels at the IF.
 - The squaring stage (drawn) is the quad on one tail, with silicided-poly
   loads whose temperature coefficient offsets the quad's mobility drift.
-- The bias is a beta multiplier with a start-up circuit. Its reference
+- The bias (drawn) is a beta multiplier with a start-up circuit. Its reference
   pair (K = 8, 0.35 um long) is sized for mismatch, and part of its source
   resistor is silicided poly, which trims the rise of the current with
   temperature. It holds the stage-1 gain within about 1.3 dB from -40 C to
   85 C at each process corner, and sets vb1 and vb2 from replicas of one
   device of each stage.
-- The IF buffer is a pair of nMOS source followers in isolated p-wells,
-  with the bulk on the source, on nMOS sinks.
+- The IF buffer (drawn) is a pair of nMOS source followers in isolated
+  p-wells, with the bulk on the source, on nMOS sinks.
 - The power-down input pd acts in the bias cell only. While it is high the
   mirror's gate line is held at vdd and nbias, vb1, vb2 and the loop's own
   nodes at vss, so no branch carries current.
 
-Four of the six blocks are drawn by ``layout/draw.py``: the input port,
-the summing stage, the interstage and the squaring stage. The stages are
+Every block is drawn by ``layout/draw.py``. The stages are
 common-centroid arrays with dummies and tie rings. Every strap that carries
 a DC current is drawn for its current at ff_hot with a factor of two, each
 supply enters over the plate that gathers its current, and the gate ports
@@ -55,8 +54,15 @@ so that one bias line passes through both ports. The interstage's four MIMs
 form a 2 x 2 common-centroid array, each pair on a diagonal, beside one row
 of its twelve bridge and tap resistors. Both passive blocks take the levels
 of their ports from the facing stages' layouts, so that every pair between
-blocks can run as two straight straps of equal length. The bias and the IF
-buffer are still schematics.
+blocks can run as two straight straps of equal length. The bias holds its
+reference pair interdigitated with dummies (MK in four slots around MREF),
+its pMOS mirror in one row of unit fingers with dummies, and Rb between the
+two replica resistors in one row with dummies; nbias, vb1 and vb2 leave its
+north edge, each between two vss lines, and pd enters at its south edge.
+The IF buffer holds each follower in its own isolbox, the two mirrored
+about the centre line, and both sinks in one row with dummies. Its
+extracted netlist is the project's own (``layout/extract_own.py``), because
+the sign-off command does not extract the isolbox.
 
 .. image:: input_port.png
    :width: 40%
@@ -69,6 +75,12 @@ buffer are still schematics.
 
 .. image:: squaring_stage.png
    :width: 60%
+
+.. image:: bias.png
+   :width: 60%
+
+.. image:: if_buffer.png
+   :width: 80%
 
 Ports
 -----
@@ -122,17 +134,16 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/quevix.toml`` in the CI run of
-commit 93a6059 (SIGNOFF PASS), with the input ports and the interstage
-drawn. "Extracted core" means the input ports, the summing stage, the
-interstage and the squaring stage from their layouts (capacitance only),
-with the bias and the IF buffer as schematics carrying their estimated
-in-cell wire loads, and the top's estimated routes between the blocks.
-With only the stages drawn the conversion gain read -1.11 dB at tt (CI run
-of commit 73699bf); the drawn passive blocks cost 0.51 dB against their
-estimates, the interstage's bridge resistors, doubled to 8.3 kohm, won it
-back to -0.97 dB, and its outputs, mirrored so that the sum and dif sides
-load the stage-1 drains alike, took it to -0.89 dB (design notes, "Input
-port and interstage drawn").
+commit 10c1784 (SIGNOFF PASS), with every block drawn. "Extracted blocks"
+means all six blocks from their layouts (capacitance only), joined by the
+top's estimated routes between the blocks. With only the stages drawn the
+conversion gain read -1.11 dB at tt (CI run of commit 73699bf); the drawn
+passive blocks cost 0.51 dB against their estimates, the interstage's
+bridge resistors, doubled to 8.3 kohm, won it back to -0.97 dB, and its
+outputs, mirrored so that the sum and dif sides load the stage-1 drains
+alike, took it to -0.89 dB. The drawn IF buffer and bias left it there
+(design notes, "Input port and interstage drawn" and "Bias and IF buffer
+drawn").
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
 amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
 available power per tone of the 100 ohm source, with tones at 2.452 and
@@ -155,26 +166,26 @@ corners and best-case at the fast ones.
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
      - -0.89
-     - -1.58
-     - -4.08
-     - 1.97
+     - -1.52
+     - -4.03
+     - 1.91
      - -2.08
-     - extracted core
+     - extracted blocks
    * - Gain spread over the corners (dB)
      - at most 11
-     - 6.06
+     - 5.94
      -
      -
      -
      -
-     - extracted core
+     - extracted blocks
    * - IIP3 (dBm)
      - at least -10
      - -2.24
      - -4.59
-     - -2.20
+     - -2.19
      - -2.99
-     - -1.16
+     - -1.08
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
@@ -183,7 +194,7 @@ corners and best-case at the fast ones.
      - 0.08
      - 0.07
      - 0.06
-     - model and extracted core
+     - model and extracted blocks
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
      - 23.7
@@ -191,23 +202,23 @@ corners and best-case at the fast ones.
      -
      -
      -
-     - extracted core with mismatch
+     - extracted blocks with mismatch
    * - Supply current (mA)
      - at most 4 at tt
      - 3.53
-     - 2.30
-     - 2.68
-     - 4.59
-     - 5.03
-     - extracted core
+     - 2.31
+     - 2.70
+     - 4.56
+     - 5.00
+     - extracted blocks
    * - Follower sink margin (mV)
      - at least 150 at ss_cold
      - 348
-     - 372
-     - 212
-     - 520
-     - 294
-     - extracted core
+     - 370
+     - 210
+     - 522
+     - 299
+     - extracted blocks
    * - Bias start-up (us)
      - at most 20
      - 8.80
@@ -215,39 +226,39 @@ corners and best-case at the fast ones.
      - 8.93
      - 8.65
      - 8.57
-     - extracted core
+     - extracted blocks
    * - Standby current, pd high (uA)
      - at most 1 at tt, 10 at every corner
      - 0.059
-     - 0.0001
+     - 0.0002
      - 0.14
      - 0.009
      - 2.75
-     - extracted core
+     - extracted blocks
    * - Wake time from pd falling (us)
      - at most 20
      - 1.43
      - 1.88
-     - 1.76
-     - 1.12
-     - 1.09
-     - extracted core
+     - 1.77
+     - 1.13
+     - 1.10
+     - extracted blocks
    * - Bias reference current over 30 mismatch samples, sigma over mean
      - at most 6 %, every sample in 25 to 100 uA, at ss_cold
      -
-     - 3.96 %, 32.7 to 38.3 uA
+     - 3.90 %, 32.8 to 38.3 uA
      -
      -
      -
-     - bias schematic with mismatch
+     - extracted bias with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -1.00
+     - -0.99
      -
      -
      -
      -
-     - extracted core
+     - extracted blocks
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
      - 32.2, not met
@@ -255,7 +266,7 @@ corners and best-case at the fast ones.
      -
      -
      -
-     - extracted core, .noise estimate
+     - extracted blocks, .noise estimate
 
 The specification limits the supply current at typical only. Both fast
 corners draw more than 4 mA, because the bias raises every current there.
@@ -272,7 +283,7 @@ analysis in the design notes ("Noise attempts") puts the row out of reach
 for this architecture at a 2 MHz IF. The thermal noise of the quad's loads
 and the noise that arrives in the RF band alone reach 18 dB at this gain.
 
-CI also runs five crossings of the ranges on the extracted core
+CI also runs five crossings of the ranges on the extracted blocks
 (``signoff/crossings.toml``), such as slow devices with low-resistance
 passives at 1.08 V and 85 C and fast devices with high-resistance passives
 at 1.32 V and -40 C, and the device margins inside the multiplier cells on
@@ -293,34 +304,35 @@ and vb1 then recharges the input capacitors. The stage-1 tails settle last.
 The wake time in the table above is the time until every bias node of the
 signal path stays within 1 % of its final value, at most 1.88 us (ss_cold).
 ``make pd-toggle`` switched pd off for 1 us and on for 4 us three times with
-RF and LO running, at tt, ss_cold and ss_hot, at commit a7a5849 (the
+RF and LO running, at tt, ss_cold and ss_hot, at commit 10c1784 (the
 circuit of the run above). The gains of the three wakes, 2 us and 3 us after
-each fall, agreed within 0.003 dB and matched the conversion bench at each
-corner, and the bias current was back within 1 % 21 ns after each fall.
+each fall, agreed within 0.004 dB and matched the conversion bench at each
+corner, and the bias current was back within 1 % 21 to 33 ns after each
+fall.
 
 Curves
 ------
 
-Gain against LO level, ``make levels`` at commit d89836d, whose circuit is
-that of the run above (extracted core, RF at -30 dBm). The gain still rises at 800 mVpp, so a stronger LO buys
-gain at the cost of LO power.
+Gain against LO level, ``make levels`` at commit 10c1784, the circuit of the
+run above (extracted blocks, RF at -30 dBm). The gain still rises at
+800 mVpp, so a stronger LO buys gain at the cost of LO power.
 
 .. image:: gain_vs_lo.png
 
 Gain against RF level up to compression, from the same run, with the LO at
 400 mVpp. The input 1 dB compression point is -11.2 dBm at tt,
--13.7 dBm at ss_cold and -11.2 dBm at ss_hot.
+-13.5 dBm at ss_cold and -11.2 dBm at ss_hot.
 
 .. image:: compression.png
 
 Model two-tone output against the level per tone, ``make model-im3`` at
-commit e82eea6, with the same circuit (model fitted at each corner). The products rise at 3 dB per
+commit 10c1784, with the same circuit (model fitted at each corner). The products rise at 3 dB per
 dB until the RF reaches the limit of the cubic, above about -10 dBm per
 tone, where the model saturates.
 
 .. image:: model_im3.png
 
-Conversion gain (extracted core) and IIP3 (model) over the five corners, from
+Conversion gain (extracted blocks) and IIP3 (model) over the five corners, from
 the ``signoff run`` above. The dotted lines are the limits.
 
 .. image:: corners.png
@@ -354,7 +366,7 @@ then rises from zero through the pole. The module updates every STEP_PS
 .. code-block:: systemverilog
 
     quevix_mixer #(
-        .GAIN(17.55), .C3(10.52), .OFFSET(0.0), .POLE_HZ(87.8e6), .T_WAKE_NS(1425)
+        .GAIN(17.55), .C3(10.52), .OFFSET(0.0), .POLE_HZ(87.6e6), .T_WAKE_NS(1434)
     ) mixer (
         .rf_in(rf_pins), .lo_in(lo_pins), .pd(pd), .if_out(if_diff)
     );
@@ -380,36 +392,36 @@ the fit measures on the transistors at the same corner. It writes them to
    * - tt
      - 17.55
      - 10.52
-     - 87.8
-     - 1425
+     - 87.6
+     - 1434
      - 0.102
      - 0.511
    * - ss_cold
-     - 15.54
-     - 16.56
+     - 15.65
+     - 16.55
      - 89.0
-     - 1875
+     - 1883
      - 0.106
      - 0.531
    * - ss_hot
-     - 11.67
-     - 9.63
+     - 11.74
+     - 9.62
      - 64.3
-     - 1760
+     - 1766
      - 0.106
      - 0.532
    * - ff_cold
-     - 25.46
+     - 25.28
      - 13.57
-     - 125.1
-     - 1119
+     - 124.6
+     - 1129
      - 0.098
      - 0.490
    * - ff_hot
-     - 15.99
-     - 8.96
-     - 89.2
-     - 1089
+     - 15.98
+     - 8.80
+     - 88.9
+     - 1099
      - 0.098
      - 0.490
 
@@ -434,8 +446,9 @@ Planted faults
 --------------
 
 CI applies each patch to a copy of the project, rebuilds, and requires that
-its row fails at some corner, or, for the current rule, that ``make rules``
-fails and prints the violation.
+its row fails at some corner, or, for the current rule and the IF buffer's
+own extraction, that ``make rules`` or the extraction fails and prints the
+slip. The schematic faults rebuild the layouts and their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +462,7 @@ fails and prints the violation.
    * - ``tests/faults/pair_d_uncrossed.patch``
      - LO pair D drawn with its drains uncrossed (schematic, layout and
        extraction rebuilt)
-     - conversion gain, below -45 dB at every corner
+     - conversion gain, -38.6 to -43.4 dB at every corner
    * - ``tests/faults/termination_open.patch``
      - termination resistor's lower end on a wrong label, so both ports
        lose their 100 ohm
@@ -477,24 +490,31 @@ fails and prints the violation.
      - the Metal5 tabs of the sum pair's bottom plates drawn to each other's
        output track
      - LVS of the interstage
+   * - ``tests/faults/pwell_floating.patch`` (in
+       ``signoff/if_buffer.toml``)
+     - the cuts that join each follower's p-well tie to its source left out,
+       so both isolated p-wells float
+     - the project's own extraction of the IF buffer
 
 Verification
 ------------
 
 ``.ci/run`` builds the netlists, layouts and extracted cells from source and
 runs ``signoff run`` on every configuration in ``signoff/``: the main rows
-above, the crossings, the device margins and the four drawn blocks (DRC,
-LVS and a block row each). It also runs the project's check of the kit's LU.b
-and wide-metal spacing rules and of the strap currents against the kit's
-current-density limits on the four drawn layouts, the model's testbench and the
-tests of the project's measurement, fit and layout code. The longer sweeps
+above, the crossings, the device margins and the six drawn blocks (DRC,
+LVS and a block row each, with the IF buffer's LVS open as below). It also
+runs the project's check of the kit's LU.b and wide-metal spacing rules and
+of the strap currents against the kit's current-density limits on the six
+drawn layouts, the model's testbench and the tests of the project's
+measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
 ``make pd-toggle``, ``make gain-mismatch``, ``make lo-leakage``,
 ``make rc-stages``, ``make track-orders``) stay outside CI, with their
 results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
-Besides the noise figure, two findings stay open there: the extraction of
-the IF buffer's isolated p-wells, which belongs to the drawing of that
-block, and the stage-1 gain with wiring resistance extracted, below its
+Besides the noise figure, two items stay open there. The sign-off
+command's LVS cannot read the kit's isolbox in the IF buffer's schematic,
+so the project's own extraction matches that block instead, and the
+stage-1 gain with wiring resistance extracted is below its
 capacitance-only figure by more than the 0.1 dB that the drawn stages are
 held to.

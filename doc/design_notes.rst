@@ -1037,6 +1037,16 @@ gain at the nominal point matches the main run at every corner.
 - The model's products rise at 3 dB per dB up to -20 dBm per tone, and the
   model saturates above about -10 dBm per tone.
 
+Both were run again with every block drawn (``make levels`` and ``make
+model-im3`` at commit 10c1784), and the tables in ``doc/data`` now hold those
+runs. No level was voided, and the gain at the nominal point matches the CI
+run of that commit at every corner (-0.891, -1.522 and -4.035 dB).
+
+- Gain against LO level rises from -12.3 dB at 100 mVpp to 3.50 dB at
+  800 mVpp at tt (-12.6 to 1.91 dB at ss_cold, -15.5 to 0.25 dB at ss_hot).
+- The input 1 dB compression point is -11.2 dBm at tt, -13.5 dBm at ss_cold
+  and -11.2 dBm at ss_hot.
+
 Results over the corners
 ------------------------
 
@@ -1314,6 +1324,12 @@ were met at every corner.
      - 0.050
      - 0.002
      - 0.129
+
+With every block drawn (``make pd-toggle`` at commit 10c1784) both rows were
+met again. The three wakes agree within 0.0002, 0.0036 and 0.0013 dB at tt,
+ss_cold and ss_hot (-0.891, -1.522 and -4.052 dB late after each fall), the
+bias current is back within 1 % after 21, 33 and 31 ns, and the standby
+current between the wakes is 0.050, 0.001 and 0.128 uA.
 
 Start-up pull-up left uncut
    The first candidate for the planted fault kept MS2's gate on vss, so that
@@ -1869,3 +1885,180 @@ Whole run with the interstage's outputs mirrored
    same layouts: 13.08 uV (-90.7 dBm) of LO at the RF pins with 0.45 mV of
    IF DC, and the stage-1 gain 0.124 dB below its capacitance-only figure
    with wiring resistance.
+
+Bias and IF buffer drawn
+------------------------
+
+The last two blocks are drawn by the same script (``layout/draw.py``,
+``bias`` and ``if_buffer``), signed off alone in ``signoff/bias.toml`` and
+``signoff/if_buffer.toml`` (tt, ss_cold and ff_hot, where the reference
+current is lowest and highest) and enter the top through their layout
+keys. Their in-cell wire loads left ``netlist/quevix.spice``, which now
+holds only the routes between blocks.
+
+Bias layout
+   Four rows between a vss rail in the south and a vdd rail in the north:
+   the resistors (a dummy, R1R, Rb, RS, R2R, a dummy, every body upright, so
+   that a gradient along the row moves both replicas about Rb alike), a row
+   of MN, the replicas, the start-up devices and the pd switches, each
+   switch beside the device whose node it clears, the core row (dummy, MK,
+   MK, MREF, MK, MK, dummy, MK in four slots of four fingers around the two
+   of MREF), and the pMOS row in its own NWell and ntap ring (dummy, MP1,
+   MP2, MP3, MP4, MP5, MP3, MP2, MP1, dummy in unit fingers, with MS2, MI1
+   and MU1 beside it). Every terminal reaches a Metal2 track of its net in
+   the channel beside its row, as the netlist gives it, so that a slip in
+   the schematic reaches the layout: both planted bias faults rebuild
+   through layout and extraction. Nets used in two channels and the ports
+   run on a column of Metal4 lines at the west side; nbias, vb1 and vb2
+   leave through the north edge, each between two vss lines, and pd enters
+   at the south edge. The two 20 um MIMs stand at the west edge. The cell
+   is 67.7 by 62.0 um.
+
+IF buffer layout
+   Each follower (30 fingers of 5 um at 2 um) lies in its own isolbox, the
+   kit's PCell, which also draws the recognition marker and its text. The
+   two boxes are mirrored about the centre line with the gate bars facing
+   it; the inputs run on Metal2 along the gate bars from the west edge,
+   where they sit at the levels of the quad's output ports. A ptap strip
+   inside each box ties the p-well to the follower's source plate. The drain
+   bars face outward and reach a Metal3 vdd line at the west end. The sinks
+   lie south of the boxes as A B B A with a dummy at each end in a tie ring
+   of their own, and Metal4 columns east of the boxes take each output down
+   to its sinks. The cell is 87.1 by 34.4 um. The schematic's isolboxes
+   were 12 by 90 um, a shape that no one-row follower fits; they now have
+   the drawn size, 75.2 by 11.4 um, and the script checks that the
+   follower fits inside.
+
+IF buffer extraction
+   The sign-off command does not extract a cell with an isolbox and asks
+   for the project's own netlist. ``layout/extract_own.py`` runs Magic with
+   the sign-off command's own settings (flattened layout, capacitance only,
+   no threshold), joins the fingers and names each transistor after the
+   schematic device with the same terminals, and checks widths and finger
+   counts. It finds each isolbox by the kit's marker with its text, takes
+   its l and w from the marker's outline and the nets of its p-well, its
+   NWell ring and the substrate from the labelled metal that the tap
+   contacts reach, and matches them to the schematic. Any difference fails
+   ``make extract``. The netlist carries Magic's 19 capacitors (237 fF).
+   The sign-off command's LVS still fails on this cell, because it cannot
+   read the isolbox in the schematic (it is not among the kit devices that
+   it knows, and it skips the kit's model files). The kit's KLayout deck,
+   which the sign-off command runs on this layout for its isolbox, also
+   leaves each isolbox's NWell terminal on the buried layer, which that
+   deck joins to nothing. The item is pending with a ``tool:`` reason, and
+   the own extraction stands in. Its tests cover a wrong isolbox size,
+   wrong isolbox nets, a missing isolbox and a wrong transistor width, and
+   the planted layout fault (the p-well ties' cuts left out) is caught by
+   it.
+
+First drafts of the IF buffer
+   - The Via1 field joining each drain bar to the vdd line was placed on the
+     wrong side of the bar's outer edge, so its cuts lay half off the
+     Metal1 (V1.c1). The field now sits inside the bar.
+   - Magic's netlist had no nbias port, because the nbias label had no pin
+     shape under it, and the own extraction stopped on the port list. The
+     label now has a pin.
+   - The own extraction first took the ptaps inside the boxes for substrate
+     ties, because the marker is a ring; it now fills the marker's hole.
+
+Bias resistors drawn in segments
+   The first drawing folded RS, R1R and R2R into serial segments of one
+   PCell (5, 3 and 3) while the schematic kept each as one device. Each
+   segment brings the kit model's head resistance at both ends, so the
+   extracted bias read 47.95 uA at tt against 49.95 uA on the schematic,
+   vb1 and vb2 fell by 9.5 and 10.9 mV, and the conversion gain at tt fell
+   from -0.891 to -1.284 dB. The schematic now splits each into the drawn
+   segments, and their lengths were set again on an operating point of the
+   bias alone: RS 5 x 16.93 um (84.65 um for 90 um), R1R 3 x 13.8 um and
+   R2R 3 x 14.8 um, which give 49.95 uA, vb1 0.7962 V and vb2 0.8118 V
+   against 0.7965 and 0.8121 V before. The extracted and the schematic bias
+   now agree (``signoff sim signoff/bias.toml bias --corner tt``, with and
+   without ``--schematic``: 49.946 uA both).
+
+Inverter output in the current rule
+   The kit-rule script could not tell the inverter's output pd_b apart: both
+   of its drains sit beside channels with their gates on pd, so no sink
+   group held one and not the other. The table now accepts ``ngate:NET``
+   and ``pgate:NET`` for contacts beside nMOS or pMOS channels only, and
+   pd_b takes its 1 uA bound from MI1 into MI2.
+
+Gain at tt as each block was drawn
+   All runs are ``signoff sim signoff/quevix.toml conversion --corner tt``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Gain at tt (dB)
+        - Bias (uA)
+      * - input ports, stages and interstage drawn, isolboxes at the drawn size
+        - -0.8916
+        - 49.945
+      * - IF buffer drawn
+        - -0.8915
+        - 49.945
+      * - bias drawn, resistors folded without the schematic
+        - -1.2839
+        - 47.949
+      * - bias schematic in drawn segments, lengths set again (commit 7dfbafb)
+        - -0.8914
+        - 49.946
+
+Bias over mismatch with the bias drawn
+   ``signoff sim signoff/quevix.toml bias --corner ss_cold --samples 30`` at
+   commit 7dfbafb: 32.81 to 38.29 uA, sigma/mean 3.90 % on the extracted
+   bias, against 32.86 to 38.53 uA and 3.92 % on its schematic
+   (``--schematic``) and 32.69 to 38.26 uA and 3.96 % in the CI run of
+   commit 93a6059, before the resistors were split.
+
+Single runs on the drawn mixer
+   ``signoff sim signoff/quevix.toml`` at commit 7dfbafb: sink margin at
+   ss_cold 370 mV (vb1 headroom 287 mV), standby current at tt 0.059 uA,
+   wake time at ss_cold 1.88 us, bias start-up at ss_cold 9.04 us.
+
+Run time and floating islands
+   The CI run of commit 7dfbafb passed (exit 0, every configuration SIGNOFF
+   PASS but the IF buffer's, OPEN on its pending LVS item) but took 2233 s
+   on eight cores, against 1645 s before: the main configuration's rows
+   took 991 s and its faults 807 s, and the conversion bench at tt took
+   3m40s against 2m40s with the bias as a schematic. Magic's netlists leave
+   a floating island at each resistor body, which the sign-off command ties
+   to ground through 1e15 ohm, a conductance below ngspice's gmin, and the
+   drawn bias added 14 of them. A 60 ns piece of the conversion deck at tt
+   took 19.1 s as extracted, 13.9 s with the bias's islands left out, and
+   9.6 s with 1 Tohm from every node to ground (``rshunt=1e12``), with the
+   same iterations and time points; the IF amplitude moved by 0.1 uV of
+   0.53 V and the supply current by 0.4 nA of 3.55 mA. Every configuration
+   now sets ``rshunt=1e12`` (commit 10c1784). The conversion bench at tt
+   takes 1m57s and gives the same -0.89135 dB, and the whole CI run takes
+   1297 s.
+
+Whole run with every block drawn
+   The CI run of commit 10c1784 (``.ci/run`` on a fresh clone beside the
+   shared folder, with an empty HOME) exits 0 in 1297 s on eight cores.
+   Every configuration ends in SIGNOFF PASS but the IF buffer's, which ends
+   in SIGNOFF OPEN on its pending LVS item. The conversion gain reads
+   -0.89, -1.52, -4.03, 1.91 and -2.08 dB at tt, ss_cold, ss_hot, ff_cold
+   and ff_hot (spread 5.94 dB), the supply current 3.53 mA at tt, the model
+   IIP3 -1.08 to -4.59 dBm, the two-tone IIP3 at tt -0.99 dBm, the output
+   offset -18.0 to 23.7 mV at 3 sigma, the sink margin 210 mV at worst
+   (ss_hot) and 370 mV at ss_cold, the start-up 9.04 us at worst, the
+   standby current 0.059 uA at tt and 2.75 uA at ff_hot, the wake time
+   1.88 us at worst, and the noise figure estimate 32.2 dB. The bias rows
+   give 32.8 to 38.3 uA and 3.90 % at ss_cold. The block rows read
+   23.09 dB of return loss, 3.73 dB of stage-1 gain, -1.75 dB of
+   interstage transfer and 10.31 per volt of quad slope at tt; the bias
+   starts to 49.9, 35.5 and 67.6 uA at tt, ss_cold and ff_hot, and the IF
+   buffer's sink margin at 1.08 V is 275, 370 and 163 mV there, with a
+   follower gain at 2 MHz of -1.14, -1.06 and -1.20 dB. The crossings give
+   -5.50 to 3.11 dB with a smallest sink margin of 163 mV (ff_hot_low),
+   and the quad's smallest overdrive over an LO cycle is 17.3 mV at
+   ss_cold_high. ``make rules`` finds no violation on the six layouts.
+   Every planted fault is caught: the start-up fault at ss_cold (30 us),
+   the uncut pull-up by 1.74 uA of standby current at tt, the uncrossed
+   pair by -43.4 dB at ff_hot, the open termination by -10.60 dBm of model
+   IIP3 at ss_cold and by 0.43 dB of return loss, the row-2 drains and the
+   plate swap by LVS, the thin tail return by the current rule and the
+   floating p-wells by the IF buffer's own extraction. ``make lo-leakage``
+   at the same commit: 13.08 uV (-90.7 dBm) of LO at the RF pins and
+   0.45 mV of IF DC, as with four blocks drawn.

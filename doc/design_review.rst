@@ -335,8 +335,17 @@ the interstage, the bias and the IF buffer, which has not been done yet.
      - Sign the buffer off on the project's own extracted netlist, with
        the isolbox devices at drawn size and the marker and text that the
        kit's LVS deck needs.
-     - Not covered yet, because the IF buffer is not drawn. Listed in
-       ``signoff/pending``.
+     - The IF buffer is drawn with the kit's isolbox PCell, which draws the
+       marker and its text, and is signed off in ``signoff/if_buffer.toml``
+       on the project's own extracted netlist (``layout/extract_own.py``:
+       Magic's capacitances, fingers joined, both isolboxes at drawn size,
+       every transistor and isolbox matched to the schematic, or
+       ``make extract`` fails), with its tests and the planted fault
+       ``pwell_floating``. The sign-off command's LVS still cannot read an
+       isolbox in the schematic, so ``if_buffer:lvs`` stays in
+       ``signoff/pending`` with a ``tool:`` reason and the own extraction
+       stands in. Row ``sink_margin`` at 1.08 V with the follower gain
+       beside it.
    * - 27
      - The bias drawn as it stands. At ss_cold the reference current is
        30 uA, 20 % above the 25 uA window edge, and spreads 12 % (one
@@ -349,7 +358,11 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        the first cut's. MS3 of the start-up at MREF's length, because the
        old one latched the longer pair at ss_cold.
      - Own rows ``bias_current_mismatch`` and ``bias_current_spread``,
-       30 samples at ss_cold on the bias bench, run by CI.
+       30 samples at ss_cold on the bias bench, run by CI on the drawn
+       and extracted bias: 3.90 % and 32.8 to 38.3 uA
+       (``signoff sim`` at commit 7dfbafb), against 3.96 % on the
+       schematic before. The drawn bias's own row ``bias_start`` in
+       ``signoff/bias.toml``.
    * - 28
      - Wire loads after the remaining blocks are drawn. Each group of the
        top mixes in-cell wiring with routes between cells, so dropping a
@@ -367,7 +380,9 @@ the interstage, the bias and the IF buffer, which has not been done yet.
        The gain at tt before and after each step is recorded in the design
        notes (-1.112 dB before the split, -0.909 dB after it, -1.423 dB with
        both blocks drawn, -0.966 dB with the bridges re-sized, -0.892 dB
-       with the interstage's outputs mirrored).
+       with the interstage's outputs mirrored, -0.891 dB with the IF buffer
+       and the bias drawn as well, when the top holds only the routes
+       between blocks).
    * - 29
      - LO-to-RF coupling in the drawn summing stage. Its gate tracks are
        ordered by name, so x_p runs beside y_n with 3.2 fF and x_n has no

@@ -15,35 +15,39 @@ are stacked between vdd and vss in any branch.
             [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
 ```
 
-Four of the six blocks are drawn by script (`layout/draw.py`) and signed
-off as extracted netlists: the input port, the summing stage, the
-interstage and the squaring stage (plots in `doc/input_port.png`,
-`doc/summing_stage.png`, `doc/interstage.png` and
-`doc/squaring_stage.png`). The stages are common-centroid arrays with
+All six blocks are drawn by script (`layout/draw.py`) and signed off as
+extracted netlists (plots in `doc/input_port.png`, `doc/summing_stage.png`,
+`doc/interstage.png`, `doc/squaring_stage.png`, `doc/bias.png` and
+`doc/if_buffer.png`). The stages are common-centroid arrays with
 dummies; every strap that carries a DC current is drawn for its current at
 ff_hot with a factor of two, each supply enters over the plate that gathers
 its current, and the ports lie on the edges that face the next blocks, each
 pair's halves side by side. The input port mirrors its two MIMs about its
 centre line with the termination between the pins, and the interstage's
 four MIMs form a 2 x 2 common-centroid array; both take their facing ports'
-levels from the stages' layouts. The bias and the IF buffer are still
-schematics. The top carries the in-cell wire loads of those two and the
-estimated routes between all blocks.
+levels from the stages' layouts. The bias holds its reference pair
+interdigitated with dummies, its pMOS mirror and its resistors each in one
+row with dummies, and takes every connection from the netlist, so that a
+slip in its schematic reaches the layout. The IF buffer holds each follower
+in the kit's isolbox, mirrored about the centre line, and its sinks in one
+row with dummies. The sign-off command does not extract a cell with an
+isolbox, so the IF buffer's extracted netlist is the project's own
+(`layout/extract_own.py`: Magic's netlist and capacitances, every
+transistor and both isolboxes matched to the schematic). The top carries
+only the estimated routes between the blocks.
 
 ## Results
 
 The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
 its curves and the use of the real-number model. The table below matches
-its performance table. The figures come from the CI run of commit 93a6059
-(`signoff run signoff/quevix.toml`, SIGNOFF PASS), with the input ports and
-the interstage drawn. "Extracted core" means the input ports, the summing
-stage, the interstage and the squaring stage from their layouts
-(capacitance only; the stages' fingers joined into one transistor each by
-`layout/merge_fingers.py`) with the bias and the IF buffer as schematics,
-and the top's estimated routes between the blocks. "Model" means the
-real-number SystemVerilog model, fitted at the same corner from block
-sweeps of the extracted core. The standby, wake and bias rows are the
-project's own.
+its performance table. The figures come from the CI run of commit 10c1784
+(`signoff run signoff/quevix.toml`, SIGNOFF PASS), with every block drawn.
+"Extracted blocks" means all six blocks from their layouts (capacitance
+only; the fingers of each transistor joined into one by
+`layout/merge_fingers.py`), joined by the top's estimated routes between
+the blocks. "Model" means the real-number SystemVerilog model, fitted at
+the same corner from block sweeps of the extracted blocks. The standby,
+wake and bias rows are the project's own.
 
 With only the stages drawn, the conversion gain read -1.11 dB at tt (CI run
 of commit 73699bf). Splitting the top's wire loads into in-cell and
@@ -51,51 +55,66 @@ between-cell parts took it to -0.91 dB; drawing the interstage and the
 input ports took it to -1.42 dB, and the interstage's bridge resistors,
 doubled to 8.3 kohm in the schematic, won it back to -0.97 dB at a cost of
 0.8 dB in the noise estimate; the interstage's outputs, mirrored so that the
-sum and dif sides load the stage-1 drains alike, took it to -0.89 dB and the
-LO at the RF pins from 17.8 to 13.1 uV (`signoff sim` runs, recorded in
+sum and dif sides load the stage-1 drains alike, took it to -0.89 dB. The
+IF buffer drawn left it at -0.89 dB. The bias drawn first took it to
+-1.28 dB, because its folded resistors carried more head resistance than
+the schematic's single devices and the reference current fell from 49.9 to
+47.9 uA; with the schematic split into the drawn segments and their lengths
+set again it reads -0.89 dB (`signoff sim` runs, recorded in
 `doc/design_notes.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.89 | -1.58 | -4.08 | 1.97 | -2.08 | extracted core | met |
-| Gain spread, dB | at most 11 | 6.06 over the corners | | | | | extracted core | met |
-| IIP3, dBm | at least -10 | -2.24 | -4.59 | -2.20 | -2.99 | -1.16 | model | met |
-| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.08 | 0.07 | 0.06 | model and extracted core | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 23.7 | | | | | extracted core with mismatch | met |
-| Supply current, mA | at most 4 at tt | 3.53 | 2.30 | 2.68 | 4.59 | 5.03 | extracted core | met |
-| Sink margin, mV | at least 150 at ss_cold | 347 | 372 | 212 | 519 | 294 | extracted core | met |
-| Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted core | met |
-| Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0001 | 0.14 | 0.009 | 2.75 | extracted core | met |
-| Wake time from pd falling, us | at most 20 | 1.42 | 1.87 | 1.76 | 1.12 | 1.09 | extracted core | met |
-| Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.96 %, 32.7 to 38.3 uA | | | | bias schematic with mismatch | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -1.00 | | | | | extracted core | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 32.2 | | | | | extracted core | not met |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.89 | -1.52 | -4.03 | 1.91 | -2.08 | extracted blocks | met |
+| Gain spread, dB | at most 11 | 5.94 over the corners | | | | | extracted blocks | met |
+| IIP3, dBm | at least -10 | -2.24 | -4.59 | -2.19 | -2.99 | -1.08 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.08 | 0.07 | 0.06 | model and extracted blocks | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 23.7 | | | | | extracted blocks with mismatch | met |
+| Supply current, mA | at most 4 at tt | 3.53 | 2.31 | 2.70 | 4.56 | 5.00 | extracted blocks | met |
+| Sink margin, mV | at least 150 at ss_cold | 348 | 370 | 210 | 522 | 299 | extracted blocks | met |
+| Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted blocks | met |
+| Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0002 | 0.14 | 0.009 | 2.75 | extracted blocks | met |
+| Wake time from pd falling, us | at most 20 | 1.43 | 1.88 | 1.77 | 1.13 | 1.10 | extracted blocks | met |
+| Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.90 %, 32.8 to 38.3 uA | | | | extracted bias with mismatch | met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -0.99 | | | | | extracted blocks | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 32.2 | | | | | extracted blocks | not met |
 
-The drawn blocks carry their own rows, in configurations of kind analog at
-tt, ss_hot and ff_cold: zero DRC errors, an LVS match, and a bench of the
-block with its real load. These figures and the crossings below come from
-the CI run of commit 93a6059.
+Each drawn block carries its own rows, in a configuration of kind analog at
+tt and two extremes of the corners: zero DRC errors, an LVS match, and a
+bench of the block with its real load. These figures and the crossings
+below come from the CI run of commit 10c1784, all from the extracted block
+under test.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|
-| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 23.09 | 20.74 | 23.06 | extracted input port, `input_port.toml` |
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.73 | 2.30 | 5.38 | extracted summing stage, `summing_stage.toml` |
-| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -1.75 | -1.83 | -1.68 | extracted interstage, `interstage.toml` |
-| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.30 | 9.71 | 10.30 | extracted squaring stage, `squaring_stage.toml` |
+| Row | Limit | Figures | Configuration |
+|---|---|---|---|
+| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 23.09, 20.73, 23.07 at tt, ss_hot, ff_cold | `input_port.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.73, 2.33, 5.35 at tt, ss_hot, ff_cold | `summing_stage.toml` |
+| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -1.75, -1.83, -1.68 at tt, ss_hot, ff_cold | `interstage.toml` |
+| Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.31, 9.70, 10.30 at tt, ss_hot, ff_cold | `squaring_stage.toml` |
+| Bias reference current after a start from the zero-current state, uA | 25 to 100 | 49.9, 35.5, 67.6 at tt, ss_cold, ff_hot | `bias.toml` |
+| Follower sink margin at 1.08 V, LO applied, mV | at least 150 | 275, 370, 163 at tt, ss_cold, ff_hot | `if_buffer.toml` |
+| Follower gain at 2 MHz into 10 kohm and 2 pF at 1.08 V (stretch), dB | at least -2 | -1.14, -1.06, -1.20 at tt, ss_cold, ff_hot | `if_buffer.toml` |
+
+Every block passes DRC and LVS in its own configuration but the IF buffer,
+whose LVS the sign-off command cannot run: it does not read the kit's
+isolbox in a schematic. That item is pending with its reason, and the
+project's own extraction, which matches every transistor and both
+isolboxes of the drawn buffer to its schematic, stands in (its planted
+fault, p-well ties left unjoined, is caught). The IF buffer's configuration
+therefore ends in SIGNOFF OPEN, every other in SIGNOFF PASS.
 
 The stage floors each spend half of the conversion gain's margin on the
-extracted core as it stood when they were set, and the interstage's floors
-half of the margin with the four blocks drawn (2.11 dB at tt, 4.92 dB at
+extracted blocks as they stood when they were set, and the interstage's
+floors half of the margin with four blocks drawn (2.11 dB at tt, 4.92 dB at
 ss_hot), so a block that meets its own row cannot alone pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted core at commit 93a6059: gain -5.45 to 3.06 dB, a span of 8.5 dB
-against the project's 11 dB, and a smallest sink margin of 160 mV) and the
-device margins inside the multiplier cells (`margins.toml`, on the same
-netlists: smallest quad overdrive over an LO cycle 17.1 mV at
-ss_cold_high), and the project's own check of the kit's LU.b and
-wide-metal spacing rules and of the strap currents at ff_hot against the
-kit's current-density limits on the four drawn layouts (`make rules`,
-currents in `layout/currents.toml`).
+extracted blocks: gain -5.50 to 3.11 dB, a span of 8.6 dB against the
+project's 11 dB, and a smallest sink margin of 163 mV) and the device
+margins inside the multiplier cells (`margins.toml`, on the same netlists:
+smallest quad overdrive over an LO cycle 17.3 mV at ss_cold_high), and the
+project's own check of the kit's LU.b and wide-metal spacing rules and of
+the strap currents at ff_hot against the kit's current-density limits on
+the six drawn layouts (`make rules`, currents in `layout/currents.toml`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
@@ -126,12 +145,12 @@ findings still open and the parts that are not built yet are listed in
 
 Two commands do everything on a fresh machine with the tools below:
 
-    make gain     # netlists the cells, draws and extracts the four drawn blocks, runs the conversion bench at tt
+    make gain     # netlists the cells, draws and extracts the six blocks, runs the conversion bench at tt
     make test     # the tests of the project's own measurement, fit, model and layout code
 
 `make sim BENCH=headroom CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs every configuration, `make layout`, `make extract` and
-`make rules` draw, extract and check the four drawn blocks, and `.ci/run` is what
+`make rules` draw, extract and check the six blocks, and `.ci/run` is what
 CI runs. `make model-test` runs the known-answer testbench of the model.
 Nine longer runs stay outside CI: `make ramp` (a 1 ms supply ramp at tt,
 ss_cold and ss_hot), `make offset-ss-cold` (30 mismatch samples at
@@ -149,7 +168,7 @@ the last two write their curves to `doc/data`, from which
 `python3 doc/plots.py` draws the datasheet's plots (it needs matplotlib,
 which CI does not install).
 
-Required tools: ngspice, xschem, Icarus Verilog (iverilog and vvp), KLayout's
+Required tools: ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp), KLayout's
 Python module, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy,
 SciPy and pytest, and `signoff`, the
 sign-off command installed on the machine. The last line of `signoff run`
@@ -202,7 +221,7 @@ section 2.1. We changed it as follows.
 |---|---|
 | `design/` | xschem leaf schematics and symbols, and the netlister script |
 | `netlist/` | the hand-written top `quevix` with its wire loads |
-| `layout/` | the layout script of the four drawn blocks, the finger merge of the stages' extracted netlists, the kit-rule script and the layout plot script |
+| `layout/` | the layout script of the six blocks, the finger merge of the extracted netlists, the IF buffer's own extraction, the kit-rule script and the layout plot script |
 | `bench/` | ngspice decks, the measurement script `mixmeas.py` and the level-sweep table script |
 | `model/` | the real-number SystemVerilog model, its testbenches and its fit `fit.py` |
 | `signoff/` | sign-off configurations, the locked limits, `pending`, and the longer runs in `sweeps/` |
