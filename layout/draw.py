@@ -353,12 +353,27 @@ def stub(sheet, x, y_from, y_to, cuts=6):
     sheet.via_field("Via1", *box, cuts)
 
 
+def plate23(sheet, x1, y1, x2, y2, need=1):
+    """Metal2 and Metal3 over one box, joined by a field of Via2 cuts."""
+    for layer in ("Metal2", "Metal3"):
+        sheet.box(layer, x1, y1, x2, y2)
+    sheet.via_field("Via2", x1, y1, x2, y2, need)
+
+
+def rails_across(sheet, west, east, rails, labelled=False):
+    """Supply rails {net: (y1, y2)} on Metal2 and Metal3 from west to east; labelled adds each rail's pin
+    and label on Metal3."""
+    for net, (y1, y2) in rails.items():
+        plate23(sheet, west, y1, east, y2)
+        if labelled:
+            sheet.pin("Metal3", west, y1, east, y2)
+            sheet.label("Metal3", net, (west + east) / 2, (y1 + y2) / 2)
+
+
 def pad2(sheet, x, y, pad=PAD):
     """Metal2 and Metal3 pad full of Via2 cuts, where a track meets a vertical."""
-    box = (x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
-    for layer in ("Metal2", "Metal3"):
-        sheet.box(layer, *box)
-    sheet.via_field("Via2", *box, field_count(pad[0], 0) * field_count(pad[1], 1))
+    plate23(sheet, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2,
+            field_count(pad[0], 0) * field_count(pad[1], 1))
 
 
 def track(sheet, layer, x1, x2, y, width):
@@ -583,10 +598,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     # Metal2 and Metal3 over the outer ties. The vdd rail keeps clear of the
     # outer gate track, which would otherwise load one gate alone.
     rails = {"vss": (bottom, bottom + RAIL), "vdd": (top + TIE - 0.2, top + TIE - 0.2 + RAIL)}
-    for net, (y1, y2) in rails.items():
-        for layer in ("Metal2", "Metal3"):
-            sheet.box(layer, west, y1, east, y2)
-        sheet.via_field("Via2", west, y1, east, y2)
+    rails_across(sheet, west, east, rails)
     sheet.via_field("Via1", tail_left, bottom, tail_right, bottom + TIE)
 
     # PAIR ARRAY
@@ -817,9 +829,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     # A Metal2 and Metal3 plate over the lower row joins the combs, so that
     # the rail and the plate share the sideways run to the pin.
     plate = (slots_t2[0].x, tail_2_y + 0.1, slots_t2[-1].x + slots_t2[-1].width, tail_2_y + tail_wf)
-    for layer in ("Metal2", "Metal3"):
-        sheet.box(layer, *plate)
-    sheet.via_field("Via2", *plate)
+    plate23(sheet, *plate)
 
     # PINS
     # Each supply enters from above over the plate that gathers its current,
@@ -1513,12 +1523,7 @@ def if_buffer():
     for x in (west, east - TIE):
         sheet.tie(x, bottom, x + TIE, top + TIE)
     rails = {"vss": (bottom, bottom + RAIL), "vdd": (top + TIE - 0.2, top + TIE - 0.2 + RAIL)}
-    for net, (y1, y2) in rails.items():
-        for layer in ("Metal2", "Metal3"):
-            sheet.box(layer, west, y1, east, y2)
-        sheet.via_field("Via2", west, y1, east, y2)
-        sheet.pin("Metal3", west, y1, east, y2)
-        sheet.label("Metal3", net, (west + east) / 2, (y1 + y2) / 2)
+    rails_across(sheet, west, east, rails, labelled=True)
     sheet.via_field("Via1", west, bottom, east, bottom + TIE)
 
     finish(sheet, cell)
@@ -1844,12 +1849,7 @@ def bias():
     # SUPPLY RAILS
     # Metal2 and Metal3 over the outer strips, the cell's full width
     edge = east + NWELL_OVER
-    for net, (y1, y2) in rails.items():
-        for layer in ("Metal2", "Metal3"):
-            sheet.box(layer, west, y1, edge, y2)
-        sheet.via_field("Via2", west, y1, edge, y2)
-        sheet.pin("Metal3", west, y1, edge, y2)
-        sheet.label("Metal3", net, (west + edge) / 2, (y1 + y2) / 2)
+    rails_across(sheet, west, edge, rails, labelled=True)
     for (y1, y2), (r1, r2) in ((ties["south"], rails[vss]), (ties["p_top"], rails[vdd])):
         sheet.via_field("Via1", ring_west, max(y1, r1), east, min(y2, r2), cuts_for(BIAS_SUPPLY_MA))
 
