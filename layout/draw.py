@@ -183,13 +183,12 @@ class Sheet:
     def tie(self, x1, y1, x2, y2):
         self.ties.insert(db.Box(*(round(snap(v) * 1000) for v in (x1, y1, x2, y2))))
 
-    def finish_ties(self):
-        # Contacts sit on one global grid so that strips which overlap at corners
-        # never get two overlapping contacts.
-        ties = self.ties.merged()
+    def tap_contacts(self, taps):
+        """Contacts wherever they fit inside the merged region taps. They sit on one global grid, so that
+        strips which overlap at corners never get two overlapping contacts."""
         pitch, size, margin = 0.38, 0.16, 0.07
         spots = set()
-        for piece in ties.each():
+        for piece in taps.each():
             box = piece.bbox()
             for i in range(int(box.left / 1000 / pitch) - 1, int(box.right / 1000 / pitch) + 2):
                 for j in range(int(box.bottom / 1000 / pitch) - 1, int(box.top / 1000 / pitch) + 2):
@@ -197,8 +196,12 @@ class Sheet:
         for i, j in sorted(spots):
             x, y = snap(i * pitch), snap(j * pitch)
             grown = db.Region(db.Box(*(round(v * 1000) for v in (x - margin, y - margin, x + size + margin, y + size + margin))))
-            if (grown - ties).is_empty():
+            if (grown - taps).is_empty():
                 self.box("Cont", x, y, x + size, y + size)
+
+    def finish_ties(self):
+        ties = self.ties.merged()
+        self.tap_contacts(ties)
         for layer, grow in (("Activ", 0), ("Metal1", 0), ("pSD", 30)):
             self.top.shapes(self.layers[layer]).insert(ties.sized(grow))
 
@@ -1658,15 +1661,7 @@ def ntap_strips(sheet, boxes):
     for box in boxes:
         strips.insert(db.Box(*(round(snap(v) * 1000) for v in box)))
     strips.merge()
-    pitch, size, margin = 0.38, 0.16, 0.07
-    for piece in strips.each():
-        box = piece.bbox()
-        for i in range(int(box.left / 1000 / pitch) - 1, int(box.right / 1000 / pitch) + 2):
-            for j in range(int(box.bottom / 1000 / pitch) - 1, int(box.top / 1000 / pitch) + 2):
-                x, y = snap(i * pitch), snap(j * pitch)
-                spot = (x - margin, y - margin, x + size + margin, y + size + margin)
-                if (db.Region(db.Box(*(round(v * 1000) for v in spot))) - strips).is_empty():
-                    sheet.box("Cont", x, y, x + size, y + size)
+    sheet.tap_contacts(strips)
     for layer in ("Activ", "Metal1"):
         sheet.top.shapes(sheet.layers[layer]).insert(strips)
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-from merge_fingers import MergeError, merge, number, read_lines
+from merge_fingers import MergeError, merge, number, read_lines, split_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -47,28 +47,10 @@ class ExtractError(Exception):
     pass
 
 
-def subckt(path, cell=None):
-    """Ports and body lines of the first .subckt (or the one named cell) in a SPICE file."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports, body, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and (cell is None or words[1] == cell) and ports is None:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(line)
-    if ports is None:
-        raise ExtractError(f"{path}: no .subckt{'' if cell is None else ' ' + cell}")
-    return ports, body
+def subckt(lines, source, cell):
+    """Ports and body lines of the subcircuit cell in a netlist's lines, comments left out."""
+    head, body, _ = split_subckt(lines, source, cell)
+    return head[-1].split()[2:], [line for line in body if line.split() and not line.lstrip().startswith("*")]
 
 
 def magic(gds, work):
@@ -87,7 +69,7 @@ def magic(gds, work):
     text = (work / "extract.log").read_text()
     if "SCRIPT FINISHED" not in text or not (work / "flat.spice").exists():
         raise ExtractError(f"Magic did not finish; see {work / 'extract.log'}")
-    return subckt(work / "flat.spice", "flat")
+    return subckt(read_lines(work / "flat.spice"), "Magic's netlist", "flat")
 
 
 def isolboxes(gds):
@@ -178,7 +160,8 @@ def main(argv=None):
         for path in (gds, schematic):
             if not path.exists():
                 raise ExtractError(f"no {path}")
-        ports, body = subckt(schematic, cell)
+        schematic_lines = read_lines(schematic)
+        ports, body = subckt(schematic_lines, str(schematic), cell)
         drawn_ports, lines = magic(gds, work)
         missing = [port for port in ports if port not in drawn_ports]
         extra = [port for port in drawn_ports if port not in ports]
@@ -215,7 +198,6 @@ def main(argv=None):
         # Joined by terminals and named after the schematic, which fails on
         # any transistor without a partner; the widths and finger counts must
         # agree as well.
-        schematic_lines = read_lines(schematic)
         joined, _, _ = merge([f".subckt {cell} {' '.join(ports)}"] + lines + [".ends"], "Magic's netlist",
                              schematic_lines, str(schematic))
         sizes = {}

@@ -427,11 +427,11 @@ class Wiring:
     def classify_contacts(self, activ):
         # Sides of each channel; a channel with both sides on one net (a shorted
         # dummy) carries no current, nor does its gate.
-        sides = [(self.diff_n, piece) for piece in self.diff_n.each()] + \
-                [(self.diff_p, piece) for piece in self.diff_p.each()]
-        side_polygons = [piece for _, piece in sides]
-        side_nets = [self.net_at(region, piece) for region, piece in sides]
-        kinds = ["n"] * len(list(self.diff_n.each())) + ["p"] * len(list(self.diff_p.each()))
+        sides = [(self.diff_n, piece, "n") for piece in self.diff_n.each()] + \
+                [(self.diff_p, piece, "p") for piece in self.diff_p.each()]
+        side_polygons = [piece for _, piece, _ in sides]
+        side_nets = [self.net_at(region, piece) for region, piece, _ in sides]
+        kinds = [kind for _, _, kind in sides]
         gates = defaultdict(set)
         for channel in (self.poly & activ).merged().each():
             beside = touching(side_polygons, channel)

@@ -38,18 +38,23 @@ def test_drawn_buffer_matches_and_keeps_both_isolboxes(tmp_path):
     assert sum(line.startswith("Cw") for line in lines) > 0
 
 
-def test_isolbox_of_another_size_fails(tmp_path):
-    schematic = edited(tmp_path, "XD32 if_n vdd vss isolbox l=75.2u", "XD32 if_n vdd vss isolbox l=80u")
-    code, errors, _ = extract(tmp_path, schematic)
-    assert code == 1
-    assert "XD32: l is 80 um in the schematic and 75.2 um drawn" in errors
+EDITS = {
+    "isolbox of another size": ("XD32 if_n vdd vss isolbox l=75.2u", "XD32 if_n vdd vss isolbox l=80u",
+                                "XD32: l is 80 um in the schematic and 75.2 um drawn"),
+    "isolbox on other nets": ("XD31 if_p vdd vss", "XD31 if_p vss vss",
+                              "XD31 (if_p vss vss) has 0 drawn isolboxes on the same nets"),
+    "transistor of another width": ("XM33 if_p nbias vss vss sg13_lv_nmos w=24u",
+                                    "XM33 if_p nbias vss vss sg13_lv_nmos w=30u",
+                                    "XM33: w=24u ng=8 drawn, w=30u ng=8 in the schematic"),
+}
 
 
-def test_isolbox_on_other_nets_fails(tmp_path):
-    schematic = edited(tmp_path, "XD31 if_p vdd vss", "XD31 if_p vss vss")
-    code, errors, _ = extract(tmp_path, schematic)
+@pytest.mark.parametrize("case", EDITS)
+def test_schematic_that_differs_from_the_drawing_fails(tmp_path, case):
+    old, new, message = EDITS[case]
+    code, errors, _ = extract(tmp_path, edited(tmp_path, old, new))
     assert code == 1
-    assert "XD31 (if_p vss vss) has 0 drawn isolboxes on the same nets" in errors
+    assert message in errors
 
 
 def test_isolbox_missing_from_the_schematic_fails(tmp_path):
@@ -59,10 +64,3 @@ def test_isolbox_missing_from_the_schematic_fails(tmp_path):
     code, errors, _ = extract(tmp_path, path)
     assert code == 1
     assert "2 isolboxes drawn, 1 in the schematic" in errors
-
-
-def test_transistor_of_another_width_fails(tmp_path):
-    schematic = edited(tmp_path, "XM33 if_p nbias vss vss sg13_lv_nmos w=24u", "XM33 if_p nbias vss vss sg13_lv_nmos w=30u")
-    code, errors, _ = extract(tmp_path, schematic)
-    assert code == 1
-    assert "XM33: w=24u ng=8 drawn, w=30u ng=8 in the schematic" in errors
