@@ -42,8 +42,8 @@ EXTRACTED := $(ACTIVE:%=build/extracted/%.merged.spice) $(PASSIVES:%=build/extra
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: build/netlist/%.spice layout/draw.py
-	python3 layout/draw.py $*
+build/gds/%.gds: build/netlist/%.spice layout/%.py layout/drawing.py
+	python3 layout/$*.py
 
 # The passive blocks and the IF buffer take their facing ports' levels from
 # the stages' layouts.
@@ -120,7 +120,7 @@ rc-stages: netlist layout extract
 
 # Every order of the summing stage's gate tracks, one row at a time, extracted
 # in a scratch root under build/track_orders, against LO coupling into the RF
-# pair; the drawn orders are SUMMING_TRACKS in layout/draw.py.
+# pair; the drawn orders are SUMMING_TRACKS in layout/summing_stage.py.
 track-orders: netlist
 	python3 layout/track_orders.py
 

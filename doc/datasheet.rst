@@ -42,7 +42,8 @@ Function
   mirror's gate line is held at vdd and nbias, vb1, vb2 and the loop's own
   nodes at vss, so no branch carries current.
 
-Every block is drawn by ``layout/draw.py``. The stages are
+Every block is drawn by its own script in ``layout/`` (one file a block,
+named after it, on the shared helpers of ``layout/drawing.py``). The stages are
 common-centroid arrays with dummies and tie rings. Every strap that carries
 a DC current is drawn for its current at ff_hot with a factor of two, each
 supply enters over the plate that gathers its current, and the gate ports

@@ -1645,7 +1645,8 @@ Input port and interstage drawn, wire loads split
 -------------------------------------------------
 
 The two passive blocks on the gain path are drawn by the same script
-(``layout/draw.py``, ``input_port`` and ``interstage``), signed off alone
+(then ``layout/draw.py``, now ``layout/input_port.py`` and
+``layout/interstage.py``), signed off alone
 in ``signoff/input_port.toml`` and ``signoff/interstage.toml`` (tt, ss_hot,
 ff_cold) and enter the top through their layout keys. Their ports take the
 levels of the drawn stages' facing ports, read from the stages' layouts,
@@ -1889,8 +1890,8 @@ Whole run with the interstage's outputs mirrored
 Bias and IF buffer drawn
 ------------------------
 
-The last two blocks are drawn by the same script (``layout/draw.py``,
-``bias`` and ``if_buffer``), signed off alone in ``signoff/bias.toml`` and
+The last two blocks are drawn by the same script (then ``layout/draw.py``,
+now ``layout/bias.py`` and ``layout/if_buffer.py``), signed off alone in ``signoff/bias.toml`` and
 ``signoff/if_buffer.toml`` (tt, ss_cold and ff_hot, where the reference
 current is lowest and highest) and enter the top through their layout
 keys. Their in-cell wire loads left ``netlist/quevix.spice``, which now

@@ -31,7 +31,8 @@ CELL = "summing_stage"
 NETS = ("x_p", "x_n", "y_p", "y_n")
 
 sys.path.insert(0, HERE)
-import draw  # noqa: E402
+import drawing  # noqa: E402
+import summing_stage  # noqa: E402
 
 
 def prepare():
@@ -50,19 +51,19 @@ def prepare():
 
 def coupling(orders):
     """(D, total RF-to-LO coupling) in fF of the stage drawn with these track orders."""
-    draw.ROOT = SCRATCH
-    drawn = draw.draw_stage
+    drawing.ROOT = SCRATCH
+    drawn = summing_stage.draw_stage
 
     def with_orders(*args, **keys):
         keys["track_orders"] = orders
         return drawn(*args, **keys)
 
-    draw.draw_stage = with_orders
+    summing_stage.draw_stage = with_orders
     try:
         with contextlib.redirect_stdout(io.StringIO()):
-            draw.summing_stage()
+            summing_stage.summing_stage()
     finally:
-        draw.draw_stage = drawn
+        summing_stage.draw_stage = drawn
     result = subprocess.run(["signoff", "extract", "magic.toml", CELL], cwd=SCRATCH, capture_output=True, text=True)
     netlist = os.path.join(SCRATCH, "build", "extracted", f"{CELL}.spice")
     if result.returncode != 0 or not os.path.isfile(netlist):
@@ -85,7 +86,7 @@ def coupling(orders):
 
 def main():
     prepare()
-    drawn = draw.SUMMING_TRACKS
+    drawn = summing_stage.SUMMING_TRACKS
     parts = {}
     for row in (0, 1):
         for order in itertools.permutations(NETS):

@@ -15,7 +15,8 @@ are stacked between vdd and vss in any branch.
             [bias]: nbias (every tail and sink), vb1 (stage-1 gates), vb2 (quad gates)
 ```
 
-All six blocks are drawn by script (`layout/draw.py`) and signed off as
+All six blocks are drawn by script (one file a block in `layout/`, on the
+shared helpers of `layout/drawing.py`) and signed off as
 extracted netlists (plots in `doc/input_port.png`, `doc/summing_stage.png`,
 `doc/interstage.png`, `doc/squaring_stage.png`, `doc/bias.png` and
 `doc/if_buffer.png`). The stages are common-centroid arrays with
