@@ -76,9 +76,11 @@ build/extracted/if_buffer.merged.spice: build/extracted/if_buffer.spice layout/m
 # script, because the kit's deck reports LU.b only for an N+ area wholly out of
 # reach and misses two wide lines too close to each other. The same script
 # checks the current density and drop of every strap net, from the currents
-# at ff_hot in layout/currents.toml, which the kit's deck does not check.
-# Every layout is checked even when one before it fails.
-rules: $(LAYOUTS) layout/currents.toml
+# at ff_hot in layout/currents.toml, which the kit's deck does not check, and
+# the resistance of every signal net from its pins to the devices that it
+# drives against the limits in layout/signals.toml, with Magic's typical
+# figures. Every layout is checked even when one before it fails.
+rules: $(LAYOUTS) layout/currents.toml layout/signals.toml
 	status=0; \
 	for gds in $(LAYOUTS); do python3 layout/kit_rules.py $$gds || status=1; done; \
 	exit $$status
@@ -108,13 +110,18 @@ gain-mismatch: netlist layout extract
 lo-leakage: netlist layout extract
 	signoff sim signoff/sweeps/lo_leakage.toml lo_leakage --out build/signoff/lo_leakage
 
-# Both drawn stages at tt on Magic's netlists, one transistor a finger, with
+# Both drawn stages, the input port's return loss and the whole mixer's
+# conversion gain at tt on Magic's netlists, one transistor a finger, with
 # capacitance only and with resistance too. The merged netlist is left out
 # because joining the fingers alone moves the stage-1 gain by about 0.4 dB.
-# The runs go to scratch roots under build/rc, so that the extracted netlists
-# of CI are never overwritten. The script exits 1 where a figure misses its
-# bar (1 % of supply current, 0.1 dB of a stage row) and 2 where a run fails
-# or a figure is missing.
+# In the whole mixer the bias and the IF buffer keep their merged netlists,
+# as Magic cannot extract the IF buffer's isolbox. The runs go to scratch
+# roots under build/rc, so that the extracted netlists of CI are never
+# overwritten, three at a time; the mixer with resistance takes about half
+# an hour. The script exits 1 where a figure misses its bar (1 % of supply
+# current, 0.1 dB of a stage row, 0.3 dB of conversion gain) and 2 where a
+# run fails or a figure is missing. The return loss and the RF and LO
+# amplitudes at the mixer's pins are recorded without a bar.
 rc-stages: netlist layout extract
 	python3 layout/rc_stages.py
 

@@ -37,12 +37,19 @@ TIE = 0.70        # tie strip width, always holds one column of contacts
 TIE_GAP = 0.60    # tie to device diffusion
 SLOT_GAP = 0.40   # diffusion to diffusion within a row
 GATE_PITCH = 1.40
-GATE_TRACK = 0.40    # Metal2; the gate nets carry no DC, but their series resistance with
-GATE_VERTICAL = 0.60 # the gate capacitance costs gain at 2.45 GHz, so no cut stands alone
-PORT_TRACK = 0.40    # Metal2 from the last load to a drain port, for the same reason
-PAD = (1.12, 1.26)   # a pad that holds three by three cuts
-JOG_START = 1.5      # from the last load's landing to the first drain jog
-JOG_PAD = (0.70, 0.80)  # two by two, where a drain track jogs east of the loads
+GATE_TRACK = 0.40    # Metal2, the least signal track
+STAGE_TRACK = 0.50   # a stage's Metal2 gate tracks; no DC, but each port reaches its devices within
+GATE_VERTICAL = 0.80 # 5 ohm, so tracks, verticals and pads are sized for resistance
+PORT_TRACK = 1.00    # Metal2 from the last load to a drain port
+LANDING_CUTS = 4     # Via1 cuts of a drain landing, however little DC it carries
+PAD = (1.12, 1.74)   # a pad that holds three by four cuts
+CUT_OHM = 9.0        # a Via1 to Via4 cut, Magic's figure
+PAD_OHM = 0.75       # a signal pad between two metals
+JOG_START = 1.9      # from the last load's landing to the first drain jog, clear of its wide piece
+JOG_PAD = (1.12, 1.26)  # three by three, where a drain track jogs east of the loads
+JOG_OHM = 1.0
+JOG_TALL = (1.12, 2.22) # three by five, where a jog spans two channel pitches
+JOG_TALL_OHM = 0.6
 JOG_PITCH = JOG_PAD[0] + 0.4
 STUB = 0.70          # Metal1 from a gate bar to its track
 VIA = 0.19
@@ -344,15 +351,19 @@ class Slot:
             self.sheet.via_field("Via1", xc - 0.105, self.y, xc + 0.105, self.top_y, enclosure=(0.01, ENCLOSURE))
 
 
-def stub(sheet, x, y_from, y_to, cuts=6):
-    """Metal1 from a gate bar at y_from to a Metal2 gate track at y_to, with cuts side by side."""
+def stub(sheet, x, y_from, y_to, toward, cuts=6, track_width=STAGE_TRACK):
+    """Metal1 from a gate bar at y_from to a Metal2 gate track at y_to, with cuts side by side in two
+    rows; toward (up if positive) is the side of the track that holds the second row."""
     width = field_span(cuts, 0)
     low, high = sorted((y_from, y_to))
     sheet.box("Metal1", x - STUB / 2, low, x + STUB / 2, high)
-    box = (x - width / 2, y_to - GATE_TRACK / 2, x + width / 2, y_to + GATE_TRACK / 2)
+    # two rows of cuts, the second beyond the track on the side of toward
+    height = field_span(2, 1)
+    near = y_to - math.copysign(track_width / 2, toward)
+    box = (x - width / 2, near, x + width / 2, near + math.copysign(height, toward))
     for layer in ("Metal1", "Metal2"):
         sheet.box(layer, *box)
-    sheet.via_field("Via1", *box, cuts)
+    sheet.via_field("Via1", *box, 2 * cuts)
 
 
 def plate23(sheet, x1, y1, x2, y2, need=1):
@@ -372,31 +383,47 @@ def rails_across(sheet, west, east, rails, labelled=False):
             sheet.label("Metal3", net, (west + east) / 2, (y1 + y2) / 2)
 
 
-def pad2(sheet, x, y, pad=PAD):
-    """Metal2 and Metal3 pad full of Via2 cuts, where a track meets a vertical."""
-    plate23(sheet, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2,
-            field_count(pad[0], 0) * field_count(pad[1], 1))
+def cuts_for_ohm(ohm):
+    return math.ceil(CUT_OHM / ohm - 1e-9)
+
+
+def pad2(sheet, x, y, pad=PAD, ohm=PAD_OHM):
+    """Metal2 and Metal3 pad of Via2 cuts, where a signal track meets a vertical; a pad too small for
+    ohm is a drawing error."""
+    plate23(sheet, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2, cuts_for_ohm(ohm))
 
 
 def track(sheet, layer, x1, x2, y, width):
     sheet.box(layer, x1 - 0.15, y - width / 2, x2 + 0.15, y + width / 2)
 
 
-def landing(sheet, x, width, y_from, track_y, track_height, ma):
+def landing(sheet, x, width, y_from, track_y, track_height, ma, least=1, toward=0.0):
     """Metal1 from a bar or head at y_from onto a Metal2 track, as wide as its current needs and
-    widened to width where it meets the track, with the cuts for ma there."""
+    widened to width where it meets the track, with the cuts for ma there, and at least least. Where
+    the track is too narrow for least in one column, the landing runs on beyond its side toward (up
+    if positive)."""
     stem = min(width, strap_width("Metal1", ma))
-    y1, y2 = track_y - track_height / 2, track_y + track_height / 2
+    height = landing_height(track_height, least)
+    if toward > 0:
+        y1 = track_y - track_height / 2
+        y2 = y1 + height
+    else:
+        y2 = track_y + track_height / 2
+        y1 = y2 - height
     sheet.box("Metal1", x - stem / 2, min(y_from, y1), x + stem / 2, max(y_from, y2))
     for layer in ("Metal1", "Metal2"):
         sheet.box(layer, x - width / 2, y1, x + width / 2, y2)
-    sheet.via_field("Via1", x - width / 2, y1, x + width / 2, y2, cuts_for(ma))
+    sheet.via_field("Via1", x - width / 2, y1, x + width / 2, y2, max(least, cuts_for(ma)))
 
 
-def landing_width(ma, track_height, minimum=STRAP):
+def landing_height(track_height, least=1):
+    return max(track_height, field_span(least, 1) if least > 1 else 0.0)
+
+
+def landing_width(ma, track_height, minimum=STRAP, least=1):
     """Metal1 width of a landing that carries ma onto a track of track_height."""
-    rows = field_count(track_height, 1)
-    columns = math.ceil(cuts_for(ma) / rows)
+    rows = field_count(landing_height(track_height, least), 1)
+    columns = math.ceil(max(least, cuts_for(ma)) / rows)
     return max(minimum, strap_width("Metal1", ma), field_span(columns, 0))
 
 
@@ -454,16 +481,24 @@ def channel_pieces(points):
 
 
 def drain_port_levels(channel, channel_order, drain_ports):
-    """Port levels on the east edge: the first pair from the top track down, the last from the bottom up."""
-    levels = sorted(channel.values(), reverse=True)
-    step = (levels[0] - levels[1]) / 2 if len(levels) > 1 else 0.0
+    """Port levels on the east edge.
+
+    Two pairs that enclose each other in the channel (outer pair A, inner
+    pair B, channel order A+ B+ B- A-) reach the ports A+ A- B+ B- one
+    channel pitch below the channel's levels. Each half of a pair then jogs
+    as far as the other: A by one pitch towards the centre, B by two pitches
+    down, so that both halves carry the same wiring.
+    """
     if drain_ports == channel_order:
         return dict(channel)
-    if len(drain_ports) != 4:
-        raise SystemExit("layout: drain ports other than the track order need two pairs")
-    top, bottom = levels[0], levels[-1]
-    return {drain_ports[0]: top, drain_ports[1]: snap(top - step),
-            drain_ports[2]: snap(bottom + step), drain_ports[3]: bottom}
+    outer, inner = channel_order[0::3], channel_order[1:3]
+    if len(drain_ports) != 4 or drain_ports != outer + inner:
+        raise SystemExit("layout: drain ports other than the track order need two pairs, the channel's outer "
+                         "pair first")
+    levels = sorted(channel.values(), reverse=True)
+    pitch = levels[0] - levels[1]
+    shifted = levels[1:] + [levels[-1] - pitch]
+    return {net: snap(level) for net, level in zip(drain_ports, shifted)}
 
 
 def jog_order(channel, ports):
@@ -485,7 +520,8 @@ def jog_order(channel, ports):
 # STAGE
 
 def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order, port_order, stage_ma,
-               track_orders=None, group_gap=0.0):
+               track_orders=None, group_gap=0.0, channel_min=0.30, deck_share=1.0, gate_track=STAGE_TRACK,
+               gate_vertical=GATE_VERTICAL):
     """Pair array in two rows over a drain channel that runs to the east edge, loads east of the
     array above the channel, two tail rows below, gate ports on the west edge, supply rails north
     and south.
@@ -545,8 +581,8 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     strip_x = array_x + array_w + TIE_GAP
     res_x = strip_x + TIE + RES_GAP
     pair_right = res_x + load_w - RES_GAP + TIE
-    # room east of the last load for the drain jogs, at most one a port but the first
-    jogs = 0 if drain_ports == channel_order else len(drain_ports) - 1
+    # room east of the last load for the drain jogs, one a port
+    jogs = 0 if drain_ports == channel_order else len(drain_ports)
     last_load_x = res_x + len(loads) * res_pitch - res_body.left + res_low.center().x
     pair_right = max(pair_right, snap(last_load_x + JOG_START + jogs * JOG_PITCH + TIE))
     tail_left = west
@@ -563,7 +599,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     tail_bar_h = strap_width("Metal1", tail_slot_ma)                      # one tail slot's drain
     tail_track_h = max(strap_width("Metal3", stage_ma / len(tail_nets)), field_span(2, 1))  # a whole tail
     drain_bar_h = strap_width("Metal1", pair_slot_ma)                     # one pair slot's drain
-    channel_h = strap_width("Metal2", load_ma, 0.30)                     # a load's whole current
+    channel_h = strap_width("Metal2", load_ma, channel_min)              # a load's whole current
 
     bottom = 0.0
     tail_2_y = bottom + TIE + 0.6 + 0.5
@@ -584,7 +620,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     gate_tracks_1 = [snap(row_1_y + wf + 1.3 + k * GATE_PITCH) for k in range(len(gates_1))]
     res_y = snap(channel_top + 0.6 - res_low.bottom)
     head_pad = field_span(2, 1)
-    top = snap(max(gate_tracks_1[-1] + 0.6, res_y + res_high.bottom + head_pad + 0.6))
+    top = snap(max(gate_tracks_1[-1] + PAD[1] / 2 + 0.3, res_y + res_high.bottom + head_pad + 0.6))
 
     # SUBSTRATE TIES
     # ring around the tails, ring around the pairs and loads, a strip between pairs and loads
@@ -610,7 +646,8 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
 
     # drains: one slot's current, row 1 leaves from its left drain strip and
     # row 2 from its right one, so that the landings of a column never meet
-    landing_w = landing_width(pair_slot_ma, 0.30)
+    landing_h = channel_h
+    landing_w = landing_width(pair_slot_ma, landing_h, least=LANDING_CUTS)
     stem = strap_width("Metal1", pair_slot_ma)
     feeds = {net: [] for net in channel_order}
     drain_spots = []
@@ -619,7 +656,7 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
             drain = pins(slot.name)[0]
             spot = slot.drains[0] if upper else slot.drains[-1]
             if len(slot.drains) == 1:
-                spot += -0.25 if upper else 0.25
+                spot += -0.26 if upper else 0.26
             strip = strap_width("Metal1", pair_slot_ma / len(slot.drains), 0.16)
             slot.drain_bar(slot.drains, [spot - stem / 2 + 0.105, spot + stem / 2 - 0.105], drain_bar_h, strip)
             feeds[drain].append((spot, -pair_slot_ma))
@@ -631,10 +668,14 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
         for slot in slots:
             slot.gate_bar()
             gate = pins(slot.name)[1]
-            stub(sheet, slot.centre, slot.gate_edge(), tracks[nets.index(gate)])
+            k = nets.index(gate)
+            # toward the next track away from the row, the farthest track toward the row
+            toward = tracks[k + 1] - tracks[k] if k + 1 < len(tracks) else tracks[k - 1] - tracks[k] if k else \
+                tracks[k] - slot.gate_edge()
+            stub(sheet, slot.centre, slot.gate_edge(), tracks[k], toward, track_width=gate_track)
         for net, level in zip(nets, tracks):
             xs = [s.centre for s in slots if pins(s.name)[1] == net]
-            track(sheet, "Metal2", gate_x[net], max(xs), level, GATE_TRACK)
+            track(sheet, "Metal2", gate_x[net], max(xs), level, gate_track)
             pad2(sheet, gate_x[net], level)
 
     # ports: each pair's halves side by side, the pairs apart, centred on the channel
@@ -642,11 +683,12 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
     offsets = [k + k // 2 for k in range(len(port_order))]
     for net, offset in zip(port_order, offsets):
         level = snap(middle_y + (offsets[-1] / 2 - offset) * GATE_PITCH)
-        track(sheet, "Metal2", west + 0.15, gate_x[net], level, GATE_TRACK)
+        track(sheet, "Metal2", west + 0.15, gate_x[net], level, gate_track)
         pad2(sheet, gate_x[net], level)
         ys = [level] + [tracks[nets.index(net)] for nets, tracks in ((gates_1, gate_tracks_1), (gates_2, gate_tracks_2))
                         if net in nets]
-        sheet.box("Metal3", gate_x[net] - GATE_VERTICAL / 2, min(ys), gate_x[net] + GATE_VERTICAL / 2, max(ys))
+        sheet.box("Metal3", gate_x[net] - gate_vertical / 2, min(ys), gate_x[net] + gate_vertical / 2, max(ys))
+        sheet.pin("Metal2", west, level - gate_track / 2, west + 0.5, level + gate_track / 2)
         sheet.label("Metal2", net, west + 0.1, level)
 
     # sources: the two slots of a column share a tail, so that the signal
@@ -711,43 +753,69 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
                     sheet.box("Metal1", x1, res_y + box.top - bridge_h, x2, res_y + box.top)
 
     # DRAIN CHANNEL
-    # each piece as wide as the current it carries; a piece that carries no
-    # DC current, between two landings of one side, keeps the port track's width
+    # each piece as wide as the current it carries, and no narrower than channel_min
     for net in channel_order:
         level = channel[net]
         pieces = channel_pieces(feeds[net])
         for x1, x2, ma in pieces:
-            width = strap_width("Metal2", ma, 0.30) if ma > 1e-9 else PORT_TRACK
+            width = strap_width("Metal2", ma, channel_min)
             sheet.box("Metal2", x1, level - width / 2, x2, level + width / 2)
 
         # the wider of two pieces runs on across the cuts of the landing between them
         for x, _ in feeds[net]:
-            width = max(strap_width("Metal2", ma, 0.30) for x1, x2, ma in pieces if x in (x1, x2))
+            width = max(strap_width("Metal2", ma, channel_min) for x1, x2, ma in pieces if x in (x1, x2))
             half = landing_w / 2 if (x, -pair_slot_ma) in feeds[net] else 1.0
             sheet.box("Metal2", x - half, level - width / 2, x + half, level + width / 2)
 
     # Inside the array each pair encloses the other, so no track runs beside
-    # the other half of its own pair; past the loads the tracks jog on Metal3
-    # into the port order, each pair's halves side by side.
+    # the other half of its own pair; past the loads the tracks jog into the
+    # port order, each pair's halves side by side. A jog that crosses no other
+    # Metal2 track stays on Metal2; the others jog on Metal3 between pads of
+    # cuts. A Metal3 deck over the port end of each channel track,
+    # deck_share of its length, halves the resistance where most of it lies;
+    # it runs on into its own Metal3 jog unless an earlier one crosses its
+    # level, and stops short of that one.
     ports = drain_port_levels(channel, channel_order, drain_ports)
     jog_x = max(x for net in channel_order for x, _ in feeds[net]) + JOG_START
+    jogged, upper = [], []
     for net in jog_order(channel, ports):
         level, port = channel[net], ports[net]
+        lowest, highest = min(level, port), max(level, port)
         last = max(x for x, _ in feeds[net])
+        first = min(x for x, _ in feeds[net]) - landing_w / 2
+        first = last - deck_share * (last - first)
+        metal2 = [channel[other] for other in channel_order if other != net and other not in jogged] + \
+                 [ports[other] for other in jogged]
+        on_metal3 = abs(port - level) > 1e-6 and any(lowest + 1e-6 < y < highest - 1e-6 for y in metal2)
+        blocked = [x for x, y1, y2 in upper if y1 - 1.0 < level < y2 + 1.0]
+        deck_end = min(blocked) - JOG_PAD[0] / 2 - 0.4 if blocked else jog_x if on_metal3 else last
+        sheet.box("Metal3", first, level - channel_h / 2, deck_end, level + channel_h / 2)
+        narrowest = min(strap_width("Metal2", ma, channel_min) for x1, x2, ma in channel_pieces(feeds[net]) if x2 > first)
+        sheet.via_field("Via2", first, level - narrowest / 2, min(last, deck_end), level + narrowest / 2)
+        jogged.append(net)
         if abs(port - level) < 1e-6:
             sheet.box("Metal2", last, level - PORT_TRACK / 2, east, level + PORT_TRACK / 2)
         else:
             sheet.box("Metal2", last, level - PORT_TRACK / 2, jog_x, level + PORT_TRACK / 2)
-            sheet.box("Metal3", jog_x - JOG_PAD[0] / 2, min(level, port), jog_x + JOG_PAD[0] / 2, max(level, port))
-            pad2(sheet, jog_x, level, JOG_PAD)
-            pad2(sheet, jog_x, port, JOG_PAD)
+            if on_metal3:
+                pad = JOG_TALL if highest - lowest >= JOG_TALL[1] + 0.3 else JOG_PAD
+                sheet.box("Metal3", jog_x - pad[0] / 2, lowest, jog_x + pad[0] / 2, highest)
+                pad2(sheet, jog_x, level, pad, JOG_OHM if pad == JOG_PAD else JOG_TALL_OHM)
+                pad2(sheet, jog_x, port, pad, JOG_OHM if pad == JOG_PAD else JOG_TALL_OHM)
+                upper.append((jog_x, lowest, highest))
+            else:
+                sheet.box("Metal2", jog_x - JOG_PAD[0] / 2, lowest - PORT_TRACK / 2, jog_x + JOG_PAD[0] / 2,
+                          highest + PORT_TRACK / 2)
             sheet.box("Metal2", jog_x, port - PORT_TRACK / 2, east, port + PORT_TRACK / 2)
             jog_x += JOG_PITCH
+        sheet.pin("Metal2", east - 0.5, port - PORT_TRACK / 2, east, port + PORT_TRACK / 2)
         sheet.label("Metal2", net, east - 0.1, port)
     if jog_x > east - TIE + 1e-6:
         raise SystemExit(f"layout: no room east of the loads for the drain jogs ({jog_x:.2f} against {east - TIE:.2f})")
     for drain, spot, outer in drain_spots:
-        landing(sheet, spot, landing_w, outer, channel[drain], 0.30, pair_slot_ma)
+        centre = (max(channel.values()) + min(channel.values())) / 2
+        landing(sheet, spot, landing_w, outer, channel[drain], landing_h, pair_slot_ma, LANDING_CUTS,
+                centre - channel[drain])
     for drain, low_x, _ in heads:
         width = landing_width(load_ma, channel_h, head_w)
         landing(sheet, low_x, width, low[1], channel[drain], channel_h, load_ma)
@@ -872,47 +940,72 @@ METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 
-def cut_field(cut, cuts):
-    """Half sides (along, across) of cuts cuts of one kind in a line."""
-    side, pitch = (TV1, 2 * TV1) if cut == "TopVia1" else (VIA, STACK_PITCH)
-    return (side + (cuts - 1) * pitch) / 2, side / 2
+def cut_field(cut, cuts, rows=1):
+    """Half sides (along, across) of a field of cuts along by rows across, of one kind."""
+    if cut == "TopVia1":
+        side, pitch, across = TV1, 2 * TV1, 2 * TV1
+    else:
+        side, pitch, across = VIA, STACK_PITCH, VIA_PITCH[1]
+    return (side + (cuts - 1) * pitch) / 2, (side + (rows - 1) * across) / 2
 
 
-def stack_pad(metal, along="x", cuts=2, below=True, above=True):
+def stack_pad(metal, along="x", cuts=2, below=True, above=True, rows=1):
     """Half sides (x, y) of a stack's pad on metal, for its cuts below and above that the stack holds."""
     along_half, across_half = 0.0, GATE_TRACK / 2
     k = METAL_STACK.index(metal)
     lowers = ([METAL_STACK[k - 1]] if below and k > 0 else []) + ([metal] if above and metal in CUT_ABOVE else [])
     for lower in lowers:
         cut = CUT_ABOVE[lower]
-        field_along, field_across = cut_field(cut, cuts)
+        field_along, field_across = cut_field(cut, cuts, rows)
         if cut == "TopVia1":
             enclosure = TV1_TM1 if metal == "TopMetal1" else TV1_M5
-            along_half = max(along_half, field_along + enclosure)
-            across_half = max(across_half, field_across + enclosure)
         else:
-            along_half = max(along_half, field_along + ENCLOSURE)
+            enclosure = ENCLOSURE
+        along_half = max(along_half, field_along + enclosure)
+        across_half = max(across_half, field_across + enclosure)
     if metal == "TopMetal1":
         along_half, across_half = max(along_half, TM1_WIDTH / 2), max(across_half, TM1_WIDTH / 2)
     return (along_half, across_half) if along == "x" else (across_half, along_half)
 
 
-def stack(sheet, x, y, low, high, along="x", cuts=2):
-    """cuts cuts side by side on every level from metal low to metal high at (x, y), with a pad on each
-    metal. Every signal via of the passive blocks is such a stack, so that no cut stands alone."""
+def stack(sheet, x, y, low, high, along="x", cuts=2, rows=1):
+    """A field of cuts along by rows across on every level from metal low to metal high at (x, y),
+    with a pad on each metal. Every signal via of the passive blocks is such a stack, sized for its
+    resistance."""
     levels = METAL_STACK[METAL_STACK.index(low):METAL_STACK.index(high) + 1]
     for k, metal in enumerate(levels):
-        hx, hy = stack_pad(metal, along, cuts, below=k > 0, above=k < len(levels) - 1)
+        hx, hy = stack_pad(metal, along, cuts, below=k > 0, above=k < len(levels) - 1, rows=rows)
         sheet.box(metal, x - hx, y - hy, x + hx, y + hy)
     for metal in levels[:-1]:
         cut = CUT_ABOVE[metal]
-        field_along, field_across = cut_field(cut, cuts)
-        side = 2 * field_across
+        field_along, field_across = cut_field(cut, cuts, rows)
+        side = TV1 if cut == "TopVia1" else VIA
         pitch = (2 * field_along - side) / (cuts - 1) if cuts > 1 else 0.0
+        across = (2 * field_across - side) / (rows - 1) if rows > 1 else 0.0
         for k in range(cuts):
-            offset = (k - (cuts - 1) / 2) * pitch
-            cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
-            sheet.box(cut, cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+            for j in range(rows):
+                offset, shift = (k - (cuts - 1) / 2) * pitch, (j - (rows - 1) / 2) * across
+                cx, cy = (x + offset, y + shift) if along == "x" else (x + shift, y + offset)
+                sheet.box(cut, cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+
+
+def field_stack(sheet, x1, y1, x2, y2, low, high):
+    """Every metal from low to high over one box, joined by as many cuts as the box holds at each
+    level."""
+    levels = METAL_STACK[METAL_STACK.index(low):METAL_STACK.index(high) + 1]
+    for metal in levels:
+        sheet.box(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cut = CUT_ABOVE[metal]
+        if cut != "TopVia1":
+            sheet.via_field(cut, x1, y1, x2, y2)
+            continue
+        inset = TV1_TM1 if metal == "Metal5" else TV1_M5
+        columns = max(0, math.floor((abs(x2 - x1) - 2 * inset - TV1) / (2 * TV1) + 1e-6) + 1)
+        rows = max(0, math.floor((abs(y2 - y1) - 2 * inset - TV1) / (2 * TV1) + 1e-6) + 1)
+        if not columns * rows:
+            raise SystemExit(f"layout: no TopVia1 fits in the box at ({x1:.2f}, {y1:.2f})")
+        stack(sheet, (x1 + x2) / 2, (y1 + y2) / 2, "Metal5", "TopMetal1", cuts=columns, rows=rows)
 
 
 def neighbour_ports(cell, names):

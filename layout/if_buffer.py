@@ -13,6 +13,7 @@ from drawing import (GATE_TRACK, RAIL, Sheet, Slot, TIE, TIE_GAP, WIDE_SPACE, cu
 ISO_RING = 1.05    # NWell ring of the isolbox PCell, outside its inner area (wellwidth)
 ISO_MARGIN = 0.60  # inner NWell edge to any diffusion inside the box
 FOLLOWER_MA = 0.284  # at ff_hot, each follower and its sink, half of the IF buffer's 0.568 mA
+INPUT_TRACK = 0.56   # Metal2 from an input port to its gate track, within 5 ohm
 
 
 def if_buffer():
@@ -88,9 +89,9 @@ def if_buffer():
         track(sheet, "Metal2", jog_x, slot.x + slot.width - 0.5, gate_y, GATE_TRACK)
         sheet.via_field("Via1", slot.x + 0.5, gate_y - GATE_TRACK / 2, slot.x + slot.width - 0.5, gate_y + GATE_TRACK / 2)
         level = port_level[out]
-        sheet.box("Metal2", jog_x - GATE_TRACK / 2, min(level, gate_y), jog_x + GATE_TRACK / 2, max(level, gate_y))
-        track(sheet, "Metal2", west + 0.15, jog_x, level, GATE_TRACK)
-        sheet.pin("Metal2", west, level - GATE_TRACK / 2, west + 0.5, level + GATE_TRACK / 2)
+        sheet.box("Metal2", jog_x - INPUT_TRACK / 2, min(level, gate_y), jog_x + INPUT_TRACK / 2, max(level, gate_y))
+        track(sheet, "Metal2", west + 0.15, jog_x, level, INPUT_TRACK)
+        sheet.pin("Metal2", west, level - INPUT_TRACK / 2, west + 0.5, level + INPUT_TRACK / 2)
         sheet.label("Metal2", inputs[out], west + 0.1, level)
 
         # drains: the outer bar runs west over the ring to the vdd vertical

@@ -1,11 +1,34 @@
 #!/usr/bin/env python3
+import math
+
 from drawing import (GATE_TRACK, INNER_PITCH, MIM_RING, PLATE_GAP, RES_GAP, RISER_PITCH, Sheet, TIE,
-                     TIE_CLEAR, TM1_INSET, TM1_WIDTH, VIA, finish, inner_levels, mim, mim_size,
+                     TIE_CLEAR, TM1_INSET, TM1_WIDTH, VIA, cuts_for_ohm, finish, inner_levels, mim, mim_size,
                      neighbour_ports, outer_ring, read_netlist, resistor_outline, shorted_dummy, snap,
                      snap_up, stack, stack_pad, track)
 
 
 # INTERSTAGE
+
+# Every signal path reaches its plates within 5 ohm. Both sides load the
+# stage-1 drains, where each fF costs about 0.08 dB (an output's capacitance
+# reaches its drain through the large MIM almost whole), so they run on one wide
+# Metal2 track, which adds less capacitance for its resistance than a Metal3
+# deck over a narrower one, and climb to TopMetal1 through compact fields of
+# five by five cuts. The outputs run on single wide tracks for the same
+# reason, over a Metal5 deck they would couple sum and dif twice as much.
+IN_TRACK = 1.40     # an input's Metal2 track
+RISER = 1.00        # an input's Metal3 riser to its tab
+IN_FIELD = {"cuts": 5, "rows": 5}
+TOP_FIELD = {"cuts": 3, "rows": 3}   # TopVia1 onto a top plate's tab
+OUT_TRACK = 2.40    # an output's track
+OUT_TAB = 2.40      # Metal5 from a bottom plate to its track
+JOG_FIELD = {"cuts": 5, "rows": 5}   # Metal4 down to a Metal3 jog
+PORT_FIELD = {"cuts": 5, "rows": 3}  # the jog down to its Metal2 port track
+PORT_TRACK = 1.00
+HEAD_FIELD = {"cuts": 5, "rows": 2}  # a bridge's riser onto its output track
+HEAD_PAD = 0.80     # Metal1 pad under a bridge's lower head, and its Metal2 riser
+HEAD_DEPTH = 1.30
+HEAD_OHM = 1.5
 
 # matching: the four capacitors as a 2 x 2 common-centroid array, each pair
 # on a diagonal (sum_p and sum_n, dif_p and dif_n), so that a gradient across
@@ -54,10 +77,11 @@ def interstage():
     # longer edge added more to s1 and d1 than the shorter tracks saved.
     width, height = mim_size(devices, caps.values(), square=True)
     plate_w, plate_h = width + 2 * MIM_RING, height + 2 * MIM_RING
-    band = max(abs(level) for level in list(in_level.values()) + list(out_level.values())) + GATE_TRACK / 2
+    band = max(abs(level) for level in list(in_level.values()) + list(out_level.values())) + OUT_TRACK / 2
     half_h = snap_up(band + PLATE_GAP)                                     # channel between the rows
-    island = stack_pad("Metal5", "y")                                      # under a top-plate tab
-    half_v = snap_up(1.5 * RISER_PITCH + island[0] + PLATE_GAP)            # between the columns
+    island = max(stack_pad("Metal5", "y", **IN_FIELD, above=False)[0],       # under a top-plate tab
+                 stack_pad("Metal5", "y", **TOP_FIELD, below=False)[0])
+    half_v = snap_up(1.5 * RISER_PITCH + island + PLATE_GAP)               # between the columns
 
     # CAPACITORS
     cells = {}
@@ -80,8 +104,8 @@ def interstage():
     # and the tab heights make all four inputs equally long, so that s1 and
     # d1 load the stage-1 drains alike as well as each pair's halves.
     diagonal = [(INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[1][1]), (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[0][1])]
-    tab_low = half_h + MIM_RING + TM1_INSET + stack_pad("TopMetal1", "y")[1]
-    tab_h = 2 * stack_pad("TopMetal1", "y")[1]
+    tab_low = half_h + MIM_RING + TM1_INSET + stack_pad("TopMetal1", "y", **TOP_FIELD)[1]
+    tab_h = 2 * stack_pad("TopMetal1", "y", **TOP_FIELD)[1]
     arms = ((INTERSTAGE_ARRAY[0][0], INTERSTAGE_ARRAY[0][1]), (INTERSTAGE_ARRAY[1][0], INTERSTAGE_ARRAY[1][1]))
 
     def plan(inner_pair):
@@ -108,14 +132,15 @@ def interstage():
     for net, info in cells.items():
         x, level, port = riser_x[net], in_level[info["input"]], west_levels[info["input"]]
         y = snap(tab_y[net]) * (1 if info["row"] == 0 else -1)
-        track(sheet, "Metal2", west_edge + 0.15, entry_x, port, GATE_TRACK)
-        sheet.box("Metal2", entry_x - GATE_TRACK / 2, min(port, level), entry_x + GATE_TRACK / 2, max(port, level))
-        track(sheet, "Metal2", entry_x, x, level, GATE_TRACK)
-        stack(sheet, x, level, "Metal2", "Metal3")
-        sheet.box("Metal3", x - GATE_TRACK / 2, min(level, y), x + GATE_TRACK / 2, max(level, y))
-        stack(sheet, x, y, "Metal3", "TopMetal1", along="y")
+        track(sheet, "Metal2", west_edge + 0.15, entry_x, port, IN_TRACK)
+        sheet.box("Metal2", entry_x - IN_TRACK / 2, min(port, level), entry_x + IN_TRACK / 2, max(port, level))
+        track(sheet, "Metal2", entry_x, x, level, IN_TRACK)
+        stack(sheet, x, level, "Metal2", "Metal3", **IN_FIELD)
+        sheet.box("Metal3", x - RISER / 2, min(level, y), x + RISER / 2, max(level, y))
+        stack(sheet, x, y, "Metal3", "Metal5", along="y", **IN_FIELD)
+        stack(sheet, x, y, "Metal5", "TopMetal1", along="y", **TOP_FIELD)
         # the tab overlaps its plate by 0.5 um and reaches over the stack
-        reach = stack_pad("TopMetal1", "y")[0]
+        reach = stack_pad("TopMetal1", "y", **TOP_FIELD)[0]
         if info["column"] == 0:
             x1, x2 = info["top"][2] - 0.5, x + reach
         else:
@@ -125,15 +150,20 @@ def interstage():
         sheet.label("Metal2", info["input"], west_edge + 0.1, port)
 
     # BOTTOM PLATES TO THE OUTPUT TRACKS
-    # A Metal5 tab from each plate into the channel between the rows, onto a
-    # Metal4 track at its output level that runs east.
-    out_x = {net: (half_v + 1.0) * (-1 if info["column"] == 0 else 1) for net, info in cells.items()}
+    # A Metal5 tab from each plate into the channel between the rows, onto its
+    # output's track, which runs east. The west column's outputs, on the
+    # outer levels, run on Metal4, so that the east column's tabs cross them;
+    # the east column's run on Metal5 from their tabs. The neighbours of a
+    # row then lie on two metals, which couples sum and dif less than two
+    # tracks of one metal would.
+    out_x = {net: (half_v + OUT_TAB / 2) * (-1 if info["column"] == 0 else 1) for net, info in cells.items()}
+    out_layer = {net: "Metal4" if info["column"] == 0 else "Metal5" for net, info in cells.items()}
     east_reach = {}
     for net, info in cells.items():
         x, level = out_x[net], out_level[net]
         edge = half_h if info["row"] == 0 else -half_h
-        sheet.box("Metal5", x - 0.4, min(edge, level), x + 0.4, max(edge, level))
-        stack(sheet, x, level, "Metal4", "Metal5")
+        far = level - math.copysign(OUT_TRACK / 2, edge - level)   # across the whole track
+        sheet.box("Metal5", x - OUT_TAB / 2, min(edge, far), x + OUT_TAB / 2, max(edge, far))
         east_reach[net] = x
 
     # RESISTOR ROW
@@ -167,9 +197,9 @@ def interstage():
             raise SystemExit("layout: the interstage's output jogs cannot be ordered")
         jog_order.append(ready[0])
         left.remove(ready[0])
-    jog_x = {net: row_end + RES_GAP + 0.6 + k * 1.0 for k, net in enumerate(jog_order)}
-    port_x = max(jog_x.values()) + 1.4
-    east_strip = port_x + 1.4
+    jog_half = stack_pad("Metal3", **JOG_FIELD)[0]
+    jog_x = {net: row_end + RES_GAP + 0.6 + jog_half + k * (2 * jog_half + 0.6) for k, net in enumerate(jog_order)}
+    east_strip = max(jog_x.values()) + jog_half + 1.4
     east_edge = east_strip + TIE
     for k in (0, len(spots) - 1):
         toward = strip_x + TIE / 2 if k == 0 else east_strip + TIE / 2
@@ -189,7 +219,7 @@ def interstage():
             raise SystemExit(f"layout: {', '.join(group)} do not share one mid node")
         first, last = heads[group[0]][1], heads[group[-1]][1]
         sheet.box("Metal1", first[0], first[1], last[2], last[3])
-    # each bridge's lower head onto its output track: a Metal2 riser and a stack to Metal4
+    # each bridge's lower head onto its output track: a Metal2 riser and a stack
     for group in INTERSTAGE_ROW:
         for name in group:
             device = devices[name]
@@ -198,9 +228,13 @@ def interstage():
                 continue
             x1, y1, x2, y2 = heads[name][0]
             xc, level = (x1 + x2) / 2, out_level[out[0]]
-            sheet.box("Via1", xc - VIA / 2, (y1 + y2) / 2 - VIA / 2, xc + VIA / 2, (y1 + y2) / 2 + VIA / 2)
-            sheet.box("Metal2", xc - 0.2, min(level, y1), xc + 0.2, max(level, y2))
-            stack(sheet, xc, level, "Metal2", "Metal4", along="y")
+            # a Metal1 pad below the head holds its cuts
+            pad = (xc - HEAD_PAD / 2, y2 - HEAD_DEPTH, xc + HEAD_PAD / 2, y2)
+            sheet.box("Metal1", *pad)
+            sheet.box("Metal2", *pad)
+            sheet.via_field("Via1", *pad, cuts_for_ohm(HEAD_OHM))
+            sheet.box("Metal2", xc - HEAD_PAD / 2, min(level, pad[1]), xc + HEAD_PAD / 2, max(level, y2))
+            stack(sheet, xc, level, "Metal2", out_layer[out[0]], along="y", **HEAD_FIELD)
     # the taps' lower heads on one Metal1 bar, and vb2 down to the south edge on Metal2
     taps = [heads[group[1]][0] for group in INTERSTAGE_ROW]
     sheet.box("Metal1", taps[0][0], taps[0][1], taps[-1][2], taps[-1][3])
@@ -213,19 +247,21 @@ def interstage():
     sheet.label("Metal2", "vb2", vb2_x, south + 0.1)
 
     # OUTPUT PORTS
-    # each track runs over the row, jogs to its port's level and drops to Metal2 at the east edge
+    # Each track runs over the row on its own metal, jogs down on Metal3 to
+    # its port's level and lands on its Metal2 port track.
     for net in outputs:
         level, port, x = out_level[net], east_levels[net], jog_x[net]
-        sheet.box("Metal4", east_reach[net] - 0.35, level - GATE_TRACK / 2, x + 0.35, level + GATE_TRACK / 2)
-        for y in (level, port):
-            stack(sheet, x, y, "Metal3", "Metal4")
-        sheet.box("Metal3", x - GATE_TRACK / 2, min(level, port), x + GATE_TRACK / 2, max(level, port))
-        sheet.box("Metal4", x - 0.35, port - GATE_TRACK / 2, port_x + 0.35, port + GATE_TRACK / 2)
-        level = port
-        stack(sheet, port_x, level, "Metal2", "Metal4")
-        track(sheet, "Metal2", port_x, east_edge - 0.15, level, GATE_TRACK)
-        sheet.pin("Metal2", east_edge - 0.5, level - GATE_TRACK / 2, east_edge, level + GATE_TRACK / 2)
-        sheet.label("Metal2", net, east_edge - 0.1, level)
+        start = east_reach[net] - OUT_TAB / 2
+        layer = out_layer[net]
+        sheet.box(layer, start, level - OUT_TRACK / 2, x + jog_half, level + OUT_TRACK / 2)
+        if layer != "Metal5":
+            sheet.via_field("Via4", start, level - OUT_TRACK / 2, start + OUT_TAB, level + OUT_TRACK / 2)
+        stack(sheet, x, level, "Metal3", layer, **JOG_FIELD)
+        sheet.box("Metal3", x - jog_half, min(level, port), x + jog_half, max(level, port))
+        stack(sheet, x, port, "Metal2", "Metal3", **PORT_FIELD)
+        track(sheet, "Metal2", x, east_edge - 0.15, port, PORT_TRACK)
+        sheet.pin("Metal2", east_edge - 0.5, port - PORT_TRACK / 2, east_edge, port + PORT_TRACK / 2)
+        sheet.label("Metal2", net, east_edge - 0.1, port)
 
     # SUBSTRATE TIES
     # a ring around the array and the row, and a strip between them

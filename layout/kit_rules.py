@@ -27,13 +27,18 @@ IND = (27, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 PWELL_BLOCK = (46, 21)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 DIGISUB = (60, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 POLYRES = (128, 0)
+VMIM = (129, 0)
+TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
 # Every drawn block has devices and their first wiring level; a file without
@@ -84,12 +89,28 @@ CUTS = [
     Cut("Via4", VIA4, 20.0, 0.4),
 ]
 
+Stack = namedtuple("Stack", "metals cuts")
+LEF = Stack(METALS, CUTS)
+
 # Every strap is drawn for twice its current at ff_hot.
 MARGIN = 2
 # Longest side of a cell of the resistance grid, um
 GRID_STEP = 0.5
 CURRENTS = Path(__file__).with_name("currents.toml")
 CURRENT_RULES = ["current_nets", "current_density", "strap_drop"]
+
+# KIT FIGURES FOR SIGNAL RESISTANCE
+# Magic's default (typical) extraction style in the kit's
+# ihp-sg13g2-extract.tech, converted from milliohm to ohm/sq for the metals
+# and ohm a cut for the vias. They carry no current limits.
+TYPICAL = Stack(
+    [Metal("Metal1", METAL1, (8, 2), (8, 25), 0.110, None),
+     *(Metal(metal.name, metal.layer, metal.pin, metal.text, 0.088, None) for metal in METALS[1:]),
+     Metal("TopMetal1", TOPMETAL1, (126, 2), (126, 25), 0.018, None),
+     Metal("TopMetal2", TOPMETAL2, (134, 2), (134, 25), 0.011, None)],
+    [*(Cut(cut.name, cut.layer, 9.0, None) for cut in CUTS),
+     Cut("TopVia1", TOPVIA1, 2.2, None),
+     Cut("TopVia2", TOPVIA2, 1.1, None)])
 
 
 class KitRuleError(Exception):
@@ -297,16 +318,20 @@ def sink_group(sink):
     raise KitRuleError(f"sink {sink!r} is none of pin, res, gate:NET, ngate:NET, pgate:NET")
 
 
-def load_currents(path):
-    """Strap table of each top cell, as {cell: {net: Strap}}."""
-    path = Path(path)
+def read_table(path, what):
     try:
         with path.open("rb") as stream:
-            raw = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
         raise KitRuleError(f"{path}: file not found") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitRuleError(f"{path}: cannot read the table of currents ({error})") from None
+        raise KitRuleError(f"{path}: cannot read the table of {what} ({error})") from None
+
+
+def load_currents(path):
+    """Strap table of each top cell, as {cell: {net: Strap}}."""
+    path = Path(path)
+    raw = read_table(path, "currents")
 
     table = {}
     for cell, nets in raw.items():
@@ -374,10 +399,12 @@ class Wiring:
     S/D diffusion is Activ less GatPoly, split by pSD; poly is GatPoly less the
     resistor bodies (PolyRes); Cont joins both to Metal1, and the vias join the
     metals. Labels are the texts of the top cell, pins its own pin shapes.
+    The stack gives the metal and via levels that join the nets.
     """
 
-    def __init__(self, block):
+    def __init__(self, block, stack=LEF):
         self.block = block
+        self.stack = stack
         activ = block.region(ACTIV)
         gatpoly = block.region(GATPOLY)
         psd = block.region(PSD)
@@ -387,10 +414,10 @@ class Wiring:
         self.diff_n = (diffusion - psd).merged()
         self.diff_p = (diffusion & psd).merged()
         self.cont = block.region(CONT).merged()
-        self.metals = [block.region(metal.layer).merged() for metal in METALS]
-        self.cuts = [block.region(cut.layer).merged() for cut in CUTS]
-        self.texts = [top_shapes(block, metal.text, texts=True) for metal in METALS]
-        self.pins = [top_shapes(block, metal.pin).merged() for metal in METALS]
+        self.metals = [block.region(metal.layer).merged() for metal in stack.metals]
+        self.cuts = [block.region(cut.layer).merged() for cut in stack.cuts]
+        self.texts = [top_shapes(block, metal.text, texts=True) for metal in stack.metals]
+        self.pins = [top_shapes(block, metal.pin).merged() for metal in stack.metals]
 
         l2n = db.LayoutToNetlist(block.cell.name, block.dbu)
         conductors = [self.diff_n, self.diff_p, self.poly, self.cont, *self.metals, *self.cuts]
@@ -433,10 +460,12 @@ class Wiring:
         side_nets = [self.net_at(region, piece) for region, piece, _ in sides]
         kinds = [kind for _, _, kind in sides]
         gates = defaultdict(set)
+        self.channels = db.Region()
         for channel in (self.poly & activ).merged().each():
             beside = touching(side_polygons, channel)
             if len({side_nets[k] for k in beside}) < 2:
                 continue
+            self.channels.insert(channel)
             gate = self.title(self.net_at(self.poly, channel))
             for k in beside:
                 gates[k] |= {f"gate:{gate}", f"{kinds[k]}gate:{gate}"}
@@ -468,7 +497,7 @@ class Wiring:
     def find_pins(self):
         self.pin_boxes = defaultdict(list)
         self.stray_pins = []
-        for level, (metal, pins) in enumerate(zip(METALS, self.pins)):
+        for level, (metal, pins) in enumerate(zip(self.stack.metals, self.pins)):
             for piece in (pins - self.metals[level]).each():
                 self.stray_pins.append(f"current_nets: pin shape on {metal.name} at {self.block.um(piece.bbox())} "
                                        f"has no {metal.name} under it")
@@ -583,25 +612,26 @@ Worst = namedtuple("Worst", "name value limit place")
 Solution = namedtuple("Solution", "unreached potentials metals cuts")
 
 
-def solve_network(block, metals, cuts, terminals, pins):
+def solve_network(block, metals, cuts, terminals, pins, stack=LEF):
     """DC potentials of a net's metal, in mV, with currents in mA injected at contacts on Metal1.
 
     terminals holds (contact box, current) pairs whose currents add up to zero
-    unless pins, (level, box) pairs, hold their metal at 0 V. Without pins the
-    first terminal with a negative current is the reference. Returns the
+    unless pins, (level, box) pairs, hold their metal at 0 V; a terminal on
+    another level of the stack is a (box, current, level) triple. Without pins
+    the first terminal with a negative current is the reference. Returns the
     terminals with no metal path to the sink, or the potential of each
     terminal and the worst current per width of each metal level and per cut
     of each via level.
     """
+    terminals = [(box, current, where[0] if where else 0) for box, current, *where in terminals]
     levels = {}
     offset = 0
-    for k, (metal, region) in enumerate(zip(METALS, metals)):
+    for k, (metal, region) in enumerate(zip(stack.metals, metals)):
         if region.is_empty():
             continue
         marks = [cut.bbox() for j in (k - 1, k) if 0 <= j < len(cuts) for cut in cuts[j].each()]
         marks += [box for level, box in pins if level == k]
-        if k == 0:
-            marks += [box for box, _ in terminals]
+        marks += [box for box, _, level in terminals if level == k]
         levels[k] = Level(block, metal, region, marks, offset)
         offset += levels[k].count
 
@@ -614,7 +644,7 @@ def solve_network(block, metals, cuts, terminals, pins):
 
     # Each cut is a node, half its resistance to either side, spread over the cells it covers
     via_links = []
-    for k, (cut, region) in enumerate(zip(CUTS, cuts)):
+    for k, (cut, region) in enumerate(zip(stack.cuts, cuts)):
         if k not in levels or k + 1 not in levels:
             continue
         for piece in region.each():
@@ -634,11 +664,10 @@ def solve_network(block, metals, cuts, terminals, pins):
                     via_links.append((k, box, node, ids, g))
     count = offset
 
-    # Terminals on Metal1
     feeds = []
     unreached = []
-    for box, current in terminals:
-        ids, areas = levels[0].cells(box) if 0 in levels else (np.zeros(0, dtype=np.int64), np.zeros(0))
+    for box, current, level in terminals:
+        ids, areas = levels[level].cells(box) if level in levels else (np.zeros(0, dtype=np.int64), np.zeros(0))
         if not len(ids):
             unreached.append(box)
         feeds.append((ids, areas / areas.sum() if len(ids) else areas, current))
@@ -654,19 +683,19 @@ def solve_network(block, metals, cuts, terminals, pins):
     reached = [ids for ids, _, _ in feeds if len(ids)]
     if len(pins):
         grounded = set(component[held].tolist())
-        unreached += [box for (box, _), (ids, _, _) in zip(terminals, feeds)
+        unreached += [box for (box, _, _), (ids, _, _) in zip(terminals, feeds)
                       if len(ids) and component[ids[0]] not in grounded]
         fixed = held
     else:
         tally = Counter(int(component[ids[0]]) for ids in reached)
         main = tally.most_common(1)[0][0] if tally else -1
         grounded = {main}
-        unreached += [box for (box, _), (ids, _, _) in zip(terminals, feeds)
+        unreached += [box for (box, _, _), (ids, _, _) in zip(terminals, feeds)
                       if len(ids) and component[ids[0]] != main]
         sink = next((ids for ids, _, current in feeds if current < 0 and len(ids)), None)
         fixed = np.array([] if sink is None else [sink[0]], dtype=np.int64)
     if unreached or not len(fixed):
-        return Solution(unreached or [box for box, _ in terminals], None, None, None)
+        return Solution(unreached or [box for box, _, _ in terminals], None, None, None)
 
     injected = np.zeros(count)
     for ids, weights, current in feeds:
@@ -691,7 +720,7 @@ def solve_network(block, metals, cuts, terminals, pins):
     for k, box, node, ids, g in via_links:
         value = abs(float(g @ (potential[node] - potential[ids])))
         if k not in worst_cut or value > worst_cut[k].value:
-            worst_cut[k] = Worst(CUTS[k].name, value, CUTS[k].limit, box)
+            worst_cut[k] = Worst(stack.cuts[k].name, value, stack.cuts[k].limit, box)
     return Solution([], at_terminals, worst_metal, [worst_cut[k] for k in sorted(worst_cut)])
 
 
@@ -952,12 +981,15 @@ def describe(figures):
     return ", ".join(parts)
 
 
-def measure(layout, cell, table):
-    """Violations of each rule, and the figures of each strap net; table holds the strap currents of each cell."""
+def measure(layout, cell, table, signals):
+    """Violations of each rule, the figures of each strap net and those of each signal net; table holds the
+    strap currents of each cell, signals its signal nets."""
     block = Block(layout, cell)
     check_required_layers(block)
     if cell.name not in table:
         raise KitRuleError(f"cell {cell.name} has no table of strap currents")
+    if cell.name not in signals:
+        raise KitRuleError(f"cell {cell.name} has no table of signal nets")
     straps = table[cell.name]
     for net, strap in straps.items():
         try:
@@ -969,30 +1001,182 @@ def measure(layout, cell, table):
         violations[rule.name] = wide_spacing(block, rule)
     figures, found = strap_currents(block, straps)
     violations.update(found)
-    return violations, figures
+    signal_figures, violations["signal_resistance"] = signal_report(block, signals[cell.name])
+    return violations, figures, signal_figures
+
+
+# TABLE OF SIGNAL NETS
+
+SIGNALS = Path(__file__).with_name("signals.toml")
+KINDS = ("gate", "sd", "res", "mim_bottom", "mim_top")
+Signal = namedtuple("Signal", "net kinds limit")
+
+
+def load_signals(path):
+    """Signal nets of each top cell, as {cell: [Signal]}; one Signal for each limit of a net."""
+    path = Path(path)
+    raw = read_table(path, "signal nets")
+
+    table = {}
+    for cell, nets in raw.items():
+        if not isinstance(nets, dict):
+            raise KitRuleError(f"{path}: {cell} is not a table of nets")
+        table[cell] = []
+        for net, limits in nets.items():
+            where = f"{path}: {cell}.{net}"
+            if not isinstance(limits, dict) or not limits:
+                raise KitRuleError(f"{where} is not a table of terminal kinds and their limits in ohm")
+            for key, limit in limits.items():
+                kinds = tuple(key.split("+"))
+                unknown = [kind for kind in kinds if kind not in KINDS]
+                if unknown or len(set(kinds)) != len(kinds):
+                    raise KitRuleError(f"{where}: {key!r} is not one or more of {', '.join(KINDS)} joined by +")
+                if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0:
+                    raise KitRuleError(f"{where}.{key}: the limit must be a positive number of ohm")
+                table[cell].append(Signal(net, kinds, float(limit)))
+    return table
+
+
+# SIGNAL RESISTANCE
+
+SignalFigure = namedtuple("SignalFigure", "cell net kinds ohm limit reason")
+
+
+def signal_terminals(wiring):
+    """Metal1 over the contacts of each net, as {(net, kind): [box]}, for the kinds on contacts.
+
+    Gate terminals are the contacts on poly that crosses a channel between
+    sides of two nets; S/D terminals those on such sides, and resistor
+    terminals those on the heads of a resistor whose ends are two nets, as the
+    current rule takes them.
+    """
+    found = defaultdict(list)
+    for key, contacts in Terminals(wiring, Chains(wiring)).carrying.items():
+        for contact in contacts:
+            if "res" in contact.groups:
+                found[key, "res"].append(contact.box)
+            if any(group.startswith("gate:") for group in contact.groups):
+                found[key, "sd"].append(contact.box)
+    for cut in wiring.cont.overlapping(wiring.poly.interacting(wiring.channels)).each():
+        found[wiring.net_at(wiring.cont, cut), "gate"].append(cut.bbox())
+    return found
+
+
+def boxes_of(region):
+    return [piece.bbox() for piece in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+
+
+def net_of(wiring, name):
+    """The one net that carries a label, and only that one."""
+    keys = [key for key in wiring.nets if name in wiring.name(key).split(",")]
+    if not keys:
+        raise KitRuleError("no labelled net of the layout")
+    if len(keys) > 1:
+        raise KitRuleError(f"the label is on {len(keys)} nets that no metal joins")
+    labels = wiring.name(keys[0]).split(",")
+    if len(labels) > 1:
+        raise KitRuleError(f"the net also carries the labels {', '.join(sorted(set(labels) - {name}))}")
+    return keys[0]
+
+
+def signal_resistance(wiring, contacts, signal):
+    """Resistance in ohm from a net's pins to its terminals of the kinds that signal names.
+
+    1 mA enters the net spread over the terminal shapes in proportion to their
+    area, which is the same for every contact, and leaves at the pins, held at
+    0 V. The figure is the mean terminal potential, each terminal weighted by
+    its share of the current, in mV per mA. Raises KitRuleError when the net
+    cannot be measured.
+    """
+    block = wiring.block
+    key = net_of(wiring, signal.net)
+    pins = wiring.pin_boxes.get(key, [])
+    if not pins:
+        raise KitRuleError("no pin shape on the net")
+
+    metals, cuts = wiring.shapes(key)
+    level = {metal.layer: k for k, metal in enumerate(TYPICAL.metals)}
+    terminals = []
+    for kind in signal.kinds:
+        if kind == "mim_bottom":
+            found = [(box, level[METAL5]) for box in boxes_of(metals[level[METAL5]] & block.region(MIM))]
+        elif kind == "mim_top":
+            found = [(box, level[TOPMETAL1]) for box in boxes_of(metals[level[TOPMETAL1]] & block.region(VMIM))]
+        else:
+            found = [(box, 0) for box in contacts.get((key, kind), [])]
+        if not found:
+            raise KitRuleError(f"no {kind} terminal on the net")
+        terminals += found
+
+    areas = np.array([box.area() for box, _ in terminals], dtype=float)
+    shares = areas / areas.sum()
+    feeds = [(box, share, k) for (box, k), share in zip(terminals, shares)]
+    solution = solve_network(block, metals, cuts, feeds, pins, TYPICAL)
+    if solution.unreached:
+        count = len(solution.unreached)
+        raise KitRuleError(f"{count} terminal{'s' if count > 1 else ''} without a metal path to the pins, "
+                           f"at {place_of(block, solution.unreached)}")
+    return float(shares @ np.array(solution.potentials))
+
+
+def signal_report(block, signals):
+    """Figure of every signal net of a cell, and the nets that miss their limit or cannot be measured."""
+    if not signals:
+        return [], []
+    wiring = Wiring(block, TYPICAL)
+    contacts = signal_terminals(wiring)
+    figures = []
+    found = []
+    for signal in signals:
+        title = f"{signal.net} to {'+'.join(signal.kinds)}"
+        try:
+            ohm = signal_resistance(wiring, contacts, signal)
+        except KitRuleError as error:
+            figures.append(SignalFigure(block.cell.name, signal.net, signal.kinds, None, signal.limit, str(error)))
+            found.append(f"signal_resistance: {title} cannot be measured: {error}")
+            continue
+        figures.append(SignalFigure(block.cell.name, signal.net, signal.kinds, ohm, signal.limit, None))
+        if ohm > signal.limit:
+            found.append(f"signal_resistance: {title}: {ohm:.3f} ohm, limit {signal.limit:g} ohm")
+    return figures, found
+
+
+def describe_signal(figure):
+    kinds = "+".join(figure.kinds)
+    if figure.ohm is None:
+        return (f"signal: {figure.cell} {figure.net} to {kinds} not measured ({figure.reason}), "
+                f"limit {figure.limit:g} ohm, missed")
+    verdict = "met" if figure.ohm <= figure.limit else "missed"
+    return f"signal: {figure.cell} {figure.net} to {kinds} {figure.ohm:.3f} ohm, limit {figure.limit:g} ohm, {verdict}"
 
 
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Latch-up tie distance, wide-metal spacing and strap current "
-                                                 "density and drop of the IHP SG13G2 kit on one drawn block.")
+    parser = argparse.ArgumentParser(description="Latch-up tie distance, wide-metal spacing, strap current "
+                                                 "density and drop of the IHP SG13G2 kit, and the resistance "
+                                                 "of each signal net, on one drawn block.")
     parser.add_argument("gds", help="layout file")
     parser.add_argument("--cell", help="cell to check; default is the single top cell")
     parser.add_argument("--currents", default=CURRENTS,
                         help="table of strap currents of each cell; default is currents.toml beside this script")
+    parser.add_argument("--signals", default=SIGNALS,
+                        help="table of signal nets of each cell; default is signals.toml beside this script")
     arguments = parser.parse_args(argv)
 
     try:
         table = load_currents(arguments.currents)
+        signals = load_signals(arguments.signals)
         layout, cell = load(arguments.gds, arguments.cell)
-        violations, figures = measure(layout, cell, table)
+        violations, figures, signal_figures = measure(layout, cell, table, signals)
     except KitRuleError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 2
 
     for strap in figures:
         print(describe(strap), file=sys.stderr)
+    for signal in signal_figures:
+        print(describe_signal(signal), file=sys.stderr)
     for found in violations.values():
         for message in found:
             print(message, file=sys.stderr)

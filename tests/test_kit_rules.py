@@ -12,12 +12,13 @@ LAYOUT = Path(__file__).resolve().parents[1] / "layout"
 sys.path.insert(0, str(LAYOUT))
 
 import kit_rules  # noqa: E402
-from kit_rules import (ACTIV, CONT, GATPOLY, IND, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL,  # noqa: E402
-                       POLYRES, PSD, TOPMETAL2, VIA1, Strap)
+from kit_rules import (ACTIV, CONT, GATPOLY, IND, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL,  # noqa: E402
+                       POLYRES, PSD, TOPMETAL1, TOPMETAL2, TOPVIA1, VIA1, VMIM, Signal, Strap)
 
-RULE_NAMES = ["lu_b"] + [rule.name for rule in kit_rules.WIDE_RULES] + kit_rules.CURRENT_RULES
+RULE_NAMES = ["lu_b"] + [rule.name for rule in kit_rules.WIDE_RULES] + kit_rules.CURRENT_RULES + ["signal_resistance"]
 METALS = {2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
 NO_STRAPS = {"block": {}}
+NO_SIGNALS = {"block": []}
 
 
 # HELPERS
@@ -61,16 +62,19 @@ BASE = TIE + n_active(21.0) + PAD
 
 
 def counts(path, cell=None, table=NO_STRAPS):
-    violations, _ = kit_rules.measure(*kit_rules.load(path, cell), table)
+    violations, _, _ = kit_rules.measure(*kit_rules.load(path, cell), table, NO_SIGNALS)
     return {name: len(found) for name, found in violations.items()}
 
 
-def run_cli(*arguments, table=None):
-    """The script on a layout, with a table of currents that holds no strap of cell block unless one is given."""
+def run_cli(*arguments, table=None, signals=None):
+    """The script on a layout, with tables of currents and of signal nets that hold no net of cell block unless
+    they are given."""
     if table is None:
         table = write_table(Path(arguments[0]).with_name("currents.toml"))
+    if signals is None:
+        signals = write_table(Path(arguments[0]).with_name("signals.toml"))
     return subprocess.run([sys.executable, str(LAYOUT / "kit_rules.py"), *map(str, arguments),
-                           "--currents", str(table)],
+                           "--currents", str(table), "--signals", str(signals)],
                           capture_output=True, text=True, timeout=60)
 
 
@@ -213,7 +217,7 @@ def resistor(x, y, length=4.0):
 
 
 def measure_straps(path, straps):
-    violations, figures = kit_rules.measure(*kit_rules.load(path), {"block": straps})
+    violations, figures, _ = kit_rules.measure(*kit_rules.load(path), {"block": straps}, NO_SIGNALS)
     return {name: violations[name] for name in kit_rules.CURRENT_RULES}, {f.title: f for f in figures}
 
 
@@ -441,6 +445,164 @@ def test_project_table_holds_the_six_drawn_blocks():
     assert table["squaring_stage"]["tq"] == Strap(0.533, "gate:nbias", None)
 
 
+# SIGNAL RESISTANCE
+
+M5_PIN, M5_TEXT = kit_rules.METALS[4].pin, kit_rules.METALS[4].text
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
+BOTTOM_PAD = (0.1, -0.35, 0.9, -0.05)      # Metal1 of the bottom head of resistor(0, 0)
+SOMEWHERE = [(ACTIV, (20, 0, 21, 1)), (PSD, (20, 0, 21, 1))]  # a block always holds some Activ
+
+
+def stacked_resistor(cuts):
+    """A resistor from net b, pinned on its top head's Metal1, to net a, whose Metal5 pin lies on a stack of
+    pads over the bottom head, with cuts cuts a level over the head's contact."""
+    shapes = resistor(0, 0) + SOMEWHERE
+    shapes += [(M1_PIN, (0.1, 4.05, 0.9, 4.35)), (M1_TEXT, ("b", 0.5, 4.2))]
+    shapes += [(metal, BOTTOM_PAD) for metal in STACK[1:]]
+    centres = [0.5] if cuts == 1 else [0.295, 0.705]
+    shapes += [(cut.layer, (x - 0.095, -0.295, x + 0.095, -0.105)) for cut in kit_rules.CUTS for x in centres]
+    return shapes + [(M5_PIN, BOTTOM_PAD), (M5_TEXT, ("a", 0.5, -0.2))]
+
+
+def measure_signals(path, signals):
+    violations, _, figures = kit_rules.measure(*kit_rules.load(path), NO_STRAPS, {"block": signals})
+    return violations["signal_resistance"], figures
+
+
+def ohm_of(path, net, kinds):
+    found, figures = measure_signals(path, [Signal(net, kinds, 1000.0)])
+    assert found == []
+    return figures[0].ohm
+
+
+@pytest.mark.parametrize("cuts", [1, 2])
+def test_stack_of_vias_gives_its_cut_resistance(tmp_path, cuts):
+    path = write_gds(tmp_path / "block.gds", stacked_resistor(cuts))
+    # Via1 to Via4 at 9 ohm a cut; the metal between the cuts and the contact adds little
+    assert ohm_of(path, "a", ("res",)) == pytest.approx(4 * 9.0 / cuts, rel=0.01)
+
+
+@pytest.mark.parametrize("cuts", [1, 2])
+def test_top_plate_through_topvia1_gives_its_cut_resistance(tmp_path, cuts):
+    centres = [1.0] if cuts == 1 else [0.41, 1.59]
+    shapes = SOMEWHERE + [(METAL1, (5, 5, 6, 6)),                   # and some Metal1
+                          (METAL5, (0, 0, 2, 2)), (TOPMETAL1, (0, 0, 2, 2)), (M5_PIN, (0, 0, 2, 2)),
+                          (M5_TEXT, ("t", 1, 1))]
+    for x in centres:
+        shapes += [(TOPVIA1, (x - 0.21, 0.79, x + 0.21, 1.21)), (VMIM, (x - 0.2, 0.8, x + 0.2, 1.2))]
+    assert ohm_of(write_gds(tmp_path / "block.gds", shapes), "t", ("mim_top",)) == pytest.approx(2.2 / cuts, rel=0.01)
+
+
+def test_bottom_plate_is_a_load_spread_along_its_strip(tmp_path):
+    # 1 um wide Metal5 from a pin to x = 20, under the MIM from x = 10: the mean potential of a uniform load
+    # of length L, L0 from the sink, is (L0 + L / 3) squares. The pin's grid cells are held at their centres,
+    # the last at x = 0.75.
+    shapes = BASE + [(METAL5, (0, 0, 20, 1)), (M5_PIN, (0, 0, 1, 1)), (M5_TEXT, ("p", 0.5, 0.5)),
+                     (MIM, (10, -1, 20, 2))]
+    assert ohm_of(write_gds(tmp_path / "block.gds", shapes), "p", ("mim_bottom",)) == \
+        pytest.approx(0.088 * (9.25 + 10 / 3), rel=0.002)
+
+
+def test_gate_of_an_inverter_is_reached_from_its_pin(tmp_path):
+    # 0.4 um wide Metal1 from the pin's first held cell centre at x = 6.25 to the gate contact's centre at
+    # x = 2.3, and a little spreading from the 0.16 um contact into the strip
+    shapes = inverter() + [(METAL1, (2.1, 2.8, 7.0, 3.2)), (M1_PIN, (6.0, 2.8, 7.0, 3.2))]
+    path = write_gds(tmp_path / "block.gds", shapes)
+    assert ohm_of(path, "g", ("gate",)) == pytest.approx(0.110 * (6.25 - 2.3) / 0.4, rel=0.02)
+
+
+def test_kinds_joined_by_plus_share_the_current_by_area(tmp_path):
+    # The MIM over the whole Metal5 pad, which is the pin: 0.24 um2 at 0 V beside the contact's 0.096 um2. The
+    # contact takes its share of the current and weighs its potential by that share again.
+    path = write_gds(tmp_path / "block.gds", stacked_resistor(2) + [(MIM, BOTTOM_PAD)])
+    alone = ohm_of(path, "a", ("res",))
+    assert ohm_of(path, "a", ("mim_bottom",)) == 0
+    assert ohm_of(path, "a", ("res", "mim_bottom")) == pytest.approx(alone * (0.096 / (0.096 + 0.24)) ** 2)
+    found, _ = measure_signals(path, [Signal("a", ("res", "gate"), 1000.0)])
+    assert found == ["signal_resistance: a to res+gate cannot be measured: no gate terminal on the net"]
+
+
+UNMEASURABLE = {
+    "no terminal of the kind": (lambda shapes: shapes, Signal("a", ("gate",), 5.0), "no gate terminal on the net"),
+    "no pin": (lambda shapes: [(layer, box) for layer, box in shapes if layer != M5_PIN],
+               Signal("a", ("res",), 5.0), "no pin shape on the net"),
+    "net absent from the layout": (lambda shapes: shapes, Signal("ghost", ("res",), 5.0),
+                                   "no labelled net of the layout"),
+    # a second contact on the bottom head, on a Metal1 island of its own
+    "unreached terminal": (lambda shapes: shapes + [(GATPOLY, (1.0, -0.4, 2.0, 0.0)), (CONT, (1.4, -0.28, 1.56, -0.12)),
+                                                    (METAL1, (1.3, -0.35, 1.66, -0.05))],
+                           Signal("a", ("res",), 5.0),
+                           r"1 terminal without a metal path to the pins, at \(1\.400, -0\.280; 1\.560, -0\.120\) um"),
+}
+
+
+@pytest.mark.parametrize("case", UNMEASURABLE)
+def test_net_that_cannot_be_measured_raises_and_is_counted(tmp_path, case):
+    edit, signal, reason = UNMEASURABLE[case]
+    path = write_gds(tmp_path / "block.gds", edit(stacked_resistor(2)))
+    wiring = kit_rules.Wiring(kit_rules.Block(*kit_rules.load(path)), kit_rules.TYPICAL)
+    with pytest.raises(kit_rules.KitRuleError, match=reason):
+        kit_rules.signal_resistance(wiring, kit_rules.signal_terminals(wiring), signal)
+    found, figures = measure_signals(path, [signal])
+    assert len(found) == 1
+    assert re.fullmatch(f"signal_resistance: {signal.net} to {signal.kinds[0]} cannot be measured: {reason}",
+                        found[0])
+    assert figures[0].ohm is None
+    assert kit_rules.describe_signal(figures[0]).endswith("limit 5 ohm, missed")
+
+
+@pytest.mark.parametrize("limit, missed", [(17.0, 1), (19.0, 0)])
+def test_limit_missed_is_counted_and_fails_the_script(tmp_path, limit, missed):
+    # 18 ohm through two cuts a level
+    path = write_gds(tmp_path / "block.gds", stacked_resistor(2))
+    found, figures = measure_signals(path, [Signal("a", ("res",), limit)])
+    assert len(found) == missed
+    verdict = "missed" if missed else "met"
+    assert re.fullmatch(rf"signal: block a to res 18\.0\d\d ohm, limit {limit:g} ohm, {verdict}",
+                        kit_rules.describe_signal(figures[0]))
+
+    straps = write_table(tmp_path / "currents.toml",
+                         '[block]\na = {current_ma = 0.001, sink = "pin"}\nb = {current_ma = 0.001, sink = "pin"}\n')
+    signals = write_table(tmp_path / "signals.toml", f"[block]\na = {{res = {limit}}}\n")
+    result = run_cli(path, table=straps, signals=signals)
+    assert result.returncode == missed, result.stderr
+    assert result.stdout.splitlines()[-2:] == [f"signal_resistance = {missed}", f"violations = {missed}"]
+    assert "signal: block a to res 18.0" in result.stderr
+
+
+SIGNAL_TABLE_FAULTS = {
+    "unknown kind": "[block]\na = {drain = 5.0}\n",
+    "kind twice": '[block]\na = {"gate+gate" = 5.0}\n',
+    "negative limit": "[block]\na = {gate = -1.0}\n",
+    "limit as text": '[block]\na = {gate = "5"}\n',
+    "no kinds": "[block]\na = {}\n",
+    "net without a table": "[block]\na = 5.0\n",
+    "not toml": "[block\n",
+}
+
+
+@pytest.mark.parametrize("case", SIGNAL_TABLE_FAULTS)
+def test_faulty_signal_table_fails(tmp_path, case):
+    with pytest.raises(kit_rules.KitRuleError):
+        kit_rules.load_signals(write_table(tmp_path / "signals.toml", SIGNAL_TABLE_FAULTS[case]))
+
+
+def test_cell_without_a_signal_table_fails(tmp_path):
+    path = write_gds(tmp_path / "block.gds", BASE)
+    assert_failed(run_cli(path, signals=write_table(tmp_path / "signals.toml", "[other]\n")))
+    assert_failed(run_cli(path, signals=tmp_path / "absent.toml"))
+
+
+def test_project_signal_table_holds_the_six_drawn_blocks():
+    table = kit_rules.load_signals(kit_rules.SIGNALS)
+    assert set(table) == {"summing_stage", "squaring_stage", "input_port", "interstage", "bias", "if_buffer"}
+    assert table["bias"] == []
+    limits = {(cell, signal.net, signal.kinds): signal.limit for cell, signals in table.items() for signal in signals}
+    assert limits[("input_port", "in_p", ("mim_bottom",))] == 5.0
+    assert {key: limit for key, limit in limits.items() if limit != 5.0} == \
+        {("input_port", "in_p", ("res",)): 1.0, ("input_port", "in_n", ("res",)): 1.0}
+
+
 # KIT VALUES
 
 def test_rule_values_match_the_kit_deck():
@@ -479,5 +641,29 @@ def test_layer_numbers_match_the_kit_layer_map():
         ours.update({f"{metal.name}.drawing": metal.layer, f"{metal.name}.pin": metal.pin,
                      f"{metal.name}.text": metal.text})
     for cut in kit_rules.CUTS:
+        ours[f"{cut.name}.drawing"] = cut.layer
+    assert {name: kit[name] for name in ours} == ours
+
+
+def test_signal_figures_match_magic_typical_extraction():
+    tech = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    typical = re.search(r"^variants \(\),\(lvs\)\n(.*?)^variants", tech, re.M | re.S).group(1)
+    # milliohm per square and per cut
+    sheets = {int(n): int(value) / 1000
+              for n, value in re.findall(r"^\s*resist \(allm(\d)\)/metal\d\s+(\d+)", typical, re.M)}
+    cuts = {int(n): int(value) / 1000 for n, value in re.findall(r"^\s*contact via(\d)\s+(\d+)", typical, re.M)}
+    assert [metal.sheet for metal in kit_rules.TYPICAL.metals] == [sheets[n] for n in range(1, 8)]
+    assert [cut.resistance for cut in kit_rules.TYPICAL.cuts] == [cuts[n] for n in range(1, 7)]
+
+
+def test_signal_layer_numbers_match_the_kit_layer_map():
+    lyp = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp").read_text()
+    kit = {name: tuple(map(int, source.split("@")[0].split("/")))
+           for name, source in re.findall(r"<name>(\S+)</name>\s*<source>([^<]+)</source>", lyp)}
+    ours = {"MIM.drawing": MIM, "Vmim.drawing": VMIM}
+    for metal in kit_rules.TYPICAL.metals:
+        ours.update({f"{metal.name}.drawing": metal.layer, f"{metal.name}.pin": metal.pin,
+                     f"{metal.name}.text": metal.text})
+    for cut in kit_rules.TYPICAL.cuts:
         ours[f"{cut.name}.drawing"] = cut.layer
     assert {name: kit[name] for name in ours} == ours

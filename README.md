@@ -115,7 +115,9 @@ margins inside the multiplier cells (`margins.toml`, on the same netlists:
 smallest quad overdrive over an LO cycle 17.3 mV at ss_cold_high), and the
 project's own check of the kit's LU.b and wide-metal spacing rules and of
 the strap currents at ff_hot against the kit's current-density limits on
-the six drawn layouts (`make rules`, currents in `layout/currents.toml`).
+the six drawn layouts (`make rules`, currents in `layout/currents.toml`),
+with the resistance of each signal net from its pins to the devices that it
+drives (limits in `layout/signals.toml`).
 
 The noise figure is an estimate from ngspice `.noise` runs with the LO
 frozen at its peak and at its zero crossing in both stages, averaged, since
