@@ -789,9 +789,11 @@ def draw_stage(cell, rows, tails, loads, channel_order, drain_ports, gate_order,
         on_metal3 = abs(port - level) > 1e-6 and any(lowest + 1e-6 < y < highest - 1e-6 for y in metal2)
         blocked = [x for x, y1, y2 in upper if y1 - 1.0 < level < y2 + 1.0]
         deck_end = min(blocked) - JOG_PAD[0] / 2 - 0.4 if blocked else jog_x if on_metal3 else last
-        sheet.box("Metal3", first, level - channel_h / 2, deck_end, level + channel_h / 2)
-        narrowest = min(strap_width("Metal2", ma, channel_min) for x1, x2, ma in channel_pieces(feeds[net]) if x2 > first)
-        sheet.via_field("Via2", first, level - narrowest / 2, min(last, deck_end), level + narrowest / 2)
+        if deck_share > 0 and deck_end > first:
+            sheet.box("Metal3", first, level - channel_h / 2, deck_end, level + channel_h / 2)
+            narrowest = min(strap_width("Metal2", ma, channel_min) for x1, x2, ma in channel_pieces(feeds[net])
+                            if x2 > first)
+            sheet.via_field("Via2", first, level - narrowest / 2, min(last, deck_end), level + narrowest / 2)
         jogged.append(net)
         if abs(port - level) < 1e-6:
             sheet.box("Metal2", last, level - PORT_TRACK / 2, east, level + PORT_TRACK / 2)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import math
 
-from drawing import (GATE_TRACK, INNER_PITCH, MIM_RING, PLATE_GAP, RES_GAP, RISER_PITCH, Sheet, TIE,
+from drawing import (GATE_TRACK, MIM_RING, PLATE_GAP, RES_GAP, RISER_PITCH, Sheet, TIE,
                      TIE_CLEAR, TM1_INSET, TM1_WIDTH, VIA, cuts_for_ohm, finish, inner_levels, mim, mim_size,
                      neighbour_ports, outer_ring, read_netlist, resistor_outline, shorted_dummy, snap,
                      snap_up, stack, stack_pad, track)
@@ -21,6 +21,8 @@ RISER = 1.00        # an input's Metal3 riser to its tab
 IN_FIELD = {"cuts": 5, "rows": 5}
 TOP_FIELD = {"cuts": 3, "rows": 3}   # TopVia1 onto a top plate's tab
 OUT_TRACK = 2.40    # an output's track
+OUT_DEPTHS = (6.0, 3.0)  # the west and east columns' output levels off the centre line
+OUT_LAYERS = ("Metal4", "Metal5")   # and their metals
 OUT_TAB = 2.40      # Metal5 from a bottom plate to its track
 JOG_FIELD = {"cuts": 5, "rows": 5}   # Metal4 down to a Metal3 jog
 PORT_FIELD = {"cuts": 5, "rows": 3}  # the jog down to its Metal2 port track
@@ -69,7 +71,7 @@ def interstage():
     out_level = {}
     for r, row in enumerate(INTERSTAGE_ARRAY):
         for c, net in enumerate(row):
-            depth = (2 if c == 0 else 1) * INNER_PITCH
+            depth = OUT_DEPTHS[c]
             out_level[net] = snap(depth if r == 0 else -depth)
 
     # The capacitors are square: a tall narrow plate shortens the tracks from
@@ -157,7 +159,7 @@ def interstage():
     # row then lie on two metals, which couples sum and dif less than two
     # tracks of one metal would.
     out_x = {net: (half_v + OUT_TAB / 2) * (-1 if info["column"] == 0 else 1) for net, info in cells.items()}
-    out_layer = {net: "Metal4" if info["column"] == 0 else "Metal5" for net, info in cells.items()}
+    out_layer = {net: OUT_LAYERS[info["column"]] for net, info in cells.items()}
     east_reach = {}
     for net, info in cells.items():
         x, level = out_x[net], out_level[net]
