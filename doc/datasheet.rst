@@ -43,15 +43,21 @@ Function
   nodes at vss, so no branch carries current.
 
 Every block is drawn by its own script in ``layout/`` (one file a block,
-named after it, on the shared helpers of ``layout/drawing.py``). The stages are
-common-centroid arrays with dummies and tie rings. Every strap that carries
-a DC current is drawn for its current at ff_hot with a factor of two, each
-supply enters over the plate that gathers its current, and the gate ports
-lie on the west edges and the drain ports on the east edges, each pair's
-halves side by side. The input port mirrors its two MIMs about its centre
-line, their bottom plates on the pins at the west edge and the termination
-between them; vb1 crosses the cell from its south edge to its north edge,
-so that one bias line passes through both ports. The interstage's four MIMs
+named after it, on the shared helpers of ``layout/drawing.py``). The stages
+are common-centroid arrays with dummies and tie rings. Every strap that
+carries a DC current is drawn for its current at ff_hot with a factor of
+two, and each supply enters over the plate that gathers its current. Every
+signal net reaches the devices that it drives within 5 ohm of its port, and
+each input pin reaches the termination within 1 ohm, at Magic's figures
+(``layout/signals.toml``). The gate ports lie on the west edges and the
+drain ports on the east edges, each pair's halves side by side; the summing
+stage's gate ports run y_p, y_n, x_n, x_p from north to south, so that the
+RF pair lies on the side of the tails. The input port mirrors its two MIMs
+about its centre line, their bottom plates on the pins at the west edge and
+the termination between them, each capacitor on the side of the stage port
+that its output faces, so that the LO's port is the RF's mirrored; vb1
+crosses the cell from its south edge to its north edge, so that one bias
+line passes through both ports. The interstage's four MIMs
 form a 2 x 2 common-centroid array, each pair on a diagonal, beside one row
 of its twelve bridge and tap resistors. Both passive blocks take the levels
 of their ports from the facing stages' layouts, so that every pair between
@@ -135,7 +141,8 @@ Performance
 -----------
 
 The figures come from ``signoff run signoff/quevix.toml`` in the CI run of
-commit 10c1784 (SIGNOFF PASS), with every block drawn. "Extracted blocks"
+commit d3b34f1 (SIGNOFF PASS), with every block drawn and every signal path
+sized for resistance. "Extracted blocks"
 means all six blocks from their layouts (capacitance only), joined by the
 top's estimated routes between the blocks. With only the stages drawn the
 conversion gain read -1.11 dB at tt (CI run of commit 73699bf); the drawn
@@ -144,7 +151,11 @@ bridge resistors, doubled to 8.3 kohm, won it back to -0.97 dB, and its
 outputs, mirrored so that the sum and dif sides load the stage-1 drains
 alike, took it to -0.89 dB. The drawn IF buffer and bias left it there
 (design notes, "Input port and interstage drawn" and "Bias and IF buffer
-drawn").
+drawn"). Holding every signal path within 5 ohm of its port, and each input
+pin within 1 ohm of its termination, took it to -2.02 dB, because the wider
+paths load the stage-1 drains; with wiring resistance extracted as well the
+mixer reads 0.17 dB lower (design notes, "Blocks made ready for
+assembly").
 Conversion gain is the 2 MHz amplitude across the IF load over the 2.45 GHz
 amplitude at the RF pins, with the LO at 2.448 GHz. IIP3 is referred to the
 available power per tone of the 100 ohm source, with tones at 2.452 and
@@ -166,15 +177,15 @@ corners and best-case at the fast ones.
      - Source
    * - Conversion gain (dB)
      - at least -3 at tt, -9 at every corner
-     - -0.89
-     - -1.52
-     - -4.03
-     - 1.91
-     - -2.08
+     - -2.02
+     - -2.84
+     - -5.30
+     - 0.89
+     - -3.03
      - extracted blocks
    * - Gain spread over the corners (dB)
      - at most 11
-     - 5.94
+     - 6.19
      -
      -
      -
@@ -182,23 +193,23 @@ corners and best-case at the fast ones.
      - extracted blocks
    * - IIP3 (dBm)
      - at least -10
-     - -2.24
-     - -4.59
-     - -2.19
-     - -2.99
-     - -1.08
+     - -1.90
+     - -4.24
+     - -1.88
+     - -2.64
+     - -0.70
      - model
    * - Model gain less transistor gain, magnitude (dB)
      - at most 1
+     - 0.04
      - 0.07
-     - 0.11
-     - 0.08
-     - 0.07
-     - 0.06
+     - 0.05
+     - 0.05
+     - 0.04
      - model and extracted blocks
    * - Output offset, 3 sigma of 30 mismatch samples (mV)
      - at most 40
-     - 23.7
+     - 26.4
      -
      -
      -
@@ -214,7 +225,7 @@ corners and best-case at the fast ones.
      - extracted blocks
    * - Follower sink margin (mV)
      - at least 150 at ss_cold
-     - 348
+     - 347
      - 370
      - 210
      - 522
@@ -254,7 +265,7 @@ corners and best-case at the fast ones.
      - extracted bias with mismatch
    * - Two-tone IIP3, stretch (dBm)
      - at least -5 at tt
-     - -0.99
+     - -0.60
      -
      -
      -
@@ -262,7 +273,7 @@ corners and best-case at the fast ones.
      - extracted blocks
    * - DSB noise figure estimate, stretch (dB)
      - at most 18 at tt
-     - 32.2, not met
+     - 33.3, not met
      -
      -
      -
@@ -272,7 +283,7 @@ corners and best-case at the fast ones.
 The specification limits the supply current at typical only. Both fast
 corners draw more than 4 mA, because the bias raises every current there.
 The offset row is judged as the mean plus and minus three sigma of the 30
-samples (-18.0 mV and 23.7 mV). The standby and wake rows and the bias rows
+samples (-19.1 mV and 26.4 mV). The standby and wake rows and the bias rows
 are the project's own. The standby current is the mean supply current with
 pd high, the LO running and RF off. The wake time runs from pd falling until
 the bias current and every bias node of the signal path stay within 1 % of
@@ -305,11 +316,11 @@ and vb1 then recharges the input capacitors. The stage-1 tails settle last.
 The wake time in the table above is the time until every bias node of the
 signal path stays within 1 % of its final value, at most 1.88 us (ss_cold).
 ``make pd-toggle`` switched pd off for 1 us and on for 4 us three times with
-RF and LO running, at tt, ss_cold and ss_hot, at commit 10c1784 (the
-circuit of the run above). The gains of the three wakes, 2 us and 3 us after
-each fall, agreed within 0.004 dB and matched the conversion bench at each
-corner, and the bias current was back within 1 % 21 to 33 ns after each
-fall.
+RF and LO running, at tt, ss_cold and ss_hot, at commit 10c1784, before
+the signal paths were sized for resistance. The gains of the three wakes,
+2 us and 3 us after each fall, agreed within 0.004 dB and matched the
+conversion bench at each corner, and the bias current was back within 1 %
+21 to 33 ns after each fall.
 
 Curves
 ------
@@ -391,44 +402,44 @@ the fit measures on the transistors at the same corner. It writes them to
      - LO at the pins (V peak)
      - Pins over EMF, RF
    * - tt
-     - 17.55
-     - 10.52
-     - 87.6
+     - 15.47
+     - 9.75
+     - 87.4
      - 1434
      - 0.102
      - 0.511
    * - ss_cold
-     - 15.65
-     - 16.55
-     - 89.0
-     - 1883
+     - 13.50
+     - 15.32
+     - 88.8
+     - 1884
      - 0.106
      - 0.531
    * - ss_hot
-     - 11.74
-     - 9.62
-     - 64.3
-     - 1766
+     - 10.19
+     - 8.97
+     - 64.2
+     - 1767
      - 0.106
      - 0.532
    * - ff_cold
-     - 25.28
-     - 13.57
-     - 124.6
+     - 22.54
+     - 12.57
+     - 124.2
      - 1129
      - 0.098
-     - 0.490
+     - 0.489
    * - ff_hot
-     - 15.98
-     - 8.80
-     - 88.9
+     - 14.35
+     - 8.08
+     - 88.6
      - 1099
      - 0.098
      - 0.490
 
 OFFSET is below 1 nV at every corner, because the sweeps have no mismatch.
 A chip simulation that needs the offset sets it from the mismatch run
-(23.7 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
+(26.4 mV at 3 sigma). GAIN holds for the nominal LO only, 400 mVpp behind
 100 ohm (the LO at the pins in the table). A different LO level changes the
 conversion as the gain-against-LO curve shows, which the model does not
 follow. The pins-over-EMF ratio turns a source EMF into the pin voltage that
@@ -463,11 +474,11 @@ slip. The schematic faults rebuild the layouts and their extraction.
    * - ``tests/faults/pair_d_uncrossed.patch``
      - LO pair D drawn with its drains uncrossed (schematic, layout and
        extraction rebuilt)
-     - conversion gain, -38.6 to -43.4 dB at every corner
+     - conversion gain, -32.1 to -36.7 dB at every corner
    * - ``tests/faults/termination_open.patch``
      - termination resistor's lower end on a wrong label, so both ports
        lose their 100 ohm
-     - model IIP3, -10.60 dBm at ss_cold
+     - model IIP3, -10.11 dBm at ss_cold
    * - ``tests/faults/standby_pullup_uncut.patch``
      - the start-up's weak pull-up left on vss, so power-down does not cut it
      - standby current at tt, 1.74 uA
@@ -485,7 +496,11 @@ slip. The schematic faults rebuild the layouts and their extraction.
        ``signoff/input_port.toml``)
      - the same open termination, with the input port's layout and
        extraction rebuilt
-     - return loss, 0.43 to 0.55 dB at tt, ss_hot and ff_cold
+     - return loss, 0.43 to 0.56 dB at tt, ss_hot and ff_cold
+   * - ``tests/faults/termination_stack_thin.patch`` (in
+       ``signoff/input_port.toml``)
+     - one head of the termination back on a stack of two cuts a level
+     - the signal resistance of ``make rules``, 18.2 ohm against 1 ohm
    * - ``tests/faults/interstage_plates_swapped.patch`` (in
        ``signoff/interstage.toml``)
      - the Metal5 tabs of the sum pair's bottom plates drawn to each other's
@@ -504,18 +519,20 @@ Verification
 runs ``signoff run`` on every configuration in ``signoff/``: the main rows
 above, the crossings, the device margins and the six drawn blocks (DRC,
 LVS and a block row each, with the IF buffer's LVS open as below). It also
-runs the project's check of the kit's LU.b and wide-metal spacing rules and
-of the strap currents against the kit's current-density limits on the six
-drawn layouts, the model's testbench and the tests of the project's
+runs the project's check of the kit's LU.b and wide-metal spacing rules, of
+the strap currents against the kit's current-density limits and of the
+resistance of every signal net against its limit on the six drawn layouts,
+the model's testbench and the tests of the project's
 measurement, fit and layout code. The longer sweeps
 (``make levels``, ``make model-im3``, ``make ramp``, ``make offset-ss-cold``,
 ``make pd-toggle``, ``make gain-mismatch``, ``make lo-leakage``,
 ``make rc-stages``, ``make track-orders``) stay outside CI, with their
 results recorded here and in the design notes.
 Rows not met and findings still open are listed in ``signoff/pending``.
-Besides the noise figure, two items stay open there. The sign-off
+Besides the noise figure, three items stay open there. The sign-off
 command's LVS cannot read the kit's isolbox in the IF buffer's schematic,
-so the project's own extraction matches that block instead, and the
-stage-1 gain with wiring resistance extracted is below its
-capacitance-only figure by more than the 0.1 dB that the drawn stages are
-held to.
+so the project's own extraction matches that block instead. The summing
+stage's stage-1 gain at tt misses its 3.5 dB floor (3.25 dB), because the
+signal paths sized for resistance load the stage-1 drains. The stage-1 gain
+with wiring resistance extracted is below its capacitance-only figure by
+more than the 0.1 dB that the drawn stages are held to.

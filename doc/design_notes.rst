@@ -1646,9 +1646,9 @@ Input port and interstage drawn, wire loads split
 
 The two passive blocks on the gain path are drawn by the same script
 (then ``layout/draw.py``, now ``layout/input_port.py`` and
-``layout/interstage.py``), signed off alone
-in ``signoff/input_port.toml`` and ``signoff/interstage.toml`` (tt, ss_hot,
-ff_cold) and enter the top through their layout keys. Their ports take the
+``layout/interstage.py``), signed off alone in ``signoff/input_port.toml``
+and ``signoff/interstage.toml`` (tt, ss_hot, ff_cold) and enter the top
+through their layout keys. Their ports take the
 levels of the drawn stages' facing ports, read from the stages' layouts,
 so that every pair between blocks can run as two straight straps of equal
 length.
@@ -1891,11 +1891,11 @@ Bias and IF buffer drawn
 ------------------------
 
 The last two blocks are drawn by the same script (then ``layout/draw.py``,
-now ``layout/bias.py`` and ``layout/if_buffer.py``), signed off alone in ``signoff/bias.toml`` and
-``signoff/if_buffer.toml`` (tt, ss_cold and ff_hot, where the reference
-current is lowest and highest) and enter the top through their layout
-keys. Their in-cell wire loads left ``netlist/quevix.spice``, which now
-holds only the routes between blocks.
+now ``layout/bias.py`` and ``layout/if_buffer.py``), signed off alone in
+``signoff/bias.toml`` and ``signoff/if_buffer.toml`` (tt, ss_cold and
+ff_hot, where the reference current is lowest and highest) and enter the
+top through their layout keys. Their in-cell wire loads left
+``netlist/quevix.spice``, which now holds only the routes between blocks.
 
 Bias layout
    Four rows between a vss rail in the south and a vdd rail in the north:
@@ -2063,3 +2063,210 @@ Whole run with every block drawn
    floating p-wells by the IF buffer's own extraction. ``make lo-leakage``
    at the same commit: 13.08 uV (-90.7 dBm) of LO at the RF pins and
    0.45 mV of IF DC, as with four blocks drawn.
+
+
+Blocks made ready for assembly
+------------------------------
+
+Before the macro places them, the six drawn blocks were mended where the
+macro and the I/Q pair would inherit a fault: the layout script became one
+file per block, every via and track on a signal net was sized for its
+resistance, and the summing stage's gate ports took the order that the pair
+needs.
+
+One file per block
+   ``layout/drawing.py`` holds the shared helpers and each block has its own
+   script (``layout/input_port.py``, ``summing_stage.py``, ``interstage.py``,
+   ``squaring_stage.py``, ``if_buffer.py`` and ``bias.py``), as the
+   schematics are. At that step the geometry did not change: a layer by
+   layer XOR of all six layouts, texts included, against the previous
+   script's was empty (commit ee94ae7). The six ``[[cell]]`` entries that
+   nine configurations repeated are written once in
+   ``signoff/common/cells.toml``, which they include.
+
+Signal resistance
+   ``make rules`` now also reports the resistance of every signal net from
+   its pins to the devices that it drives, with Magic's typical figures
+   (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, 110 and 88 mohm/sq on
+   Metal1 and Metal2 to Metal5, 18 mohm/sq on TopMetal1). 1 mA enters the
+   net spread over the terminals of a kind (gate contacts, source and drain
+   contacts, resistor heads, a MIM's bottom plate or the Vmim cuts of its
+   top plate) and leaves at the pin shapes; the figure is the mean terminal
+   potential. The limits are in ``layout/signals.toml``: 1 ohm from each
+   input pin to the termination and 5 ohm from every other port to its
+   devices. The stages had labels but no pin shapes on their Metal2 ports,
+   so they now draw them. On the previous drawing (the stages measured with
+   pins added to copies) the report read:
+
+   - input port: 18.6 ohm from each pin to the termination (Magic's own
+     resistance extraction gave 19.6), 16.8 ohm from each output to its top
+     plate and 13.4 ohm to its bias resistor;
+   - interstage: 25.0 ohm from each input to its top plate, 36.2 to
+     38.1 ohm from each output to its bottom plate and 30.6 to 33.3 ohm to
+     its bridges;
+   - summing stage: 5.2 to 5.9 ohm to the gates and 6.7 to 11.4 ohm to the
+     drains; quad: 6.0 to 7.4 ohm to the gates and 12.2 to 12.5 ohm to the
+     drains; IF buffer: 5.09 ohm to the follower gates.
+
+   On the kept layouts (``make rules`` at commit d3b34f1) every net meets its
+   limit: 0.53 ohm from each input pin to the termination, 4.50 ohm to the
+   input port's top plates, 3.70 to 4.53 ohm to the summing stage's gates
+   and 4.30 to 4.87 ohm to its drains, 4.70 to 4.81 ohm to the interstage's
+   top plates and 4.29 to 4.64 ohm to its bottom plates, 3.98 to 4.91 ohm to
+   the quad's gates and 3.99 to 4.18 ohm to its drains, and 4.75 ohm to the
+   follower gates. The planted ``termination_stack_thin`` fault
+   (``signoff/input_port.toml``, one head of the termination back on a
+   stack of two cuts a level) reads 18.2 ohm against 1 ohm and fails
+   ``make rules``; DRC and LVS pass it.
+
+What was changed
+   - The input port's termination reaches each plate through fields of
+     cuts on every level over the whole gap between its head and the plate
+     (81 cuts a level), and each pin sits at the plate's corner beside it.
+     The outputs climb from the top plates through fields of four by three
+     cuts.
+   - The stages' gate tracks are 0.5 um (0.56 um on the quad), the
+     verticals 0.8 um (1.12 um), each pad where a track meets a vertical
+     holds three by four cuts and each gate stub two rows of six. Each drain
+     landing holds four Via1 cuts, the drain ports are 1 um wide, and a
+     Metal3 deck covers the port end of each summing-stage drain channel
+     (45 % of its length, which holds about 80 % of its resistance) and the
+     whole of the quad's.
+   - The interstage's inputs run on one 1.4 um Metal2 track each and climb
+     through fields of five by five cuts; its outputs run on 2.4 um tracks,
+     Metal4 for the west column's plates and Metal5 for the east column's.
+   - The pad helper takes the resistance that a pad must reach and needs
+     the cuts for it, so that its check fails on a pad too small for its
+     cuts (``tests/test_drawing.py``); it used to pass the count that the
+     pad held.
+
+Capacitance bought with the resistance
+   The first cut widened every path and put a Metal3 deck over every
+   summing-stage drain channel and every interstage input, and a Metal5 deck
+   over every interstage output. It met every limit, but the conversion gain
+   at tt fell from -0.891 to -2.604 dB (``signoff sim signoff/quevix.toml
+   conversion --corner tt`` on the working tree). Each stage-1 drain carried
+   6.8 to 8.0 fF more in the summing stage and 3.9 to 5.7 fF more in the
+   interstage, and sum and dif 9.4 to 12.0 fF more. The sum and dif nodes hang on the stage-1
+   drains through 0.94 pF MIMs, so their capacitance reaches the drains
+   almost whole, and the Metal5 decks raised the coupling of sum_p to dif_n
+   from 2.2 to 7.4 fF.
+
+   A second cut decked only the port end of the summing stage's channels,
+   jogged its s1 pair on Metal2, where no other track crosses it, and ran
+   the interstage's inputs on one wide Metal2 track without a deck:
+   -2.145 dB. With each block's earlier extracted
+   netlist put back in turn, the gain at tt rose by 0.01 dB (input port),
+   0.25 dB (summing stage), 0.88 dB (interstage), 0.12 dB (quad) and 0 dB
+   (IF buffer). In the interstage's netlist, cutting the sum_p to dif_n and
+   sum_n to dif_p coupling back to 2.3 fF gave 0.35 dB, and taking 3.5 fF to
+   vss off each input gave 0.19 dB. Measured on scratch copies of the
+   interstage, one wide Metal2 track adds less capacitance for its
+   resistance than a Metal3 deck over a narrower one (12.3 to 13.9 fF and
+   4.7 to 4.8 ohm at 1.4 um, against 13.1 to 14.8 fF and 5.1 to 5.2 ohm at
+   0.8 um with a deck), and single tracks on two metals couple sum to dif
+   less than decked ones (4.7 fF against 7.4 fF). TopMetal1 outputs gave 27.3 fF on
+   sum_p against 26.0 fF and left the bridges at 5.8 to 6.3 ohm, so they
+   were not kept. The third cut, the one kept, reads -2.017 dB, and
+   -2.016 dB with the gate tracks reordered (below). Against the layout
+   before this work, each stage-1 drain carries 3.4 to 4.0 fF more in the
+   summing stage and 2.7 to 4.1 fF more in the interstage, and sum and dif
+   5.8 to 8.9 fF more.
+
+   The limits hold every path within 5 ohm at a cost of 1.1 dB at tt on
+   capacitance-only extraction, against 0.5 dB that wiring resistance cost
+   the chain before; what that trade gives with resistance extracted is
+   below (resistance comparison).
+
+Gate ports and track orders
+   The summing stage's gate ports now run y_p, y_n, x_n, x_p from north to
+   south, so that the RF pair lies on the tails' side. The input port puts
+   the capacitor of its higher output in the north, so the LO's port is the
+   RF's mirrored about its centre line, as the stage's LO pair is its RF
+   pair mirrored. ``make track-orders`` with the new port order kept the
+   drawn orders (D = 0.003 fF, 4.8 fF in all). With the tracks and pads
+   sized for resistance the drawn orders read D = -0.300 fF, and the search
+   run again gave upper row y_p, y_n, x_p, x_n and lower row y_n, y_p, x_n,
+   x_p from the row outward (D = 0.052 fF, 6.0 fF in all, the least coupling
+   of the ten pairs with the smallest D), which are kept.
+
+Drain jogs
+   The drain ports now lie one channel pitch below the channel's levels,
+   so that each half of a pair jogs as far as the other: s1_p and s1_n one
+   pitch towards the centre on Metal2, where no other track crosses them,
+   and d1_p and d1_n two pitches down on Metal3 between pads of three by
+   five cuts. With only the port order and the jogs changed, s1_n carried
+   2.1 fF more than s1_p (2.6 fF before) and d1_n 0.3 fF more than d1_p
+   (0.7 fF before). The difference of the s1 pair is not in the jogs: s1_n
+   runs on the channel's bottom track, beside the lower pair row, and on the
+   kept layout it has 1.5 fF more to vss and 0.6 fF more to its neighbouring
+   track than s1_p on the top track. There the differences are 2.6 and
+   0.2 fF.
+
+LO leakage
+   ``make lo-leakage`` at tt, LO at the RF pins and IF DC with RF off:
+
+   - before this work (commit ee94ae7): 13.08 uV and 0.445 mV;
+   - gate ports reordered and drain jogs equalised: 13.35 uV and 0.431 mV;
+   - signal paths sized for resistance: 33.8 uV and 1.005 mV;
+   - gate tracks reordered (commit d3b34f1): 24.8 uV and 1.014 mV.
+
+   With the interstage from before the resistance sizing put back, the kept
+   layout reads 16.9 uV and 0.664 mV, so the interstage holds most of the
+   rise. Its risers now cross the west column's wide output tracks, which
+   couples each input to the other pair's output (d1_n to sum_p 0.94 fF,
+   s1_n to dif_p 0.84 fF), and the halves of each output pair differ by
+   4.4 fF (sum_p 26.0 fF on Metal4, sum_n 21.6 fF on Metal5). The IF DC is
+   1.0 mV against the 40 mV offset limit, and the LO at the RF pins is
+   -85.1 dBm; neither has a limit.
+
+Return loss
+   The input port's own bench at tt reads 23.09 dB before and 22.86 dB
+   after on capacitance-only extraction (CI runs of commits 10c1784 and
+   d3b34f1); with wiring resistance, 14.97 dB before and 22.59 dB after
+   (``make rc-stages``, below).
+
+Resistance comparison
+   ``make rc-stages`` now also runs the whole mixer's conversion at tt and
+   the input port's return loss on Magic's netlists of the input ports, both
+   stages and the interstage, finger by finger, with capacitance only and
+   with wiring resistance; the bias and the IF buffer keep their merged
+   netlists. It runs outside CI, three runs at a time, and the mixer with
+   resistance alone takes about half an hour. The scratch configurations
+   allow each run 120 minutes, because the sign-off command's default of 30
+   minutes a bench is shorter than that run. At commit d3b34f1 (30 min 32 s),
+   against the same run at commit ee94ae7 before this work:
+
+   - conversion gain on Magic's netlists: -3.199 dB with capacitance only
+     and -3.367 dB with resistance, -0.17 dB against the 0.3 dB bar (before:
+     -2.064 and -1.669 dB, +0.40 dB);
+   - RF and LO at the mixer's pins: 14.35 and 14.43 mV, 101.6 and 102.2 mV
+     (differential peaks), 0.05 dB higher with resistance (before: 1.08 dB
+     higher, from the 139 ohm termination);
+   - return loss: 22.86 and 22.59 dB (before: 23.10 and 14.97 dB);
+   - stage-1 gain: 2.807 and 2.704 dB, 0.103 dB lower with resistance against
+     the 0.1 dB bar (before 0.124 dB), still listed in ``signoff/pending``;
+     supplies -0.80 % and -0.42 %, quad slope +0.04 dB.
+
+   With resistance extracted the mixer now reads 1.70 dB below its gain
+   before this work (-3.367 against -1.669 dB on Magic's netlists). About
+   0.94 dB of the earlier figure came from the mismatched termination, which
+   lifted the LO at the pins by 1.08 dB at 0.87 dB of gain per dB of LO; the
+   rest is the capacitance above.
+
+Stage-1 floor
+   The summing stage's own row, ``stage1_gain_typical`` (at least 3.5 dB at
+   tt, with the extracted input port and interstage as its load), reads
+   3.25 dB on the kept layout against 3.73 dB before (CI run of commit
+   d3b34f1). With the interstage from before the resistance sizing it reads
+   3.57 dB, and with the summing stage from before it 3.36 dB, so both
+   blocks' extra wiring counts and the interstage's most.
+   On scratch copies of the interstage with this bench (each a ``signoff sim
+   signoff/summing_stage.toml stage1 --corner tt`` on a fresh extraction),
+   the variants that still meet every limit read at most 3.29 dB (the
+   outputs 7.5 um off the centre line), and tracks too narrow for the limits
+   read 3.43 to 3.46 dB: 0.6 um inputs and outputs leave the interstage at 8
+   to 16 ohm and still miss the floor. The floor and the resistance limits
+   cannot both hold on this floorplan, so the row is listed in
+   ``signoff/pending`` with these attempts, and the summing stage's
+   configuration ends in SIGNOFF OPEN instead of SIGNOFF PASS.

@@ -454,7 +454,8 @@ the I/Q pair, which are not drawn yet.
        layouts in CI, with the planted ``tail_return_thin`` fault in
        ``signoff/summing_stage.toml``; ``make rc-stages``, recorded: supplies
        within 1 %, the quad slope within 0.1 dB, the stage-1 gain 0.125 dB
-       low against 0.1 dB (listed in ``signoff/pending``).
+       low against 0.1 dB, and 0.103 dB low at commit d3b34f1 (listed in
+       ``signoff/pending``).
    * - 33
      - Ports inside the drawn stages. The gate ports lay 34 to 37 um inside
        the summing stage's west edge and the drain ports 24 to 33 um inside
@@ -462,8 +463,8 @@ the I/Q pair, which are not drawn yet.
        11.5 and 17 um inside its edge.
      - medium
      - Gate ports on the west edges and drain ports on the east edges, each
-       pair's halves side by side: x_p, x_n, y_n, y_p and s1_p, s1_n, d1_p,
-       d1_n on the summing stage, sum_p, sum_n, dif_p, dif_n and out_p, out_n
+       pair's halves side by side: x_p, x_n, y_n, y_p (now y_p, y_n, x_n,
+       x_p, row 40) and s1_p, s1_n, d1_p, d1_n on the summing stage, sum_p, sum_n, dif_p, dif_n and out_p, out_n
        on the quad.
      - The gain at tt before and after, recorded in the design notes. The
        drawn input ports and interstage take their facing ports' levels
@@ -490,3 +491,100 @@ the I/Q pair, which are not drawn yet.
        so that one bias line passes through the LO port into the RF port.
        The shield and the LO leakage at the RF pins are left to the macro,
        whose extraction will give them.
+
+Review of the I/Q pair and the fully drawn mixer
+-------------------------------------------------
+
+The plan's review of the I/Q pair and of the fully drawn mixer (its rows 26
+to 32) gave the rows below, numbered on from this table. Rows 36 to 39
+belong to the I/Q pair and the macro, which are not built yet; rows 40 to
+42 were mended in the drawn blocks before the macro places them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The image-rejection floor at the budget's own worst sample: a floor of
+       20 dB on each of 30 samples is an error of 2.53 sigma, which a fixed
+       seed fails about 29 % of the time.
+     - medium
+     - Rows on the one-sigma gain and phase imbalance (at most 0.55 dB and
+       1 degree) and a per-sample floor of 17 dB.
+     - Not covered. Left to the I/Q pair's 30-sample runs at tt and ss_cold.
+   * - 37
+     - LO amplitude imbalance. The gain rises 0.87 dB per dB of LO at tt, so
+       0.5 dB between the chip's I and Q LO limits the image rejection to
+       about 32 dB; the model, linear in the LO, is 1.6 dB high at 800 mVpp.
+     - medium
+     - The LO balance goes into the budget and the datasheet; the model
+       follows the LO level within 0.5 dB from 200 to 800 mVpp.
+     - Not covered. Left to the I/Q pair (one run per corner with LO_Q
+       0.5 dB low) and to the model's LO term.
+   * - 38
+     - A row that cannot fail and a drop that no run sees: on the netlist
+       both halves of the pair are one subcircuit, and 1 mV of vss between a
+       tail's source and the bias cell moves a chain's gain by 1.2 to 1.7 %.
+     - medium
+     - Image rejection without mismatch only guards the pair's wiring; the
+       kit-rule script reports the vss difference between the bias and the
+       tails on the macro (at most 1 mV) and between the pair's halves.
+     - Not covered. Left to the macro (the report on its rails) and the pair.
+   * - 39
+     - CI time: 30 pair samples at tt and ss_cold would take CI from about 22
+       to about 50 minutes.
+     - medium
+     - Mismatch rows in CI on the pair's DC block sweeps, confirmed by five
+       transient samples; the full runs a recorded make target.
+     - Not covered. Left to the I/Q pair; the wall time of ``.ci/run`` is
+       recorded in the design notes for each step.
+   * - 40
+     - The summing stage's port order against the pair's floorplan: its gate
+       ports ran x_p, x_n, y_n, y_p from north to south with its tails in the
+       south, so in the pair either the RF and LO pairs cross at every
+       summing stage or the bias lines cross the whole chain.
+     - low
+     - Gate ports y_p, y_n, x_n, x_p from north to south, with the track
+       orders searched again.
+     - Covered in the summing stage: ports in that order and the track
+       orders searched again by ``make track-orders`` (D = 0.052 fF); the
+       input port mirrors its capacitors with the facing port, so the LO's
+       port is the RF's mirrored. ``make lo-leakage`` before and after, in
+       the design notes (13.08 uV and 0.445 mV before; 24.8 uV and 1.01 mV
+       on the kept layout, most of the rise from the interstage's wider
+       paths). The macro's and the pair's extractions are left to them.
+   * - 41
+     - The 100 ohm termination behind via stacks of two cuts a level,
+       19.6 ohm a side, so each port terminates in about 139 ohm and the
+       return loss with resistance extracted falls to 14.97 dB.
+     - high
+     - Every via on a low-impedance signal node sized for resistance, at
+       most 1 ohm from each pin to the termination.
+     - Covered: fields of cuts over the whole gap between each head and its
+       plate, 0.53 ohm from each pin to the termination in the kit-rule
+       script's signal report (``make rules`` in CI), which catches the
+       planted ``termination_stack_thin`` fault (18.2 ohm). The return loss
+       with resistance extracted, 22.59 dB against 14.97 dB before, is
+       recorded from ``make rc-stages``.
+   * - 42
+     - Signal stacks in the chain: each stage-1 drain reached its interstage
+       MIM through 25 ohm and each MIM its quad gate through about 38 ohm,
+       and wiring resistance cost the conversion about 0.5 dB at tt.
+     - medium
+     - Signal stacks and tracks of every block sized for resistance, at most
+       5 ohm from each port to its devices, reported by the kit-rule script;
+       the macro's conversion on Magic's netlists with and without
+       resistance within 0.3 dB.
+     - Covered in the blocks: every signal net within 5 ohm in the signal
+       report in CI (at most 4.91 ohm). The extra metal costs 1.1 dB of
+       gain at tt on capacitance-only extraction (-2.02 against -0.89 dB).
+       ``make rc-stages`` on the blocks: the conversion at tt reads 0.17 dB
+       lower with resistance than without (0.40 dB higher before, from the
+       mistermination). The summing stage's stage-1 row now misses its
+       floor, listed in ``signoff/pending``. The macro's own comparison is
+       left to the macro.

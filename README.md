@@ -41,8 +41,9 @@ only the estimated routes between the blocks.
 
 The datasheet, `doc/datasheet.rst`, describes the IP for a chip team, with
 its curves and the use of the real-number model. The table below matches
-its performance table. The figures come from the CI run of commit 10c1784
-(`signoff run signoff/quevix.toml`, SIGNOFF PASS), with every block drawn.
+its performance table. The figures come from the CI run of commit d3b34f1
+(`signoff run signoff/quevix.toml`, SIGNOFF PASS), with every block drawn
+and every signal path sized for resistance.
 "Extracted blocks" means all six blocks from their layouts (capacitance
 only; the fingers of each transistor joined into one by
 `layout/merge_fingers.py`), joined by the top's estimated routes between
@@ -61,39 +62,43 @@ IF buffer drawn left it at -0.89 dB. The bias drawn first took it to
 -1.28 dB, because its folded resistors carried more head resistance than
 the schematic's single devices and the reference current fell from 49.9 to
 47.9 uA; with the schematic split into the drawn segments and their lengths
-set again it reads -0.89 dB (`signoff sim` runs, recorded in
-`doc/design_notes.rst`).
+set again it read -0.89 dB. Every signal path sized for resistance (at
+most 1 ohm from each input pin to its termination and 5 ohm from every port
+to its devices) took it to -2.02 dB, because the wider paths load the
+stage-1 drains (`signoff sim` runs, recorded in `doc/design_notes.rst`).
+With wiring resistance extracted as well, the mixer reads 0.17 dB below its
+capacitance-only figure (`make rc-stages`, Magic's netlists).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, dB | at least -3 at tt, -9 at every corner | -0.89 | -1.52 | -4.03 | 1.91 | -2.08 | extracted blocks | met |
-| Gain spread, dB | at most 11 | 5.94 over the corners | | | | | extracted blocks | met |
-| IIP3, dBm | at least -10 | -2.24 | -4.59 | -2.19 | -2.99 | -1.08 | model | met |
-| Model gain less transistor gain, dB | at most 1 | 0.07 | 0.11 | 0.08 | 0.07 | 0.06 | model and extracted blocks | met |
-| Output offset, 3 sigma of 30 samples, mV | at most 40 | 23.7 | | | | | extracted blocks with mismatch | met |
+| Conversion gain, dB | at least -3 at tt, -9 at every corner | -2.02 | -2.84 | -5.30 | 0.89 | -3.03 | extracted blocks | met |
+| Gain spread, dB | at most 11 | 6.19 over the corners | | | | | extracted blocks | met |
+| IIP3, dBm | at least -10 | -1.90 | -4.24 | -1.88 | -2.64 | -0.70 | model | met |
+| Model gain less transistor gain, dB | at most 1 | 0.04 | 0.07 | 0.05 | 0.05 | 0.04 | model and extracted blocks | met |
+| Output offset, 3 sigma of 30 samples, mV | at most 40 | 26.4 | | | | | extracted blocks with mismatch | met |
 | Supply current, mA | at most 4 at tt | 3.53 | 2.31 | 2.70 | 4.56 | 5.00 | extracted blocks | met |
-| Sink margin, mV | at least 150 at ss_cold | 348 | 370 | 210 | 522 | 299 | extracted blocks | met |
+| Sink margin, mV | at least 150 at ss_cold | 347 | 370 | 210 | 522 | 299 | extracted blocks | met |
 | Bias start-up, us | at most 20 | 8.80 | 9.04 | 8.93 | 8.65 | 8.57 | extracted blocks | met |
 | Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0002 | 0.14 | 0.009 | 2.75 | extracted blocks | met |
 | Wake time from pd falling, us | at most 20 | 1.43 | 1.88 | 1.77 | 1.13 | 1.10 | extracted blocks | met |
 | Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.90 %, 32.8 to 38.3 uA | | | | extracted bias with mismatch | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -0.99 | | | | | extracted blocks | met |
-| DSB noise figure estimate (stretch), dB | at most 18 at tt | 32.2 | | | | | extracted blocks | not met |
+| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -0.60 | | | | | extracted blocks | met |
+| DSB noise figure estimate (stretch), dB | at most 18 at tt | 33.3 | | | | | extracted blocks | not met |
 
 Each drawn block carries its own rows, in a configuration of kind analog at
 tt and two extremes of the corners: zero DRC errors, an LVS match, and a
 bench of the block with its real load. These figures and the crossings
-below come from the CI run of commit 10c1784, all from the extracted block
+below come from the CI run of commit d3b34f1, all from the extracted block
 under test.
 
 | Row | Limit | Figures | Configuration |
 |---|---|---|---|
-| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 23.09, 20.73, 23.07 at tt, ss_hot, ff_cold | `input_port.toml` |
-| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.73, 2.33, 5.35 at tt, ss_hot, ff_cold | `summing_stage.toml` |
-| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -1.75, -1.83, -1.68 at tt, ss_hot, ff_cold | `interstage.toml` |
+| Input port return loss at 2.45 GHz into the stage-1 gates, dB | at least 10 | 22.86, 20.58, 22.85 at tt, ss_hot, ff_cold | `input_port.toml` |
+| Stage-1 gain at 2.45 GHz into the interstage, dB | at least 3.5 at tt, 1.2 at every corner | 3.25 (not met), 1.78, 4.93 at tt, ss_hot, ff_cold | `summing_stage.toml` |
+| Interstage transfer at 2.45 GHz into the quad gates, dB | at least -2.8 at tt, -4.3 at every corner | -2.22, -2.36, -2.10 at tt, ss_hot, ff_cold | `interstage.toml` |
 | Quad cross slope, 1/V | at least 8.4 at tt, 7.0 at every corner | 10.31, 9.70, 10.30 at tt, ss_hot, ff_cold | `squaring_stage.toml` |
 | Bias reference current after a start from the zero-current state, uA | 25 to 100 | 49.9, 35.5, 67.6 at tt, ss_cold, ff_hot | `bias.toml` |
-| Follower sink margin at 1.08 V, LO applied, mV | at least 150 | 275, 370, 163 at tt, ss_cold, ff_hot | `if_buffer.toml` |
+| Follower sink margin at 1.08 V, LO applied, mV | at least 150 | 274, 370, 163 at tt, ss_cold, ff_hot | `if_buffer.toml` |
 | Follower gain at 2 MHz into 10 kohm and 2 pF at 1.08 V (stretch), dB | at least -2 | -1.14, -1.06, -1.20 at tt, ss_cold, ff_hot | `if_buffer.toml` |
 
 Every block passes DRC and LVS in its own configuration but the IF buffer,
@@ -102,17 +107,22 @@ isolbox in a schematic. That item is pending with its reason, and the
 project's own extraction, which matches every transistor and both
 isolboxes of the drawn buffer to its schematic, stands in (its planted
 fault, p-well ties left unjoined, is caught). The IF buffer's configuration
-therefore ends in SIGNOFF OPEN, every other in SIGNOFF PASS.
+therefore ends in SIGNOFF OPEN. So does the summing stage's: its stage-1 gain
+at tt misses its 3.5 dB floor since every signal path was sized for
+resistance, because the wider paths in it and in the interstage load the
+stage-1 drains; the floor and the resistance limits cannot both hold on
+this floorplan, and the row is listed in `signoff/pending` with its
+attempts. Every other configuration ends in SIGNOFF PASS.
 
 The stage floors each spend half of the conversion gain's margin on the
 extracted blocks as they stood when they were set, and the interstage's
 floors half of the margin with four blocks drawn (2.11 dB at tt, 4.92 dB at
 ss_hot), so a block that meets its own row cannot alone pull the gain at tt
 below -3 dB. CI also runs the crossings of the ranges (`crossings.toml`,
-extracted blocks: gain -5.50 to 3.11 dB, a span of 8.6 dB against the
+extracted blocks: gain -6.58 to 1.90 dB, a span of 8.5 dB against the
 project's 11 dB, and a smallest sink margin of 163 mV) and the device
 margins inside the multiplier cells (`margins.toml`, on the same netlists:
-smallest quad overdrive over an LO cycle 17.3 mV at ss_cold_high), and the
+smallest quad overdrive over an LO cycle 24.7 mV at ss_cold_high), and the
 project's own check of the kit's LU.b and wide-metal spacing rules and of
 the strap currents at ff_hot against the kit's current-density limits on
 the six drawn layouts (`make rules`, currents in `layout/currents.toml`),
@@ -125,8 +135,8 @@ ngspice has no periodic noise analysis. Two attempts on the interstage
 cell took it from 35.0 to 30.6 dB. A third, a larger quad, gave 29.9 dB but
 took the gain spread over the crossings past the project's 11 dB and was not
 kept. With the stages redrawn for their currents it read 31.2 dB, and with
-the input ports and the interstage drawn and the bridges doubled it reads
-32.2 dB. The analysis in the design notes shows that the loads' thermal
+the input ports and the interstage drawn and the bridges doubled it read
+32.2 dB, and with every signal path sized for resistance it reads 33.3 dB. The analysis in the design notes shows that the loads' thermal
 noise and the noise in the RF band alone reach 18 dB at this gain, so the
 stretch row stays listed as not met. The rows that are not met, the
 findings still open and the parts that are not built yet are listed in
@@ -161,8 +171,8 @@ ss_cold), `make pd-toggle` (pd switched three times with RF and LO
 running, at tt, ss_cold and ss_hot), `make gain-mismatch` (the conversion
 gain of 30 mismatch samples at ss_cold and ss_hot), `make lo-leakage` (LO
 leakage at the RF pins and the IF DC level with RF off, at tt),
-`make rc-stages` (both drawn stages with and without wiring resistance, at
-tt), `make track-orders` (the LO-to-RF coupling of every order of the
+`make rc-stages` (both drawn stages, the input port's return loss and the
+whole mixer's conversion with and without wiring resistance, at tt), `make track-orders` (the LO-to-RF coupling of every order of the
 summing stage's gate tracks), `make levels` (gain
 against LO level and against RF level up to compression at tt, ss_cold and
 ss_hot) and `make model-im3` (the model's two-tone products against level
