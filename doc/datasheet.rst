@@ -325,22 +325,22 @@ conversion bench at each corner, and the bias current was back within 1 %
 Curves
 ------
 
-Gain against LO level, ``make levels`` at commit 10c1784, the circuit of the
+Gain against LO level, ``make levels`` at commit 295c959, the circuit of the
 run above (extracted blocks, RF at -30 dBm). The gain still rises at
 800 mVpp, so a stronger LO buys gain at the cost of LO power.
 
 .. image:: gain_vs_lo.png
 
 Gain against RF level up to compression, from the same run, with the LO at
-400 mVpp. The input 1 dB compression point is -11.2 dBm at tt,
--13.5 dBm at ss_cold and -11.2 dBm at ss_hot.
+400 mVpp. The input 1 dB compression point is -11.0 dBm at tt,
+-13.3 dBm at ss_cold and -11.2 dBm at ss_hot.
 
 .. image:: compression.png
 
 Model two-tone output against the level per tone, ``make model-im3`` at
-commit 10c1784, with the same circuit (model fitted at each corner). The products rise at 3 dB per
-dB until the RF reaches the limit of the cubic, above about -10 dBm per
-tone, where the model saturates.
+commit 295c959, with the same circuit (model fitted at each corner). The
+products rise at 3 dB per dB until the RF reaches the limit of the cubic,
+above about -10 dBm per tone, where the model saturates.
 
 .. image:: model_im3.png
 

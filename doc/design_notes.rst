@@ -1047,6 +1047,17 @@ run of that commit at every corner (-0.891, -1.522 and -4.035 dB).
 - The input 1 dB compression point is -11.2 dBm at tt, -13.5 dBm at ss_cold
   and -11.2 dBm at ss_hot.
 
+Both were run again with every signal path sized for resistance (``make
+levels`` and ``make model-im3`` at commit 295c959, the geometry of commit
+d3b34f1), and the tables in ``doc/data`` now hold those runs. No level was
+voided, and the gain at the nominal point matches the CI run of d3b34f1 at
+every corner (-2.016, -2.841 and -5.295 dB).
+
+- Gain against LO level rises from -13.5 dB at 100 mVpp to 2.40 dB at
+  800 mVpp at tt (-13.9 to 0.64 dB at ss_cold, -16.7 to -1.00 dB at ss_hot).
+- The input 1 dB compression point is -11.0 dBm at tt, -13.3 dBm at ss_cold
+  and -11.2 dBm at ss_hot.
+
 Results over the corners
 ------------------------
 
@@ -2201,7 +2212,11 @@ Drain jogs
    runs on the channel's bottom track, beside the lower pair row, and on the
    kept layout it has 1.5 fF more to vss and 0.6 fF more to its neighbouring
    track than s1_p on the top track. There the differences are 2.6 and
-   0.2 fF.
+   0.2 fF. In the LO's sense (x_p reaches the RF gates through s1_n and d1_n,
+   x_n through s1_p and d1_p), the summing stage and the interstage together
+   load s1_n and d1_n with 40.8 and 40.6 fF on the kept layouts (33.8 and
+   33.0 fF before), and s1_p and d1_p with 37.5 and 38.9 fF (31.4 and
+   31.8 fF before).
 
 LO leakage
    ``make lo-leakage`` at tt, LO at the RF pins and IF DC with RF off:
