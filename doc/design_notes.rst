@@ -2285,3 +2285,15 @@ Stage-1 floor
    cannot both hold on this floorplan, so the row is listed in
    ``signoff/pending`` with these attempts, and the summing stage's
    configuration ends in SIGNOFF OPEN instead of SIGNOFF PASS.
+
+Whole runs
+   The CI run of commit d3b34f1 (``.ci/run`` on a fresh clone beside the
+   shared folder, with an empty HOME; 1492 s on eight cores while ``make
+   rc-stages`` ran beside it) exited 1 on the summing stage's stage-1 row.
+   Every other configuration kept its verdict, every planted fault was
+   caught (``termination_stack_thin`` among them), ``make rules`` found no
+   violation on the six layouts and 338 tests passed. With that row listed
+   in ``signoff/pending``, the CI run of commit e65e887, run the same way,
+   exits 0 in 1354 s on eight cores with the same figures. Every
+   configuration ends in SIGNOFF PASS but the IF buffer's and the summing
+   stage's, which end in SIGNOFF OPEN on their pending items.
