@@ -992,22 +992,15 @@ def stack(sheet, x, y, low, high, along="x", cuts=2, rows=1):
 
 
 def field_stack(sheet, x1, y1, x2, y2, low, high):
-    """Every metal from low to high over one box, joined by as many cuts as the box holds at each
-    level."""
+    """Every metal from low to high, at most Metal5, over one box, joined by as many cuts as the box
+    holds at each level."""
+    if METAL_STACK.index(high) > METAL_STACK.index("Metal5"):
+        raise SystemExit("layout: a field stack reaches Metal5 at most; TopVia1 takes a stack of its own")
     levels = METAL_STACK[METAL_STACK.index(low):METAL_STACK.index(high) + 1]
     for metal in levels:
         sheet.box(metal, x1, y1, x2, y2)
     for metal in levels[:-1]:
-        cut = CUT_ABOVE[metal]
-        if cut != "TopVia1":
-            sheet.via_field(cut, x1, y1, x2, y2)
-            continue
-        inset = TV1_TM1 if metal == "Metal5" else TV1_M5
-        columns = max(0, math.floor((abs(x2 - x1) - 2 * inset - TV1) / (2 * TV1) + 1e-6) + 1)
-        rows = max(0, math.floor((abs(y2 - y1) - 2 * inset - TV1) / (2 * TV1) + 1e-6) + 1)
-        if not columns * rows:
-            raise SystemExit(f"layout: no TopVia1 fits in the box at ({x1:.2f}, {y1:.2f})")
-        stack(sheet, (x1 + x2) / 2, (y1 + y2) / 2, "Metal5", "TopMetal1", cuts=columns, rows=rows)
+        sheet.via_field(CUT_ABOVE[metal], x1, y1, x2, y2)
 
 
 def neighbour_ports(cell, names):

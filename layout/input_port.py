@@ -76,9 +76,8 @@ def input_port():
         if net not in rt["nets"][:2]:
             # a termination that does not reach this pin is drawn unjoined on that side
             continue
-        field_stack(sheet, *field, "Metal1", "Metal4")
-        sheet.box("Metal5", field[0], field[1], field[2], field[3] + sign * 0.5)
-        sheet.via_field("Via4", *field)
+        field_stack(sheet, *field, "Metal1", "Metal5")
+        sheet.box("Metal5", field[0], field[3], field[2], field[3] + sign * 0.5)   # into the plate
 
     # PINS
     # each pin is its bottom plate, widened west over the tie ring to the
