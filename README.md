@@ -82,7 +82,7 @@ capacitance-only figure (`make rc-stages`, Magic's netlists).
 | Standby current with pd high, uA | at most 1 at tt, 10 at every corner | 0.059 | 0.0002 | 0.14 | 0.009 | 2.75 | extracted blocks | met |
 | Wake time from pd falling, us | at most 20 | 1.43 | 1.88 | 1.77 | 1.13 | 1.10 | extracted blocks | met |
 | Bias current over 30 mismatch samples | sigma/mean at most 6 %, each in 25 to 100 uA, at ss_cold | | 3.90 %, 32.8 to 38.3 uA | | | | extracted bias with mismatch | met |
-| Two-tone IIP3 (stretch), dBm | at least -5 at tt | -0.60 | | | | | extracted blocks | met |
+| Two-tone IIP3 (stretch), power mean of the 1 and 4 MHz products, dBm | at least -5 at tt | -0.60 | | | | | extracted blocks | met |
 | DSB noise figure estimate (stretch), dB | at most 18 at tt | 33.3 | | | | | extracted blocks | not met |
 
 Each drawn block carries its own rows, in a configuration of kind analog at
