@@ -162,10 +162,10 @@ available power per tone of the 100 ohm source, with tones f1 at 2.452 GHz
 and f2 at 2.453 GHz and the LO at 2.45 GHz. The transistors' two-tone
 figure is the power mean of the two third-order products, 2 f1 - f2 and
 2 f2 - f1, which fall at 1 MHz and 4 MHz at the IF; the 1 MHz product
-shares its frequency with the tones' second-order product f2 - f1. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C) and
-ff_hot (1.32 V, 85 C), with the kit's worst-case passives at the slow
-corners and best-case at the fast ones.
+shares its frequency with the tones' second-order product f2 - f1. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
+85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C), with the kit's
+worst-case passives at the slow corners and best-case at the fast ones.
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +376,8 @@ the output saturates instead of folding back. While pd is high (or unknown)
 the output is exactly zero. After pd falls it stays zero for T_WAKE_NS and
 then rises from zero through the pole. The module updates every STEP_PS
 (1 ps by default), samples pd once a step, and declares
-``timescale 1ps / 1fs``. The instance below carries the tt values of the
-table below:
+``timescale 1ps / 1fs``. This instance carries the tt row of the
+parameter table further down:
 
 .. code-block:: systemverilog
 
